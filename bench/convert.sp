@@ -1,0 +1,59 @@
+convert: whole converter on transistors, sequencer in d_cosim
+* scripts/convert_bench.py runs this deck with the corner's header, the cells,
+* spice/heastep_core.spice, spice/heastep_sequencer_cosim.spice and each run's
+* inputs.spice (VIN, FORCE_HIGH and tstop) included ahead of it
+
+* rising CLK edge n at (n + 0.5)/fclk
+.param vrefp=0.875
+
+* supplies and references
+vvdda vdda 0 {vdd}
+vvdds vdds 0 {vdd}
+vvddd vddd 0 {vdd}
+vvrefp vrefp_src 0 {vrefp}
+rrefp vrefp_src vrefp 50
+vvrefn vrefn 0 0
+
+* clock, controls and inputs through their source impedances
+vclk clk_src 0 pulse(0 {vdd} {0.5/fclk} 100p 100p {0.5/fclk-100p} {1/fclk})
+rclk clk_src clk 50
+vrst rst_n 0 pwl(0 0 {1.2/fclk} 0 {1.2/fclk+100p} {vdd})
+ven en 0 pwl(0 0 {2.7/fclk} 0 {2.7/fclk+100p} {vdd})
+vvcmp vcmp_src 0 {vcmp}
+rvcmp vcmp_src vcmp 1k
+rvin vin_src vin 50
+
+* the array floats while the switches are open; start it at VCMP
+.ic v(xcore.vtop)={vcmp} v(xcore.vcs)={vcmp}
+
+xseq clk rst_n en force cmp sample en_low en_high strobe_en
++ dh1 dh2 dh3 dh4 dh5 dh6 dh7 dh8 dl1 dl2 dl3 dl4 dl5 dl6 dl7 dl8
++ b1 b2 b3 b4 b5 b6 b7 b8 b9 done heastep_sequencer_cosim
+
+xcore vin vcmp vrefp vrefn clk sample en_low en_high strobe_en
++ dh1 dh2 dh3 dh4 dh5 dh6 dh7 dh8 dl1 dl2 dl3 dl4 dl5 dl6 dl7 dl8 cmp vdda vdds vddd 0 heastep_core
+
+.control
+set wr_singlescale
+set wr_vecnames
+save v(vin) v(done) v(b1) v(b2) v(b3) v(b4) v(b5) v(b6) v(b7) v(b8) v(b9) v(xcore.vtop) v(xcore.vcs)
++ i(vvdda) i(vvdds) i(vvddd) i(vvrefp) v(vdda) v(vrefp_src)
++ @n.xcore.xcmp.xpreamp.xtl.nsg13_lv_nmos[ids] @n.xcore.xcmp.xpreamp.xth.nsg13_lv_nmos[ids]
++ @n.xcore.xcmp.xpreamp.xdiode.nsg13_lv_nmos[ids]
+tran 0.1n $&tstop
+
+* charges are integrated on the simulator's own time points, before resampling
+let q_vdda = integ(i(vvdda))
+let q_vdds = integ(i(vvdds))
+let q_vddd = integ(i(vvddd))
+let q_vrefp = integ(i(vvrefp))
+
+* comparator shares: the preamplifier's tail mirrors and the bias diode carry all of their VDDA current
+let q_preamp = integ(@n.xcore.xcmp.xpreamp.xtl.nsg13_lv_nmos[ids] + @n.xcore.xcmp.xpreamp.xth.nsg13_lv_nmos[ids])
+let q_bias = integ(@n.xcore.xcmp.xpreamp.xdiode.nsg13_lv_nmos[ids])
+linearize v(vin) v(done) v(b1) v(b2) v(b3) v(b4) v(b5) v(b6) v(b7) v(b8) v(b9) v(xcore.vtop) v(xcore.vcs)
++ v(vdda) v(vrefp_src) q_vdda q_vdds q_vddd q_vrefp q_preamp q_bias
+wrdata convert.dat v(vin) v(done) v(b1) v(b2) v(b3) v(b4) v(b5) v(b6) v(b7) v(b8) v(b9) v(xcore.vtop) v(xcore.vcs)
++ v(vdda) v(vrefp_src) q_vdda q_vdds q_vddd q_vrefp q_preamp q_bias
+.endc
+.end

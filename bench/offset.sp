@@ -1,0 +1,119 @@
+heastep comparator input-referred offset in low and high gain
+
+* hi selects high gain, step is the coupling step that sets the input difference
+.param hi=1
+.param step=0
+.param tper={1/fclk}
+
+vsa vdda 0 {vdd}
+vsd vddd 0 {vdd}
+vper per 0 {tper*1e9}
+rper per 0 1meg
+
+* one comparison: clock edge at 1 ns, strobe on the falling edge
+vclk clk_src 0 pulse(0 {vdd} 1n 100p 100p {0.5*tper-100p} {tper})
+rclk clk_src clk 50
+xclkbuf clkb clk vddd 0 sg13g2_buf_4
+vsen sen_src 0 pwl(0 0 1.3n 0 1.4n {vdd})
+rsen sen_src sen 50
+xsenbuf senb sen vddd 0 sg13g2_buf_1
+xstrobe strobe clkb senb vddd 0 sg13g2_nor2b_1
+
+ven enl_src 0 pwl(0 0 1.3n 0 1.4n {vdd})
+renl enl_src enl_in 50
+xenlbuf enl enl_in vddd 0 sg13g2_buf_1
+venh enh_src 0 pwl(0 0 1.3n 0 1.4n {vdd*hi})
+renh enh_src enh_in 50
+xenhbuf enh enh_in vddd 0 sg13g2_buf_1
+
+* precharge to vcmp, opened before the edge
+vcm vcm_src 0 {vcmp}
+rcm vcm_src vcm 1k
+vpre pre_src 0 pwl(0 {vdd} 0.6n {vdd} 0.7n 0)
+rpre pre_src pre 50
+xprep inp pre vcm 0 sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xpren inn pre vcm 0 sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+
+* floating inputs, INP moved through its coupling capacitor at the edge as the dac does
+xctop inp 0 cap_cmim w=30u l=30u
+xcbot inn 0 cap_cmim w=30u l=30u
+vstep step_src 0 pwl(0 0 1.3n 0 1.4n {step})
+rstep step_src stepped 50
+rfix fixed 0 50
+xcct inp stepped cap_cmim w=5.7u l=5.7u
+xccb inn fixed cap_cmim w=5.7u l=5.7u
+
+xdut inp inn strobe enl enh cmp vdda 0 heastep_comparator
+xload cmp_buf cmp vddd 0 sg13g2_buf_1
+xwire cmp 0 cparasitic c=5f
+
+.save v(per) v(vdda) v(inp) v(inn) v(cmp) v(xdut.valid)
+
+* The coupling step is bisected over about +-5 LSB, nine comparisons a mode. The offset is the mean of the
+* input differences, sampled just before the strobe, of the last comparisons that gave 1 and 0.
+* A search that never saw both decisions, or a comparison that did not resolve, prints nothing.
+.control
+op
+let tstop = (1 + 0.5*v(per) + 4)*1e-9
+let tsample = (1 + 0.5*v(per) - 0.1)*1e-9
+let half = v(vdda)/2
+set tstop = "$&tstop"
+set tsample = "$&tsample"
+set half = "$&half"
+set failed = 0
+
+foreach mode 0 1
+  alterparam hi = $mode
+  set low = -0.5
+  set high = 0.5
+  set seen0 = 0
+  set seen1 = 0
+  set dlow = 0
+  set dhigh = 0
+  repeat 9
+    let mid = ($low + $high)/2
+    set mid = "$&mid"
+    alterparam step = $mid
+    reset
+    tran 50p $tstop
+    let dif = v(inp) - v(inn)
+    meas tran dsample find dif at=$tsample
+    let last = length(v(cmp)) - 1
+    let c = v(cmp)[last]
+    let valid = v(xdut.valid)[last]
+    if valid < $half
+      set failed = 1
+    end
+    if c > $half
+      set high = $mid
+      set dhigh = "$&dsample"
+      set seen1 = 1
+    else
+      set low = $mid
+      set dlow = "$&dsample"
+      set seen0 = 1
+    end
+    destroy tran1
+  end
+  if $seen0 = 0
+    set failed = 1
+  end
+  if $seen1 = 0
+    set failed = 1
+  end
+  let offset = ($dlow + $dhigh)/2/3.125e-3
+  set offset$mode = "$&offset"
+end
+
+if $failed = 0
+  let offset_low_lsb = $offset0
+  let offset_high_lsb = $offset1
+  let offset_step_lsb = offset_low_lsb - offset_high_lsb
+  echo "offset_low_lsb = $&offset_low_lsb"
+  echo "offset_high_lsb = $&offset_high_lsb"
+  echo "offset_step_lsb = $&offset_step_lsb"
+else
+  echo "offset search failed"
+end
+.endc
+.end

@@ -1,0 +1,87 @@
+module heastep_sequencer (
+    input  logic       CLK,
+    input  logic       RST_N,
+    input  logic       EN,
+    input  logic       FORCE_HIGH,
+    input  logic       CMP,
+    output logic       SAMPLE,
+    output logic       EN_LOW,
+    output logic       EN_HIGH,
+    output logic       STROBE_EN,
+    output logic [8:1] DH,
+    output logic [8:1] DL,
+    output logic [9:1] B,
+    output logic       DONE
+);
+
+    localparam int LAST_PHASE = 9;
+    localparam int FIRST_HIGH_GAIN = 6;
+
+    // phase 10 is the park state: switch open, preamplifier off, array in its tracking state
+    localparam logic [3:0] PARK = 4'd10;
+
+    logic [3:0] phase;
+    logic [9:1] decisions;
+    logic       warm;
+
+    logic [3:0] next_phase;
+    assign next_phase = (phase == PARK || phase == 4'(LAST_PHASE)) ? 4'd0 : phase + 4'd1;
+
+    always_ff @(posedge CLK or negedge RST_N) begin
+        if (!RST_N) begin
+            phase     <= PARK;
+            decisions <= '0;
+            warm      <= 1'b0;
+            SAMPLE    <= 1'b0;
+            EN_LOW    <= 1'b0;
+            EN_HIGH   <= 1'b0;
+            STROBE_EN <= 1'b0;
+            DH        <= '0;
+            DL        <= '0;
+            B         <= '0;
+            DONE      <= 1'b0;
+        end else if (!EN) begin
+            phase     <= PARK;
+            warm      <= 1'b0;
+            SAMPLE    <= 1'b0;
+            EN_LOW    <= 1'b0;
+            EN_HIGH   <= 1'b0;
+            STROBE_EN <= 1'b0;
+            DH        <= '0;
+            DL        <= '0;
+            DONE      <= 1'b0;
+        end else begin
+            phase <= next_phase;
+            DONE  <= 1'b0;
+
+            // decision of the step that just ended
+            if (phase >= 4'd1 && phase <= 4'(LAST_PHASE)) begin
+                decisions[phase] <= CMP;
+                if (phase <= 4'd8) begin
+                    DH[phase] <= CMP;
+                    DL[phase] <= !CMP;
+                end
+            end
+
+            if (next_phase == 4'd0) begin
+                SAMPLE    <= 1'b1;
+                STROBE_EN <= 1'b0;
+                EN_LOW    <= 1'b0;
+                EN_HIGH   <= 1'b0;
+                DH        <= '0;
+                DL        <= '0;
+                if (phase == 4'(LAST_PHASE)) begin
+                    B    <= {CMP, decisions[8:1]};
+                    DONE <= warm;
+                    warm <= 1'b1;
+                end
+            end else begin
+                SAMPLE    <= 1'b0;
+                STROBE_EN <= 1'b1;
+                EN_LOW    <= 1'b1;
+                EN_HIGH   <= FORCE_HIGH || next_phase >= 4'(FIRST_HIGH_GAIN);
+            end
+        end
+    end
+
+endmodule

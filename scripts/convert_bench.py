@@ -1,0 +1,257 @@
+#!/usr/bin/env python3
+"""Drive bench/convert.sp: the convert and energy benches of the whole converter.
+
+d_cosim loads the sequencer once per ngspice process, so every transient here is a
+process of its own: convert runs the ten inputs twice (placement, then measurement),
+energy runs them normally and then with FORCE_HIGH in one transient.
+"""
+
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import heastep_measure as measure  # noqa: E402
+
+ROOT = Path(__file__).resolve().parent.parent
+VVP = ROOT / "build" / "rtl" / "heastep_sequencer_cosim.vvp"
+DECK = ROOT / "bench" / "convert.sp"
+CELLS = ("heastep_core.spice", "heastep_sequencer_cosim.spice")
+
+LSB_SPEC = 0.8 / 256
+LSB_DESIGN = 0.83 / 256
+
+# the ten inputs: ends 2.3 LSB inside the specified range, levels of steps 1 to 5 plus 0.3 LSB, one mid input
+INPUTS = (
+    ("low_end", "volts", 0.25 + 2.3 * LSB_SPEC, 0),
+    ("step1", "level", 0, 1),
+    ("step2", "level", 62, 2),
+    ("step3", "level", -30, 3),
+    ("step4_high", "level", 110, 4),
+    ("step4_low", "level", -46, 4),
+    ("step5_high", "level", 38, 5),
+    ("step5_low", "level", -86, 5),
+    ("mid", "lsb", 17.4, 0),
+    ("high_end", "volts", 1.05 - 2.3 * LSB_SPEC, 0),
+)
+BOUNDARY_OFFSET = 0.3
+PLACEMENT_LIMIT = 0.5
+SCALE_PROBE = 2.0
+
+# warm-up conversion 0 samples at edge 4; conversion c samples at edge 4 + 10c
+FIRST_EDGE = 3
+
+COLUMNS = ["v(vin)", "v(done)"] + [f"v(b{k})" for k in range(1, 10)] + [
+    "v(vdda)", "v(vrefp_src)", "q_vdda", "q_vdds", "q_vddd", "q_vrefp", "q_preamp", "q_bias", "v(xcore.vtop)", "v(xcore.vcs)"]
+
+
+class BenchError(Exception):
+    pass
+
+
+def environment():
+    try:
+        return {name: os.environ[f"SIGNOFF_{name.upper()}"] for name in ("dir", "header", "netlist", "vcmp", "fclk", "vdd")}
+    except KeyError as missing:
+        raise BenchError(f"{missing.args[0]} is not set: run this through signoff") from None
+
+
+def input_volts(vcmp, lsb):
+    volts = []
+    for name, kind, value, step in INPUTS:
+        if kind == "volts":
+            volts.append(value)
+        elif kind == "level":
+            volts.append(vcmp + (value + BOUNDARY_OFFSET) * lsb)
+        else:
+            volts.append(vcmp + value * lsb)
+    return volts
+
+
+def edge(n, period):
+    return (n + 0.5) * period
+
+
+def pwl(points):
+    return "\n".join(f"+ {time:.6e} {value:.6f}" for time, value in points)
+
+
+def inputs_deck(vcmp, period, levels, force_from, stop):
+    """VIN, FORCE_HIGH and the stop time of one run; levels[c] is the input of conversion c."""
+    points = [(0.0, levels[0])]
+    for conversion in range(1, len(levels)):
+        change = (10 * conversion - 1.5) * period
+        points += [(change, levels[conversion - 1]), (change + 100e-12, levels[conversion])]
+    force = "0"
+    if force_from is not None:
+        start = edge(FIRST_EDGE + 10 * force_from, period) + 0.2 * period
+        force = f"pwl(0 0 {start:.6e} 0 {start + 100e-12:.6e} {{vdd}})"
+    return "\n".join([
+        f"vvin vin_src 0 pwl(\n{pwl(points)}\n+ )",
+        f"vforce force 0 {force}",
+        f".param tstop={stop:.6e}",
+        ".csparam tstop={tstop}",
+    ]) + "\n"
+
+
+def run(folder, env, inputs):
+    """One ngspice process on the deck with this run's inputs; returns its table."""
+    folder.mkdir(parents=True, exist_ok=True)
+    link = folder / VVP.name
+    if not VVP.exists():
+        raise BenchError(f"{VVP} is missing: build it with make rtl")
+    if link.is_symlink() or link.exists():
+        link.unlink()
+    link.symlink_to(VVP)
+    (folder / "inputs.spice").write_text(inputs)
+    body = DECK.read_text().split("\n", 1)[1]
+    includes = [env["header"], env["netlist"], *(str(ROOT / "spice" / name) for name in CELLS), "inputs.spice"]
+    deck = DECK.read_text().split("\n", 1)[0] + "\n" + "".join(f'.include "{path}"\n' for path in includes) + body
+    (folder / "run.sp").write_text(deck)
+    done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True)
+    log = done.stdout + done.stderr
+    (folder / "run.log").write_text(log)
+    bad = [line for line in log.split("\n") if re.search(
+        r"^\s*(error|fatal)\b|timestep too small|mismatched|interrupted due to error|aborted", line, re.I)]
+    if done.returncode != 0 or bad:
+        raise BenchError(f"ngspice in {folder}: " + "; ".join(bad[:3] or [f"exit {done.returncode}"]))
+    return measure.read_table(folder / "convert.dat", COLUMNS)
+
+
+def step_margin(table, period, conversion, step):
+    """VTOP - VCS just before the strobe of a step: how far the input lies above that step's level."""
+    when = (FIRST_EDGE + 1 + 10 * conversion + step) * period - 0.3e-9
+    return measure.at(table["time"], table["v(xcore.vtop)"] - table["v(xcore.vcs)"], when)
+
+
+def conversions(table, period):
+    """Each reported conversion as (input volts, decisions), in order of DONE."""
+    time = table["time"]
+    vdd = table["v(vdda)"][0]
+    found = []
+    for rise in measure.rising_edges(time, table["v(done)"], vdd / 2):
+        middle = rise + period / 2
+        bits = [int(measure.at(time, table[f"v(b{k})"], middle) > vdd / 2) for k in range(1, 10)]
+        vin = measure.at(time, table["v(vin)"], rise - 9.5 * period)
+        found.append((vin, bits))
+    return found
+
+
+def charge_power(table, start, stop):
+    """Average power of each supply between two times, from the integrated source currents."""
+    time = table["time"]
+    vdd = table["v(vdda)"][0]
+    volts = {"vdda": vdd, "vdds": vdd, "vddd": vdd, "vrefp": table["v(vrefp_src)"][0]}
+    return {name: -volts[name] * (measure.at(time, table[f"q_{name}"], stop) - measure.at(time, table[f"q_{name}"], start)) / (stop - start)
+            for name in volts}
+
+
+def convert(env, folder):
+    """Place each boundary input on its level as this corner's circuit draws it, then convert the ten inputs.
+
+    At the strobe of step k, VTOP - VCS is how far the input lies above that step's level, scaled by the
+    preamplifier's feedback onto the floating inputs. The placement run converts the inputs at the design
+    step, and the step 1 input once more 2 LSB higher to measure that scale. The second run moves each
+    boundary input onto its level plus 0.3 LSB, and fails when an input then lies more than 0.5 LSB away.
+    """
+    vcmp, period = float(env["vcmp"]), 1 / float(env["fclk"])
+    count = len(INPUTS)
+    stop = edge(FIRST_EDGE + 10 * (count + 1), period) + period
+
+    volts = input_volts(vcmp, LSB_DESIGN)
+    probe = volts[1] + SCALE_PROBE * LSB_DESIGN
+    first = run(folder / "placement", env, inputs_deck(vcmp, period, [vcmp] + volts + [probe], None, stop + 10 * period))
+    placed = conversions(first, period)
+    if len(placed) != count + 1:
+        raise BenchError(f"{len(placed)} conversions reported DONE in the placement run, {count + 1} expected")
+    _, gain, _ = measure.code_errors([vin for vin, _ in placed[:count]], [measure.decode(bits) for _, bits in placed[:count]])
+    lsb = 1 / gain
+    if not 0.8 * LSB_DESIGN < lsb < 1.2 * LSB_DESIGN:
+        raise BenchError(f"converter step {lsb * 1e3:.4f} mV is far from its design value")
+    scale = (step_margin(first, period, count + 1, 1) - step_margin(first, period, 2, 1)) / (placed[count][0] - placed[1][0])
+    if not 0.5 < scale < 1.2:
+        raise BenchError(f"VTOP - VCS moves {scale:.3f} V/V with the input at the strobe")
+    levels = []
+    for conversion, ((name, kind, _, step), (vin, _)) in enumerate(zip(INPUTS, placed), start=1):
+        if kind == "level":
+            levels.append(vin - step_margin(first, period, conversion, step) / scale + BOUNDARY_OFFSET * lsb)
+        else:
+            levels.append(vin)
+
+    table = run(folder / "inputs", env, inputs_deck(vcmp, period, [vcmp] + levels, None, stop))
+    results = conversions(table, period)
+    if len(results) != count:
+        raise BenchError(f"{len(results)} conversions reported DONE, {count} expected")
+
+    report = {"lsb_mv": lsb * 1e3, "strobe_scale": scale}
+    for conversion, (name, kind, _, step) in enumerate(INPUTS, start=1):
+        if kind == "level":
+            distance = step_margin(table, period, conversion, step) / scale / lsb
+            report[f"margin_{name}_lsb"] = distance
+            if abs(distance) > PLACEMENT_LIMIT:
+                raise BenchError(f"input {name} lies {distance:.2f} LSB from the level of step {step}")
+    codes = [measure.decode(bits) for _, bits in results]
+    errors, gain, offset = measure.code_errors([vin for vin, _ in results], codes)
+    for (name, _, _, _), code, error in zip(INPUTS, codes, errors):
+        report[f"code_{name}"] = code
+        report[f"error_{name}"] = int(error)
+    report["code_error_lsb"] = int(errors.max())
+    report["corrections"] = measure.corrections([bits for _, bits in results])
+    report["range_v"] = 256 / gain
+
+    power = charge_power(table, edge(FIRST_EDGE + 10, period), edge(FIRST_EDGE + 10 * (count + 1), period))
+    for name, value in power.items():
+        report[f"power_{name}_uw"] = value * 1e6
+    report["power_uw"] = sum(power.values()) * 1e6
+    return report
+
+
+def energy(env, folder):
+    vcmp, period = float(env["vcmp"]), 1 / float(env["fclk"])
+    levels = input_volts(vcmp, LSB_DESIGN)
+    count = len(levels)
+    table = run(folder / "energy", env, inputs_deck(vcmp, period, [vcmp] + levels + levels, count + 1,
+                                                    edge(FIRST_EDGE + 10 * (2 * count + 1), period) + period))
+    if len(conversions(table, period)) != 2 * count:
+        raise BenchError("the energy run did not report every conversion")
+    time, vdd = table["time"], table["v(vdda)"][0]
+
+    def per_conversion(column, first, last, sign):
+        start, stop = edge(FIRST_EDGE + 10 * first, period), edge(FIRST_EDGE + 10 * (last + 1), period)
+        return sign * vdd * (measure.at(time, table[column], stop) - measure.at(time, table[column], start)) / (last + 1 - first)
+
+    report = {}
+    runs = {"normal": (1, count), "force_high": (count + 1, 2 * count)}
+    for name, (first, last) in runs.items():
+        total = per_conversion("q_vdda", first, last, -1)
+        preamp = per_conversion("q_preamp", first, last, 1)
+        bias = per_conversion("q_bias", first, last, 1)
+        if total <= 0 or preamp <= 0 or bias <= 0:
+            raise BenchError(f"comparator energy of the {name} run is not positive")
+        report[f"energy_{name}_pj"] = total * 1e12
+        report[f"preamp_share_{name}"] = preamp / total
+        report[f"bias_share_{name}"] = bias / total
+        report[f"latch_share_{name}"] = (total - preamp - bias) / total
+    report["energy_ratio"] = report["energy_normal_pj"] / report["energy_force_high_pj"]
+    return report
+
+
+def main():
+    if len(sys.argv) != 2 or sys.argv[1] not in ("convert", "energy"):
+        print("usage: convert_bench.py convert|energy", file=sys.stderr)
+        return 2
+    try:
+        env = environment()
+        report = (convert if sys.argv[1] == "convert" else energy)(env, Path(env["dir"]))
+    except (BenchError, measure.MeasureError) as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+    for name, value in report.items():
+        print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

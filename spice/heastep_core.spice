@@ -1,0 +1,48 @@
+.subckt heastep_core VIN VCMP VREFP VREFN CLK SAMPLE EN_LOW EN_HIGH STROBE_EN
++ DH1 DH2 DH3 DH4 DH5 DH6 DH7 DH8 DL1 DL2 DL3 DL4 DL5 DL6 DL7 DL8 CMP VDDA VDDS VDDD VSS
+
+* control buffers
+xbclk clk_buf CLK VDDD VSS sg13g2_buf_4
+xbsample sample_buf SAMPLE VDDD VSS sg13g2_buf_2
+xbstrobe strobe_en_buf STROBE_EN VDDD VSS sg13g2_buf_2
+xbenl en_low_buf EN_LOW VDDD VSS sg13g2_buf_2
+xbenh en_high_buf EN_HIGH VDDD VSS sg13g2_buf_2
+
+* sampling edge and latch strobe, each one gate from CLK
+* track = sample and not clk, so tracking ends on the CLK rising edge for both samplers alike
+xtrack track clk_buf sample_buf VDDD VSS sg13g2_nor2b_2
+xstrobe strobe_n clk_buf strobe_en_buf VDDD VSS sg13g2_nor2b_1
+xbstrobe_out strobe strobe_n VDDD VSS sg13g2_buf_4
+
+* input and VCMP samplers, matched
+xsin VIN VTOP track VDDS VSS heastep_sampler
+xscs VCMP VCS track VDDS VSS heastep_sampler
+
+xdac VTOP VCS DH1 DH2 DH3 DH4 DH5 DH6 DH7 DH8 DL1 DL2 DL3 DL4 DL5 DL6 DL7 DL8 VREFP VREFN VDDD VSS heastep_cdac
+
+xcmp VTOP VCS strobe en_low_buf en_high_buf CMP VDDA VSS heastep_comparator
+
+* reference decoupling, 4 x 5.05 pF
+xdec1 VREFP VSS cap_cmim w=58u l=58u
+xdec2 VREFP VSS cap_cmim w=58u l=58u
+xdec3 VREFP VSS cap_cmim w=58u l=58u
+xdec4 VREFP VSS cap_cmim w=58u l=58u
+
+* VCMP decoupling, 4 x 5.05 pF: the replica switch's charge must split into a low
+* impedance as the input switch's does into VIN, or VCS keeps a pedestal of its own
+xcmpdec1 VCMP VSS cap_cmim w=58u l=58u
+xcmpdec2 VCMP VSS cap_cmim w=58u l=58u
+xcmpdec3 VCMP VSS cap_cmim w=58u l=58u
+xcmpdec4 VCMP VSS cap_cmim w=58u l=58u
+
+* estimated wire loads
+xwclk clk_buf VSS cparasitic c=30f
+xwtrack track VSS cparasitic c=20f
+xwstrobe strobe VSS cparasitic c=20f
+xwenl en_low_buf VSS cparasitic c=15f
+xwenh en_high_buf VSS cparasitic c=15f
+xwcmp CMP VSS cparasitic c=10f
+xwref VREFP VSS cparasitic c=50f
+xwvcmp VCMP VSS cparasitic c=50f
+
+.ends heastep_core

@@ -1,0 +1,37 @@
+.subckt heastep_preamp INP INN OUTP OUTN ENL ENH VDDA VSS
+
+* bias replica
+* a long load-type pmos feeds the diode, so the tail current, and with it the load drop, follows the loads through supply and corner.
+* every enable kicks the bias node through the mirrors' gate-drain capacitance, so it carries a mim capacitor
+xrep bias VSS VDDA VDDA sg13_lv_pmos w=0.5u l=10u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xdiode bias bias VSS VSS sg13_lv_nmos w=0.5u l=1u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xdecap bias VSS cap_cmim w=30u l=30u
+
+* tail sources, 12 and 48 times the diode
+* the switches sit on the drain side so the mirror gates stay biased and the tail is ready at once
+xtl taill bias VSS VSS sg13_lv_nmos w=6u l=1u ng=12 as=1.19p ad=1.19p ps=11.8u pd=11.8u
+xswl tail ENL taill VSS sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xth tailh bias VSS VSS sg13_lv_nmos w=24u l=1u ng=48 as=4.25p ad=4.25p ps=42.0u pd=42.0u
+xswh tail ENH tailh VSS sg13_lv_nmos w=6u l=0.13u as=2.04p ad=2.04p ps=12.68u pd=12.68u
+
+* input pair
+* wide and in weak inversion for gain, 18 um2 a side for matching
+xinp1 OUTN INP tail VSS sg13_lv_nmos w=9u l=0.5u as=3.06p ad=3.06p ps=18.68u pd=18.68u
+xinp2 OUTN INP tail VSS sg13_lv_nmos w=9u l=0.5u as=3.06p ad=3.06p ps=18.68u pd=18.68u
+xinp3 OUTN INP tail VSS sg13_lv_nmos w=9u l=0.5u as=3.06p ad=3.06p ps=18.68u pd=18.68u
+xinp4 OUTN INP tail VSS sg13_lv_nmos w=9u l=0.5u as=3.06p ad=3.06p ps=18.68u pd=18.68u
+xinn1 OUTP INN tail VSS sg13_lv_nmos w=9u l=0.5u as=3.06p ad=3.06p ps=18.68u pd=18.68u
+xinn2 OUTP INN tail VSS sg13_lv_nmos w=9u l=0.5u as=3.06p ad=3.06p ps=18.68u pd=18.68u
+xinn3 OUTP INN tail VSS sg13_lv_nmos w=9u l=0.5u as=3.06p ad=3.06p ps=18.68u pd=18.68u
+xinn4 OUTP INN tail VSS sg13_lv_nmos w=9u l=0.5u as=3.06p ad=3.06p ps=18.68u pd=18.68u
+
+* low-gain loads, always on
+* sized for an output common mode near 0.85 V at one fifth of the current
+xlln OUTN VSS VDDA VDDA sg13_lv_pmos w=0.45u l=1u as=0.153p ad=0.153p ps=1.58u pd=1.58u
+xllp OUTP VSS VDDA VDDA sg13_lv_pmos w=0.45u l=1u as=0.153p ad=0.153p ps=1.58u pd=1.58u
+
+* high-gain loads, added in parallel
+xinvh enhb ENH VDDA VSS sg13g2_inv_1
+xlhn OUTN enhb VDDA VDDA sg13_lv_pmos w=1.8u l=1u as=0.612p ad=0.612p ps=4.28u pd=4.28u
+xlhp OUTP enhb VDDA VDDA sg13_lv_pmos w=1.8u l=1u as=0.612p ad=0.612p ps=4.28u pd=4.28u
+.ends heastep_preamp

@@ -1,0 +1,168 @@
+`timescale 1ns / 1ps
+
+module tb_heastep_sequencer;
+
+
+    logic       clk = 1'b0;
+    logic       rst_n = 1'b0;
+    logic       en = 1'b0;
+    logic       force_high = 1'b0;
+    logic       cmp = 1'b0;
+    logic       sample, en_low, en_high, strobe_en, done;
+    logic [8:1] dh, dl;
+    logic [9:1] b;
+
+    int passed = 0;
+    int failed = 0;
+    real x = 0.0;
+
+    heastep_sequencer dut (
+        .CLK(clk), .RST_N(rst_n), .EN(en), .FORCE_HIGH(force_high), .CMP(cmp),
+        .SAMPLE(sample), .EN_LOW(en_low), .EN_HIGH(en_high), .STROBE_EN(strobe_en),
+        .DH(dh), .DL(dl), .B(b), .DONE(done)
+    );
+
+    always #5 clk = ~clk;
+
+    task automatic check(input bit condition, input string what);
+        if (condition) passed++;
+        else begin
+            failed++;
+            $display("FAIL at %0t: %s", $time, what);
+        end
+    endtask
+
+    function automatic int weight(input int k);
+        case (k)
+            1: return 124;
+            2: return 64;
+            3: return 32;
+            4: return 16;
+            5: return 8;
+            6, 7: return 4;
+            8: return 2;
+            default: return 1;
+        endcase
+    endfunction
+
+    // the edge that ends phase 0 (SAMPLE still high before it)
+    task automatic end_of_track();
+        forever begin
+            @(posedge clk);
+            if (sample) break;
+        end
+    endtask
+
+    // the array's level in LSB above VCMP, from the halves that have moved
+    function automatic real level();
+        real sum = 0.0;
+        for (int k = 1; k <= 8; k++) begin
+            if (dh[k]) sum += weight(k) / 2.0;
+            if (dl[k]) sum -= weight(k) / 2.0;
+        end
+        return sum;
+    endfunction
+
+    // model comparator: decides at the falling edge while the strobe is enabled
+    always @(negedge clk) if (strobe_en) cmp <= (x - level() > 0.0);
+
+    function automatic int code_of(logic [9:1] bits);
+        int sum = 0;
+        for (int k = 1; k <= 9; k++) if (bits[k]) sum += weight(k);
+        return sum;
+    endfunction
+
+    // outputs are never unknown once reset has been applied
+    always @(posedge clk) begin
+        #1;
+        if (rst_n !== 1'bx && $time > 2) begin
+            if ($isunknown({sample, en_low, en_high, strobe_en, dh, dl, b, done})) begin
+                failed++;
+                $display("FAIL at %0t: unknown output %b %b %b %b %b %b %b %b", $time, sample, en_low, en_high, strobe_en, dh, dl, b, done);
+                $fatal(1, "unknown output after reset");
+            end
+        end
+    end
+
+    // phase outputs, every cycle
+    int phase_count = -1;
+    always @(posedge clk) begin
+        #1;
+        if (rst_n && en) begin
+            if (sample) begin
+                check(!strobe_en && !en_low && !en_high && dh == 0 && dl == 0, "phase 0 outputs");
+                phase_count = 0;
+            end else if (phase_count >= 0 && phase_count < 9) begin
+                phase_count++;
+                check(strobe_en && en_low, "compare phase enables");
+                check(en_high == (force_high || phase_count >= 6), $sformatf("gain of step %0d", phase_count));
+                check((dh & dl) == 0, "a capacitor moved both halves");
+            end
+        end
+        if (!rst_n || !en) begin
+            check(!sample && !strobe_en && !en_low && !en_high && dh == 0 && dl == 0 && !done, "parked outputs");
+            phase_count = -1;
+        end
+    end
+
+    initial begin
+        repeat (3) @(posedge clk);
+        #2 rst_n = 1'b1;
+        repeat (4) @(posedge clk);
+        check(!sample, "parked with SAMPLE low while EN is low");
+        #2 en = 1'b1;
+
+        // warm-up conversion reports nothing, the next ones report their codes
+        x = 0.3;
+        end_of_track();
+        end_of_track();
+        check(!done, "warm-up conversion reported DONE");
+        repeat (9) @(posedge clk);
+        #1 check(done, "first conversion after the warm-up reports DONE");
+        check(code_of(b) == 128, $sformatf("x=0.3 code %0d", code_of(b)));
+
+        for (real value = -127.65; value < 128.0; value += 3.7) begin
+            x = value;
+            repeat (10) @(posedge clk);
+            #1 check(done && code_of(b) == $floor(value) + 128,
+                     $sformatf("x=%0.2f code %0d", value, code_of(b)));
+        end
+
+        force_high = 1'b1;
+        x = -45.6;
+        repeat (20) @(posedge clk);
+        #1 check(done && code_of(b) == $floor(-45.6) + 128, "code with FORCE_HIGH");
+        force_high = 1'b0;
+
+        // EN low parks at once; the first conversion afterwards is a warm-up again
+        @(negedge clk) en = 1'b0;
+        repeat (3) @(posedge clk);
+        @(negedge clk) en = 1'b1;
+        x = 77.2;
+        end_of_track();
+        repeat (9) @(posedge clk);
+        #1 check(!done, "warm-up after EN reported DONE");
+        repeat (10) @(posedge clk);
+        #1 check(done && code_of(b) == 205, $sformatf("x=77.2 code %0d after re-enable", code_of(b)));
+
+        // reset in the middle of a conversion parks as well
+        repeat (4) @(posedge clk);
+        #2 rst_n = 1'b0;
+        #1 check(!sample && !strobe_en && dh == 0 && dl == 0 && !done, "reset parks");
+        #20 rst_n = 1'b1;
+        x = -3.4;
+        end_of_track();
+        repeat (19) @(posedge clk);
+        #1 check(done && code_of(b) == 124, $sformatf("x=-3.4 code %0d after reset", code_of(b)));
+
+        $display("%0d passed, %0d failed", passed, failed);
+        if (failed != 0) $fatal(1, "sequencer bench failed");
+        $finish;
+    end
+
+    initial begin
+        #100000;
+        $fatal(1, "time-out");
+    end
+
+endmodule

@@ -1,0 +1,107 @@
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "scripts"))
+import convert_bench as bench  # noqa: E402
+import heastep_measure as measure  # noqa: E402
+
+PERIOD = 10e-9
+VDD = 1.2
+LSB = 3.21e-3
+
+
+def conversion_table(bits_list, volts, step=0.1e-9):
+    """A record as the deck writes it: DONE for each conversion after the warm-up, B held from DONE on."""
+    count = len(bits_list)
+    stop = bench.edge(bench.FIRST_EDGE + 10 * (count + 1), PERIOD) + PERIOD
+    time = np.arange(0, stop, step)
+    table = {"time": time, "v(vdda)": np.full_like(time, VDD), "v(done)": np.zeros_like(time),
+             "v(vin)": np.full_like(time, 0.65)}
+    for k in range(1, 10):
+        table[f"v(b{k})"] = np.zeros_like(time)
+    for c, (bits, vin) in enumerate(zip(bits_list, volts), start=1):
+        change = (10 * c - 1.5) * PERIOD
+        table["v(vin)"][time >= change] = vin
+        rise = bench.edge(bench.FIRST_EDGE + 10 * (c + 1), PERIOD) + 60e-12
+        table["v(done)"][(time >= rise) & (time < rise + PERIOD)] = VDD
+        for k, bit in enumerate(bits, start=1):
+            table[f"v(b{k})"][time >= rise] = bit * VDD
+    return table
+
+
+def test_input_levels_follow_the_measured_step():
+    volts = bench.input_volts(0.65, LSB)
+    named = {entry[0]: v for entry, v in zip(bench.INPUTS, volts)}
+    assert named["step1"] == pytest.approx(0.65 + 0.3 * LSB)
+    assert named["step2"] == pytest.approx(0.65 + 62.3 * LSB)
+    assert named["step5_low"] == pytest.approx(0.65 - 85.7 * LSB)
+    assert named["low_end"] == pytest.approx(0.25 + 2.3 * 0.8 / 256)
+    assert named["high_end"] == pytest.approx(1.05 - 2.3 * 0.8 / 256)
+
+
+def test_inputs_are_levels_of_their_steps():
+    levels = {1: {0.0}}
+    for step, weight in enumerate((124, 64, 32, 16), start=2):
+        levels[step] = {level + sign * weight / 2 for level in levels[step - 1] for sign in (1, -1)}
+    for name, kind, value, step in bench.INPUTS:
+        if kind == "level":
+            assert value in levels[step], name
+
+
+def test_step_margin_reads_before_the_strobe_of_that_step():
+    time = np.arange(0, 40 * PERIOD, 0.05e-9)
+    conversion, step = 2, 4
+    strobe = (bench.FIRST_EDGE + 1 + 10 * conversion + step) * PERIOD
+    # the differential is 0.9 LSB before this strobe and moves 8 LSB after it
+    diff = np.where(time < strobe, 0.9 * LSB, 0.9 * LSB - 8 * LSB)
+    diff[time < strobe - PERIOD / 2] = 40 * LSB
+    table = {"time": time, "v(xcore.vtop)": 0.65 + diff, "v(xcore.vcs)": np.full_like(time, 0.65)}
+    assert bench.step_margin(table, PERIOD, conversion, step) == pytest.approx(0.9 * LSB)
+    assert bench.step_margin(table, PERIOD, conversion, step + 1) == pytest.approx(-7.1 * LSB)
+
+
+def test_conversions_read_bits_and_input_in_order():
+    first = measure.search(40.3)
+    second = measure.search(-86.7)
+    table = conversion_table([first, second], [0.65 + 40.3 * LSB, 0.65 - 86.7 * LSB])
+    found = bench.conversions(table, PERIOD)
+    assert [bits for _, bits in found] == [first, second]
+    assert found[0][0] == pytest.approx(0.65 + 40.3 * LSB)
+    assert found[1][0] == pytest.approx(0.65 - 86.7 * LSB)
+    assert measure.decode(found[0][1]) == 168
+
+
+def test_charge_power_sign_and_scale():
+    time = np.arange(0, 200e-9, 1e-9)
+    table = {"time": time, "v(vdda)": np.full_like(time, VDD), "v(vrefp_src)": np.full_like(time, 0.875)}
+    # a source that delivers 10 uA has i = -10 uA, so its integrated charge falls
+    table["q_vdda"] = -10e-6 * time
+    table["q_vdds"] = -20e-6 * time
+    table["q_vddd"] = np.zeros_like(time)
+    table["q_vrefp"] = -4e-6 * time
+    power = bench.charge_power(table, 50e-9, 150e-9)
+    assert power["vdda"] == pytest.approx(12e-6)
+    assert power["vdds"] == pytest.approx(24e-6)
+    assert power["vddd"] == pytest.approx(0)
+    assert power["vrefp"] == pytest.approx(3.5e-6)
+
+
+def test_inputs_deck_changes_between_samples():
+    text = bench.inputs_deck(0.65, PERIOD, [0.65, 0.3, 0.9], None, 1e-6)
+    times = [float(line.split()[1]) for line in text.split("\n") if line.startswith("+ ") and len(line.split()) == 3]
+    for conversion in (1, 2):
+        change = (10 * conversion - 1.5) * PERIOD
+        assert change in [pytest.approx(t) for t in times]
+        previous_sample = bench.edge(bench.FIRST_EDGE + 1 + 10 * (conversion - 1), PERIOD)
+        track = (bench.FIRST_EDGE + 1 + 10 * conversion) * PERIOD
+        assert previous_sample < change < track - 100e-12
+    assert "vforce force 0 0" in text
+
+
+def test_environment_missing_fails(monkeypatch):
+    monkeypatch.delenv("SIGNOFF_DIR", raising=False)
+    with pytest.raises(bench.BenchError):
+        bench.environment()
