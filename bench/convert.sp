@@ -4,7 +4,7 @@ convert: whole converter on transistors, sequencer in d_cosim
 * inputs.spice (VIN, FORCE_HIGH and tstop) included ahead of it
 
 * rising CLK edge n at (n + 0.5)/fclk
-.param vrefp=0.875
+.param vrefp=0.897
 
 * supplies and references
 vvdda vdda 0 {vdd}

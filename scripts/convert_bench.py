@@ -38,6 +38,8 @@ INPUTS = (
 )
 BOUNDARY_OFFSET = 0.3
 PLACEMENT_LIMIT = 0.5
+PLACEMENT_SLACK = 0.12
+PLACEMENT_RUNS = 2
 SCALE_PROBE = 2.0
 
 # warm-up conversion 0 samples at edge 4; conversion c samples at edge 4 + 10c
@@ -153,8 +155,9 @@ def convert(env, folder):
 
     At the strobe of step k, VTOP - VCS is how far the input lies above that step's level, scaled by the
     preamplifier's feedback onto the floating inputs. The placement run converts the inputs at the design
-    step, and the step 1 input once more 2 LSB higher to measure that scale. The second run moves each
-    boundary input onto its level plus 0.3 LSB, and fails when an input then lies more than 0.5 LSB away.
+    step, and the step 1 input once more 2 LSB higher to measure that scale. The next run moves each
+    boundary input onto its level plus 0.3 LSB. Where one still lies off, a last run corrects it with the
+    scale seen between the two runs, and the bench fails when an input then lies more than 0.5 LSB away.
     """
     vcmp, period = float(env["vcmp"]), 1 / float(env["fclk"])
     count = len(INPUTS)
@@ -173,25 +176,39 @@ def convert(env, folder):
     scale = (step_margin(first, period, count + 1, 1) - step_margin(first, period, 2, 1)) / (placed[count][0] - placed[1][0])
     if not 0.5 < scale < 1.2:
         raise BenchError(f"VTOP - VCS moves {scale:.3f} V/V with the input at the strobe")
-    levels = []
-    for conversion, ((name, kind, _, step), (vin, _)) in enumerate(zip(INPUTS, placed), start=1):
-        if kind == "level":
-            levels.append(vin - step_margin(first, period, conversion, step) / scale + BOUNDARY_OFFSET * lsb)
-        else:
-            levels.append(vin)
+    boundary = [conversion for conversion, entry in enumerate(INPUTS, start=1) if entry[1] == "level"]
+    steps = {conversion: INPUTS[conversion - 1][3] for conversion in boundary}
+    volts = [vin for vin, _ in placed[:count]]
+    margins = {conversion: step_margin(first, period, conversion, steps[conversion]) for conversion in boundary}
+    scales = dict.fromkeys(boundary, scale)
 
-    table = run(folder / "inputs", env, inputs_deck(vcmp, period, [vcmp] + levels, None, stop))
-    results = conversions(table, period)
-    if len(results) != count:
-        raise BenchError(f"{len(results)} conversions reported DONE, {count} expected")
+    runs = 0
+    while True:
+        runs += 1
+        for conversion in boundary:
+            volts[conversion - 1] += BOUNDARY_OFFSET * lsb - margins[conversion] / scales[conversion]
+        table = run(folder / f"inputs{runs}", env, inputs_deck(vcmp, period, [vcmp] + volts, None, stop))
+        results = conversions(table, period)
+        if len(results) != count:
+            raise BenchError(f"{len(results)} conversions reported DONE, {count} expected")
+        moved = {conversion: step_margin(table, period, conversion, steps[conversion]) for conversion in boundary}
+        distances = {conversion: moved[conversion] / scales[conversion] / lsb for conversion in boundary}
+        if runs == PLACEMENT_RUNS or all(abs(d - BOUNDARY_OFFSET) <= PLACEMENT_SLACK for d in distances.values()):
+            break
+        for conversion in boundary:
+            shift = results[conversion - 1][0] - placed[conversion - 1][0]
+            if abs(shift) > 0.05 * lsb:
+                scales[conversion] = (moved[conversion] - margins[conversion]) / shift
+            placed[conversion - 1] = results[conversion - 1]
+            margins[conversion] = moved[conversion]
+            volts[conversion - 1] = results[conversion - 1][0]
 
-    report = {"lsb_mv": lsb * 1e3, "strobe_scale": scale}
-    for conversion, (name, kind, _, step) in enumerate(INPUTS, start=1):
-        if kind == "level":
-            distance = step_margin(table, period, conversion, step) / scale / lsb
-            report[f"margin_{name}_lsb"] = distance
-            if abs(distance) > PLACEMENT_LIMIT:
-                raise BenchError(f"input {name} lies {distance:.2f} LSB from the level of step {step}")
+    report = {"lsb_mv": lsb * 1e3, "strobe_scale": scale, "placement_runs": runs}
+    for conversion in boundary:
+        name, step = INPUTS[conversion - 1][0], steps[conversion]
+        report[f"margin_{name}_lsb"] = distances[conversion]
+        if abs(distances[conversion]) > PLACEMENT_LIMIT:
+            raise BenchError(f"input {name} lies {distances[conversion]:.2f} LSB from the level of step {step}")
     codes = [measure.decode(bits) for _, bits in results]
     errors, gain, offset = measure.code_errors([vin for vin, _ in results], codes)
     for (name, _, _, _), code, error in zip(INPUTS, codes, errors):

@@ -51,7 +51,7 @@ def netlist():
         wn = width(half, largest, NMOS_W_MAX, NMOS_W_MIN)
         wp = width(half, largest, PMOS_W_MAX, PMOS_W_MIN)
         lines.append(f"* capacitor {k}: {weight} units, halves of {half}")
-        lines.append(f"* switches sized for tau under 0.5 ns on {half} units; pmos wider for its 0.87 V drive")
+        lines.append(f"* switches sized for tau under 0.5 ns on {half} units; pmos wider for its 0.9 V drive from VREFP")
         lines.append(f"xdrh{k} gh{k} DH{k} VDDD VSS sg13g2_buf_2")
         lines.append(f"xdrl{k} gl{k} DL{k} VDDD VSS sg13g2_inv_2")
         for side, gate in (("h", f"gh{k}"), ("l", f"gl{k}")):

@@ -13,3 +13,39 @@ A deck that ran a short calibration transient, changed the input levels with `al
 ## d_cosim vector order and output delay
 
 The sequencer first ran with its ports scrambled: d_cosim maps the first node of each bracket to the most significant bit of the Verilog vector, so the wrapper's vectors are now listed with CLK and SAMPLE as their top bits. Its outputs also came 1 ns late, because d_cosim's `delay` defaults to 1 ns. The model now sets 10 ps.
+
+## Preamplifier bias node kicked by the tail switches
+
+The first tail mirror was 120 um wide with no decoupling. Switching its drains from 0 V moved their triode channel charge onto the bias node, which rose by 42 mV. The tail then ran at about 136 uA instead of 100 uA, the preamplifier outputs fell to 0.18 V, and the latch never decided. The mirror now has 0.5 um fingers and a 1.35 pF MIM capacitor on the bias node, so the kick is about 10 mV.
+
+## Offset that followed the held decision
+
+The StrongARM outputs first drove the NAND set-reset latch directly, so their loads depended on the stored CMP. This gave a systematic offset of -0.33 LSB in high gain and -0.57 LSB in low gain. Each output now drives a kit inverter into a NOR set-reset latch, and the offset is 0.02 LSB.
+
+## Preamplifier loads too weak
+
+Triode loads of 0.2 um to 0.5 um width pushed the outputs to 0.1 V to 0.6 V. Loads of L = 1 um, fed by the same replica, hold the output common mode at 0.81 V to 0.89 V over the three corners. Low gain alone switches off part of the load, because with a single load the low-gain common mode sat near 1.13 V.
+
+## Offset search unresolved at ss_cold
+
+Comparisons near the threshold had not resolved 1.5 ns after the strobe at ss_cold, and the offset bench printed nothing. Each trial now runs 4 ns past the strobe.
+
+## Slow boost start at ss_cold
+
+The thick-oxide gate-connect PMOS, with |Vgs| equal to VDD, was barely on at ss_cold, and the switch gate rose only after 3.5 ns of the 5 ns track phase. A thin-oxide transmission gate on the logic phases now charges the boost capacitor's bottom plate to VIN at once, and the gate connect is wider.
+
+## Sampling instant moved with the input
+
+With the bottom plate grounded at the edge while a boosted input device was still on, the switch gate followed the top plate down, and the turn-off instant moved by 243 ps over the range at ss_cold. The boosted input device was removed and the bottom plate floats at the edge. The instant now moves 6 ps to 9 ps.
+
+## Switch gate kicked at the hold and track edges
+
+The gate connect's own gate edge lifted the switch gate by 0.2 V at the hold edge (Vgs 1.2 V at ss_cold), and at the tracking edge the pull-down and gate-connect edges pulled it below ground (gate-drain 1.225 V). The gate connect now switches on a delayed phase, and a second, smaller pull-down on a later phase holds the gate until the connect is on.
+
+## Pedestal residual of the VCMP sampler
+
+Sampled alone, VCS fell by 11 mV to 18 mV against 6 mV to 13 mV for VTOP, which left a residual of 2 LSB to 2.7 LSB. VIN's 50 ohm source takes half of the switch charge, while behind VCMP's 1 kohm nearly all of it stays on VCS. The switch was narrowed from 18 um to 14 um and VCMP got 20 pF of decoupling inside the core. The residual is now 1.36 LSB at tt and 1.52 LSB at ff_hot (sampled bench, schematic), against the 1.5 LSB budget.
+
+## Boundary inputs off their levels
+
+Boundary inputs placed with a measured DAC step still missed their levels by up to 0.8 LSB. At the strobe the preamplifier's feedback onto the floating inputs scales VTOP - VCS to about 0.85 of the input difference, and the large early moves run through a region where the input capacitance differs. The convert bench now converts the step 1 input a second time 2 LSB higher to measure that scale, and places each input from the VTOP - VCS seen at its own step's strobe.
