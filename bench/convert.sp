@@ -4,7 +4,8 @@ convert: whole converter on transistors, sequencer in d_cosim
 * inputs.spice (VIN, FORCE_HIGH and tstop) included ahead of it
 
 * rising CLK edge n at (n + 0.5)/fclk
-.param vrefp=0.897
+* VREFP sets the range, 0.831 V at tt with the comparator's input capacitance on VTOP and VCS
+.param vrefp=0.91
 
 * supplies and references
 vvdda vdda 0 {vdd}

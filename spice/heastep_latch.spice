@@ -1,14 +1,18 @@
 .subckt heastep_latch INP INN CLK CMP VALID VDDA VSS
 
 * strongarm core
-* the input pair is long for its matching, the regenerative pairs are minimum length for speed
+* The latch's offset reaches the input divided by the preamplifier's gain of about 7, and it
+* differs between the gain modes, so it sets the offset step: every pair is sized for matching
+* as far as the 3 ns decision time and the energy ratio allow.
 xtail tail CLK VSS VSS sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xinp dinp INP tail VSS sg13_lv_nmos w=3u l=0.8u as=1.02p ad=1.02p ps=6.68u pd=6.68u
-xinn dinn INN tail VSS sg13_lv_nmos w=3u l=0.8u as=1.02p ad=1.02p ps=6.68u pd=6.68u
-xcnp setb rstb dinp VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xcnn rstb setb dinn VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xcpp setb rstb VDDA VDDA sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xcpn rstb setb VDDA VDDA sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* input pair 4u by 1u, 4 um2 a side
+xinp dinp INP tail VSS sg13_lv_nmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xinn dinn INN tail VSS sg13_lv_nmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+* regenerative pairs at 0.2 um, more than twice the area of minimum length at a small loss of speed
+xcnp setb rstb dinp VSS sg13_lv_nmos w=1.5u l=0.2u as=0.51p ad=0.51p ps=3.68u pd=3.68u
+xcnn rstb setb dinn VSS sg13_lv_nmos w=1.5u l=0.2u as=0.51p ad=0.51p ps=3.68u pd=3.68u
+xcpp setb rstb VDDA VDDA sg13_lv_pmos w=1u l=0.2u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xcpn rstb setb VDDA VDDA sg13_lv_pmos w=1u l=0.2u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * reset
 xrop setb CLK VDDA VDDA sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u

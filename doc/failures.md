@@ -49,3 +49,15 @@ Sampled alone, VCS fell by 11 mV to 18 mV against 6 mV to 13 mV for VTOP, which 
 ## Boundary inputs off their levels
 
 Boundary inputs placed with a measured DAC step still missed their levels by up to 0.8 LSB. At the strobe the preamplifier's feedback onto the floating inputs scales VTOP - VCS to about 0.85 of the input difference, and the large early moves run through a region where the input capacitance differs. The convert bench now converts the step 1 input a second time 2 LSB higher to measure that scale, and places each input from the VTOP - VCS seen at its own step's strobe.
+
+## Comparator offsets over their budgets
+
+With an input pair of 18 um2 a side, low-gain loads of 0.45 um by 1 um and a latch whose regenerative pairs were minimum length, 30 mismatch samples of the offset bench (signoff sim on the schematic, 2026-12-24) gave a 3 sigma high-gain offset of 1.71 LSB at tt and 1.99 LSB at ss_cold, and a 3 sigma offset step of 0.88 LSB at tt and 1.45 LSB at ss_cold, against 1.5 LSB and 1.2 LSB. The kit's threshold mismatch of 3.9 mV um gives the input pair alone about 0.4 LSB of sigma, common to both modes. The low-gain offset (sigma 0.75 LSB at tt) exceeded the high-gain one (0.56 LSB), which points to the latch, divided by a preamplifier gain that is smaller in low gain at the strobe. The input pair is now 36 um2 a side (L = 1 um), the low-gain loads are 0.9 um by 2 um, the latch's input pair is 4 um by 1 um and its regenerative pairs are at L = 0.2 um. The offset bench then gives 1.24, 1.33 and 1.37 LSB for the high-gain offset and 0.67, 1.03 and 0.81 LSB for the step at tt, ss_cold and ff_hot, and the decision time at tt goes from 0.51 ns to 0.56 ns.
+
+## Pedestal residual from VCMP's dip
+
+After the switch was narrowed and VCMP got 20 pF of MIM decoupling, the residual was still 1.35, 0.87 and 0.42 LSB at 0.25 V, 0.65 V and 1.05 V at tt and 1.52 LSB at ff_hot (sampled bench, signoff sim on the schematic, 2026-12-24). The part common to all three, about 0.9 LSB, was not charge injection. VCMP itself stood 3 mV below its source at the end of each track phase, because restoring VCS and forming the replica's channel draw about 60 fC from VCMP in a few nanoseconds, and behind 1 kohm that charge comes from the decoupling. A smaller boost capacitor in the replica changed the dip by under 0.3 mV, which ruled out the bootstrap's own charge. Four NMOS capacitors of 11.5 pF, placed under the MIM decoupling, now hold the dip near 1 mV, and the residual is 0.80, 0.35 and -0.09 LSB at tt and at most 0.93 LSB at ff_hot in the same kind of run.
+
+## Range below its window after the input pair grew
+
+With the larger input pair, the convert bench at tt measured a range of 0.819 V with VREFP at 0.897 V, under the 0.82 V to 0.84 V window, and the mid-scale input at VCMP + 17.4 LSB of 3.125 mV then fell 0.02 LSB from a transition and read one code off the fitted line. The pair's gate capacitance adds to the top-plate parasitic of VTOP and of VCS alike, so the DAC's share of the top plate fell by 1.6%. VREFP is now 0.91 V.
