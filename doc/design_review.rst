@@ -1,7 +1,7 @@
 Design review
 =============
 
-Each finding against the plan is listed with the case that fails without its fix, its severity, the fix or the reason for none, and the run or test that covers it. R1 to R10 come from the first review of the architecture. S1 to S3 come from a second review of the plan and the specification, made by reading, and were checked here against the circuits as built. A run marked "not made" exists as a bench or row but has not produced the figure yet.
+Each finding against the plan is listed with the case that fails without its fix, its severity, the fix or the reason for none, and the run or test that covers it. R1 to R10 come from the first review of the architecture. S1 to S3 come from a second review of the plan and the specification, made by reading, and were checked here against the circuits as built. Unless a row says otherwise, its runs were made in the clean-clone CI run of 2026-12-25 on the schematic, whose figures the README's results table gives. A run marked "not made" exists as a bench or row but has not produced the figure yet.
 
 .. list-table::
    :header-rows: 1
@@ -16,12 +16,12 @@ Each finding against the plan is listed with the case that fails without its fix
      - The top-plate switch's channel charge (18 fC to 55 fC on 1.38 pF) lowers VTOP by 4 to 12 LSB, so the input at 0.25 V + 2.3 LSB reads code 0 on a range of 0.80 V to 0.82 V.
      - serious
      - A replica bootstrapped switch samples VCMP onto VCS, matched to VTOP, at the same edge; the comparator compares VTOP with VCS. The range is 0.82 V to 0.84 V.
-     - sampled bench, pedestal residual at 0.25 V, 0.65 V and 1.05 V (row pedestal_residual); convert bench, end inputs 2.3 LSB inside the range (rows function_tt and code_error).
+     - sampled bench, pedestal residual at 0.25 V, 0.65 V and 1.05 V (row pedestal_residual); convert bench, end inputs 2.3 LSB inside the range (rows function_tt and code_error). The worst residual was 0.93 LSB at ff_hot, and the end inputs read codes 6 to 7 and 248 to 250.
    * - R2
      - VTOP floats while VCMP is held through 1 kohm, so the preamplifier's kick stays on VTOP alone and moves the mode step and the 127/128 transition by 0.1 LSB to 0.7 LSB.
      - serious
      - The floating, matched VCS of R1 makes the kick common mode. The offset and decision benches hold both inputs floating on matched capacitors and move them through a coupling capacitor.
-     - offset bench and decision bench, both inputs floating; the model's agreement row (not built).
+     - offset bench and decision bench, both inputs floating (made); the model's agreement row (not built, not made).
    * - R3
      - With I_L a quarter of the current, the latch at a quarter of a high-gain step and a 5 uA bias, the energy ratio is 0.70 instead of 0.6.
      - serious
@@ -36,44 +36,44 @@ Each finding against the plan is listed with the case that fails without its fix
      - The distance from a fitted line prints 0.25 LSB to 0.91 LSB for an ideal converter.
      - moderate
      - Each input's error is the integer distance between its code and an ideal quantizer with the fitted gain and offset.
-     - tests/test_measure.py (ideal quantizer 0, misses of one and two codes, worst in both orders, bad input fails).
+     - tests/test_measure.py (ideal quantizer 0, misses of one and two codes, worst in both orders, bad input fails), run by make test.
    * - R6
      - A resistor-set tail current is 0.64 times typical at ss_cold and 1.9 times at ff_hot, so the input pair leaves saturation at ff_hot.
      - moderate
      - Replica bias: a load-type triode PMOS into a diode-connected NMOS, so the load drop tracks the load.
-     - preamplifier operating point in both modes at tt, ss_cold and ff_hot (block runs outside CI).
+     - ad-hoc ngspice runs of the preamplifier's operating point in both modes at tt, ss_cold and ff_hot while it was sized; no committed bench keeps them, so no run in CI covers this finding directly.
    * - R7
      - With the thin-oxide switch on, its gate to bulk reaches about 2.2 V at ff_hot.
      - moderate
      - The rule is gate-source and gate-drain within VDD in every phase. Devices whose terminals span the boost are sg13_hv.
-     - sampled bench, worst gate-source and gate-drain voltage of the sampler's devices.
+     - sampled bench, worst gate-source and gate-drain voltage of the sampler's devices. The figures are printed, and no row gates them.
    * - R8
      - At 120 MHz the control path leaves 3.85 ns of the half-cycle against a 4 ns settling allowance.
      - moderate
      - DAC and preamplifier settle within 3.3 ns of the CLK edge.
-     - convert at 120 MHz (stretch row code_error_12msps); decision bench.
+     - convert at 120 MHz (stretch row code_error_12msps, which gates nothing); decision bench (row decision_time).
    * - R9
      - A pedestal or offset of several LSB moves the real levels away from the boundaries, so no low-gain decision need differ from the high-gain one.
      - moderate
      - R1 cuts the shift, and the convert bench prints corrections.
-     - convert bench, corrections at each corner.
+     - convert bench, corrections at each corner. It printed 0 at tt and ss_cold and 3 at ff_hot at 10 MS/s, so the redundancy acted at ff_hot.
    * - R10
      - The CPU budget left out the 12 MS/s, energy, model-search and fault runs.
      - minor
      - Recounted at about 95 core-minutes.
-     - the CI log's total time.
+     - the CI log's total time, about 24 minutes on 8 cores with 1295 s in the rows; it is not held to a budget.
    * - S1
      - The boundary inputs were placed in LSB of 3.125 mV while the DAC steps in range/256 (3.24 mV at 0.83 V), so step 4's input at +110 lay about 4 LSB from its level, outside the 2 LSB window, and the row could not see the redundancy act.
      - serious
      - The convert bench measures the DAC step at the corner from the warm-up conversion, places every boundary input 0.3 LSB above its level in that step, and fails when an input lies more than 0.5 LSB from its level.
-     - convert bench (scripts/convert_bench.py); tests/test_convert_bench.py.
+     - convert bench (scripts/convert_bench.py), whose inputs lay 0.26 LSB to 0.39 LSB above their levels at every corner; tests/test_convert_bench.py.
    * - S2
      - The plan did not define idle and reset. A sequencer that parks with SAMPLE high leaves the boost capacitor uncharged after power-up or a long idle, and the first conversion samples through a switch without boost.
      - serious
      - The sequencer parks with SAMPLE low in reset and while EN is low, so the boost capacitor charges while idle, and suppresses DONE for the first conversion after EN rises.
-     - tests/rtl/tb_heastep_sequencer.sv (parking, warm-up without DONE, reset); convert bench, whose first reported conversion follows power-up.
+     - tests/rtl/tb_heastep_sequencer.sv (parking, warm-up without DONE, reset); convert bench, whose first reported conversion follows power-up. A long idle is not simulated at transistor level; the boost capacitor is recharged in every cycle while parked.
    * - S3
      - No row held the offsets on which the windows and the range margin depend: a 3 sigma offset step of 2.9 LSB passes the locked 3 LSB row, and the high-gain offset had no budget.
      - moderate
      - The offset bench prints the high-gain offset as well, and the project adds rows at every corner: 3 sigma offset step at most 1.2 LSB and 3 sigma high-gain offset at most 1.5 LSB.
-     - offset bench, rows offset_step_budget and offset_high.
+     - offset bench, rows offset_step_budget and offset_high, both met at tt, ss_cold and ff_hot after the comparator was resized (doc/failures.md).

@@ -20,10 +20,25 @@ The analog blocks are hand-written SPICE on the kit's devices. The sequencer is 
 
 ## Results
 
-Figures from the schematic (no layout is drawn yet). Each names the run that made it.
+Figures from the schematic (no layout is drawn yet). All come from one run, `.ci/run` on a clean clone of commit 4f7e58f on 2026-12-25, which ran `signoff run signoff/heastep.toml` at tt, ss_cold and ff_hot and ended with SIGNOFF OPEN. The worst corner is given with each figure.
 
-| Row | Limit | Figure | Run |
-|---|---|---|---|
+| Row | Limit | Figure |
+|---|---|---|
+| function_tt | at most 1 LSB | 0 LSB at tt |
+| code_error | at most 1 LSB | 1 LSB at ff_hot, 0 LSB at tt and ss_cold |
+| code_error_12msps (stretch) | at most 1 LSB | 1 LSB at ss_cold and ff_hot, 0 LSB at tt |
+| decision_time | at most 3 ns | 0.84 ns at ss_cold |
+| offset_step, 3 sigma of 30 samples | within 3 LSB | -1.03 LSB at ss_cold |
+| offset_step_budget (project) | within 1.2 LSB | -1.03 LSB at ss_cold |
+| offset_high (project), 3 sigma of 30 samples | within 1.5 LSB | 1.37 LSB at ff_hot |
+| sfdr_sampled | at least 55 dB | 67.9 dB at ss_cold |
+| pedestal_residual (project) | at most 1.5 LSB | 0.93 LSB at ff_hot |
+| energy_ratio | at most 0.70 | 0.654 at tt |
+| power | at most 250 uW | 81.6 uW at tt |
+| model_sndr, model_sndr_47, model_agreement | | not built |
+| logic_bench, flow_violations, flow_slack | | not built |
+
+The one-code errors are single inputs. At ff_hot the mid-scale input, VCMP + 17.4 LSB of 3.125 mV, lies 0.11 LSB of the converter's own step from a transition. At ss_cold with the 120 MHz clock the input 2.3 LSB above 0.25 V reads one code off. The same run's convert bench printed a range of 0.835 V, 0.831 V and 0.825 V at ss_cold, tt and ff_hot with VREFP at 0.91 V, and 0, 3 and 0 corrections at 10 MS/s at tt, ff_hot and ss_cold.
 
 ## Files
 
