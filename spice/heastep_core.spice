@@ -36,7 +36,7 @@ xcmpdec3 VCMP VSS cap_cmim w=58u l=58u
 xcmpdec4 VCMP VSS cap_cmim w=58u l=58u
 * Each track phase draws about 60 fC from VCMP to restore VCS and form the replica's
 * channel, and behind 1 kohm that left VCMP 3 mV low at the sampling edge with the MIM alone.
-* nmos capacitors under the MIM, 11.5 pF each at 0.65 V, cut the dip to about 1 mV
+* nmos capacitors under the MIM, 11.5 pF each at 0.65 V, cut the dip by about 1.6 mV
 xcmpmos1 VSS VCMP VSS VSS sg13_lv_nmos w=100u l=10u ng=10 as=18.7p ad=18.7p ps=112u pd=112u
 xcmpmos2 VSS VCMP VSS VSS sg13_lv_nmos w=100u l=10u ng=10 as=18.7p ad=18.7p ps=112u pd=112u
 xcmpmos3 VSS VCMP VSS VSS sg13_lv_nmos w=100u l=10u ng=10 as=18.7p ad=18.7p ps=112u pd=112u

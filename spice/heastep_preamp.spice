@@ -16,7 +16,7 @@ xswh tail ENH tailh VSS sg13_lv_nmos w=6u l=0.13u as=2.04p ad=2.04p ps=12.68u pd
 
 * input pair
 * wide for gain in weak to moderate inversion, 36 um2 a side: 3 sigma of the pair's offset
-* near 0.9 LSB, half the range margin, with room for the loads and the latch
+* near 0.9 LSB against the 1.5 LSB high-gain budget, with room for the loads and the latch
 xinp1 OUTN INP tail VSS sg13_lv_nmos w=9u l=1u as=3.06p ad=3.06p ps=18.68u pd=18.68u
 xinp2 OUTN INP tail VSS sg13_lv_nmos w=9u l=1u as=3.06p ad=3.06p ps=18.68u pd=18.68u
 xinp3 OUTN INP tail VSS sg13_lv_nmos w=9u l=1u as=3.06p ad=3.06p ps=18.68u pd=18.68u
@@ -28,7 +28,7 @@ xinn4 OUTP INN tail VSS sg13_lv_nmos w=9u l=1u as=3.06p ad=3.06p ps=18.68u pd=18
 
 * low-gain loads, always on
 * sized for an output common mode near 0.85 V at one fifth of the current; 0.9u by 2u
-* rather than 0.45u by 1u, so their mismatch adds under 0.1 LSB in low gain
+* rather than 0.45u by 1u, so their mismatch adds an estimated 0.1 LSB or less in low gain
 xlln OUTN VSS VDDA VDDA sg13_lv_pmos w=0.9u l=2u as=0.306p ad=0.306p ps=2.48u pd=2.48u
 xllp OUTP VSS VDDA VDDA sg13_lv_pmos w=0.9u l=2u as=0.306p ad=0.306p ps=2.48u pd=2.48u
 

@@ -56,7 +56,7 @@ With an input pair of 18 um2 a side, low-gain loads of 0.45 um by 1 um and a lat
 
 ## Pedestal residual from VCMP's dip
 
-After the switch was narrowed and VCMP got 20 pF of MIM decoupling, the residual was still 1.35, 0.87 and 0.42 LSB at 0.25 V, 0.65 V and 1.05 V at tt and 1.52 LSB at ff_hot (sampled bench, signoff sim on the schematic, 2026-12-24). The part common to all three, about 0.9 LSB, was not charge injection. VCMP itself stood 3 mV below its source at the end of each track phase, because restoring VCS and forming the replica's channel draw about 60 fC from VCMP in a few nanoseconds, and behind 1 kohm that charge comes from the decoupling. A smaller boost capacitor in the replica changed the dip by under 0.3 mV, which ruled out the bootstrap's own charge. Four NMOS capacitors of 11.5 pF, placed under the MIM decoupling, now hold the dip near 1 mV, and the residual is 0.80, 0.35 and -0.09 LSB at tt and at most 0.93 LSB at ff_hot in the same kind of run.
+After the switch was narrowed and VCMP got 20 pF of MIM decoupling, the residual was still 1.35, 0.87 and 0.42 LSB at 0.25 V, 0.65 V and 1.05 V at tt and 1.52 LSB at ff_hot (sampled bench, signoff sim on the schematic, 2026-12-24). The part common to all three, about 0.9 LSB, was not charge injection. VCMP itself stood 3 mV below its source at the end of each track phase, because restoring VCS and forming the replica's channel draw about 60 fC from VCMP in a few nanoseconds, and behind 1 kohm that charge comes from the decoupling. A smaller boost capacitor in the replica changed the dip by under 0.3 mV, which ruled out the bootstrap's own charge. Four NMOS capacitors of 11.5 pF, placed under the MIM decoupling, cut the dip by about 1.6 mV, and the residual is 0.80, 0.35 and -0.09 LSB at tt and at most 0.93 LSB at ff_hot in the same kind of run.
 
 ## Range below its window after the input pair grew
 
