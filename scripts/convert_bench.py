@@ -2,7 +2,8 @@
 """Drive bench/convert.sp: the convert and energy benches of the whole converter.
 
 d_cosim loads the sequencer once per ngspice process, so every transient here is a
-process of its own: convert runs the ten inputs twice (placement, then measurement),
+process of its own: convert runs the ten inputs two or three times (placement, then
+measurement, and a second measurement where an input still lies off its level),
 energy runs them normally and then with FORCE_HIGH in one transient.
 """
 
@@ -199,6 +200,9 @@ def convert(env, folder):
             shift = results[conversion - 1][0] - placed[conversion - 1][0]
             if abs(shift) > 0.05 * lsb:
                 scales[conversion] = (moved[conversion] - margins[conversion]) / shift
+                if not 0.5 < scales[conversion] < 1.2:
+                    raise BenchError(f"input {INPUTS[conversion - 1][0]}: VTOP - VCS at the strobe of step "
+                                     f"{steps[conversion]} moves {scales[conversion]:.3f} V/V with the input")
             placed[conversion - 1] = results[conversion - 1]
             margins[conversion] = moved[conversion]
             volts[conversion - 1] = results[conversion - 1][0]

@@ -105,3 +105,72 @@ def test_environment_missing_fails(monkeypatch):
     monkeypatch.delenv("SIGNOFF_DIR", raising=False)
     with pytest.raises(bench.BenchError):
         bench.environment()
+
+
+class FakeConverter:
+    """An ideal split-array converter whose VTOP - VCS at the strobe of step k is scale(k) times the input's
+    distance from that step's level, plus a fixed error on the inputs of one step where given."""
+
+    def __init__(self, lsb, scale, stuck_step=None):
+        self.lsb, self.scale, self.stuck_step = lsb, scale, stuck_step
+        self.runs = 0
+
+    def table(self, levels):
+        self.runs += 1
+        vcmp = levels[0]
+        volts = levels[1:]
+        table = conversion_table([measure.search((v - vcmp) / self.lsb) for v in volts], volts)
+        time = table["time"]
+        diff = np.zeros_like(time)
+        for c, vin in enumerate(volts, start=1):
+            x = (vin - vcmp) / self.lsb
+            level = 0.0
+            for k, bit in enumerate(measure.search(x), start=1):
+                start = (bench.FIRST_EDGE + 10 * c + k) * PERIOD
+                span = (time >= start) & (time < start + PERIOD)
+                diff[span] = self.scale(k) * (x - level) * self.lsb
+                if k == self.stuck_step:
+                    diff[span] = 1.5 * self.lsb
+                if k < 9:
+                    level += (1 if bit else -1) * measure.WEIGHTS[k - 1] / 2
+        table["v(xcore.vtop)"] = vcmp + diff
+        table["v(xcore.vcs)"] = np.full_like(time, vcmp)
+        table["v(vrefp_src)"] = np.full_like(time, 0.91)
+        for name in ("vdda", "vdds", "vddd", "vrefp"):
+            table[f"q_{name}"] = np.zeros_like(time)
+        return table
+
+
+def run_convert(monkeypatch, tmp_path, converter):
+    monkeypatch.setattr(bench, "inputs_deck", lambda vcmp, period, levels, force, stop: list(levels))
+    monkeypatch.setattr(bench, "run", lambda folder, env, inputs: converter.table(inputs))
+    return bench.convert({"vcmp": "0.65", "fclk": str(1 / PERIOD)}, tmp_path)
+
+
+def margins(report):
+    return [value for name, value in report.items() if name.startswith("margin_")]
+
+
+def test_convert_places_inputs_with_a_uniform_scale(monkeypatch, tmp_path):
+    converter = FakeConverter(3.3e-3, lambda step: 0.85)
+    report = run_convert(monkeypatch, tmp_path, converter)
+    assert report["placement_runs"] == 1
+    assert report["lsb_mv"] == pytest.approx(3.3, rel=1e-2)
+    assert report["strobe_scale"] == pytest.approx(0.85, rel=1e-3)
+    assert margins(report) == pytest.approx([bench.BOUNDARY_OFFSET] * 7, abs=0.02)
+    assert report["code_error_lsb"] == 0
+
+
+def test_convert_corrects_a_scale_that_changes_with_the_step(monkeypatch, tmp_path):
+    # steps 4 and 5 see a larger scale than step 1, so the first placement misses them
+    converter = FakeConverter(3.2e-3, lambda step: 0.85 if step < 4 else 1.1)
+    report = run_convert(monkeypatch, tmp_path, converter)
+    assert report["placement_runs"] == 2
+    assert converter.runs == 3
+    assert margins(report) == pytest.approx([bench.BOUNDARY_OFFSET] * 7, abs=bench.PLACEMENT_SLACK)
+
+
+def test_convert_fails_when_an_input_stays_off_its_level(monkeypatch, tmp_path):
+    converter = FakeConverter(3.2e-3, lambda step: 0.9, stuck_step=3)
+    with pytest.raises(bench.BenchError, match="step3"):
+        run_convert(monkeypatch, tmp_path, converter)
