@@ -2,8 +2,9 @@ SIGNOFF ?= signoff
 CONFIG := signoff/heastep.toml
 PYTHON ?= python3
 RTL := rtl/heastep_sequencer.sv rtl/heastep_sequencer_cosim.sv
+COMPARATOR_GDS := build/gds/heastep_comparator.gds
 
-.PHONY: all rtl cdac test test-python test-rtl convert-tt signoff clean
+.PHONY: all rtl cdac test test-python test-rtl convert-tt check-rules signoff clean
 
 all: rtl
 
@@ -31,6 +32,9 @@ build/rtl/tb_heastep_sequencer.vvp: rtl/heastep_sequencer.sv tests/rtl/tb_heaste
 
 convert-tt: rtl
 	$(SIGNOFF) sim $(CONFIG) convert --corner tt
+
+check-rules:
+	$(PYTHON) scripts/check_rules.py $(COMPARATOR_GDS)
 
 signoff: rtl
 	$(SIGNOFF) run $(CONFIG)
