@@ -5,6 +5,10 @@ heastep comparator input-referred offset in low and high gain
 .param step=0
 .param tper={1/fclk}
 
+* The comparator is the first instance, as in the converter's core, so a mismatch seed
+* draws the same comparator in both.
+xdut inp inn strobe enl enh cmp vdda 0 heastep_comparator
+
 vsa vdda 0 {vdd}
 vsd vddd 0 {vdd}
 vper per 0 {tper*1e9}
@@ -43,7 +47,6 @@ rfix fixed 0 50
 xcct inp stepped cap_cmim w=5.7u l=5.7u
 xccb inn fixed cap_cmim w=5.7u l=5.7u
 
-xdut inp inn strobe enl enh cmp vdda 0 heastep_comparator
 xload cmp_buf cmp vddd 0 sg13g2_buf_1
 xwire cmp 0 cparasitic c=5f
 

@@ -45,8 +45,8 @@ rvcmp vcmp_src vcmp 1k
 xcore vin vcmp vrefp vrefn clk sample 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 cmp vdda vdds vddd 0 heastep_core
 
 .save v(xcore.track) v(xcore.vtop) v(xcore.vcs) v(vin_src) v(vcmp_src)
-+ v(vin) v(vcmp) v(xcore.xsin.gate) v(xcore.xsin.bot) v(xcore.xsin.trk) v(xcore.xsin.trkb) v(xcore.xsin.cbdn)
-+ v(xcore.xscs.gate) v(xcore.xscs.bot) v(xcore.xscs.trk) v(xcore.xscs.trkb) v(xcore.xscs.cbdn)
++ v(vin) v(vcmp) v(xcore.xsin.gate) v(xcore.xsin.bot) v(xcore.xsin.trk) v(xcore.xsin.pgate)
++ v(xcore.xscs.gate) v(xcore.xscs.bot) v(xcore.xscs.trk) v(xcore.xscs.pgate)
 
 * The top plates float at DC, so the operating point needs their start values.
 .ic v(xcore.vtop)=0.25 v(xcore.vcs)=0.65
@@ -60,29 +60,25 @@ let vtop = v(xcore.vtop)
 let vcs = v(xcore.vcs)
 
 * gate-source and gate-drain voltages of the thin-oxide devices on the signal side of both
-* samplers (main switch, bottom-plate transmission gate and bottom-plate pull-down); drain
-* and source follow the netlist order
+* samplers (main switch and bottom-plate transmission gate); drain and source follow the
+* netlist order. The bottom-plate pull-down is thick oxide and is not listed.
 let gs_in_switch = v(xcore.xsin.gate) - v(vin)
 let gd_in_switch = v(xcore.xsin.gate) - v(xcore.vtop)
 let gs_in_botm = v(xcore.xsin.trk) - v(vin)
 let gd_in_botm = v(xcore.xsin.trk) - v(xcore.xsin.bot)
-let gs_in_botp = v(xcore.xsin.trkb) - v(vin)
-let gd_in_botp = v(xcore.xsin.trkb) - v(xcore.xsin.bot)
-let gs_in_botn = v(xcore.xsin.cbdn)
-let gd_in_botn = v(xcore.xsin.cbdn) - v(xcore.xsin.bot)
+let gs_in_botp = v(xcore.xsin.pgate) - v(vin)
+let gd_in_botp = v(xcore.xsin.pgate) - v(xcore.xsin.bot)
 let gs_cmp_switch = v(xcore.xscs.gate) - v(vcmp)
 let gd_cmp_switch = v(xcore.xscs.gate) - v(xcore.vcs)
 let gs_cmp_botm = v(xcore.xscs.trk) - v(vcmp)
 let gd_cmp_botm = v(xcore.xscs.trk) - v(xcore.xscs.bot)
-let gs_cmp_botp = v(xcore.xscs.trkb) - v(vcmp)
-let gd_cmp_botp = v(xcore.xscs.trkb) - v(xcore.xscs.bot)
-let gs_cmp_botn = v(xcore.xscs.cbdn)
-let gd_cmp_botn = v(xcore.xscs.cbdn) - v(xcore.xscs.bot)
+let gs_cmp_botp = v(xcore.xscs.pgate) - v(vcmp)
+let gd_cmp_botp = v(xcore.xscs.pgate) - v(xcore.xscs.bot)
 
 set wr_singlescale
 set wr_vecnames
 wrdata sampled.dat track vtop vcs vin_src vcmp_src
-+ gs_in_switch gd_in_switch gs_in_botm gd_in_botm gs_in_botp gd_in_botp gs_in_botn gd_in_botn
-+ gs_cmp_switch gd_cmp_switch gs_cmp_botm gd_cmp_botm gs_cmp_botp gd_cmp_botp gs_cmp_botn gd_cmp_botn
++ gs_in_switch gd_in_switch gs_in_botm gd_in_botm gs_in_botp gd_in_botp
++ gs_cmp_switch gd_cmp_switch gs_cmp_botm gd_cmp_botm gs_cmp_botp gd_cmp_botp
 .endc
 .end

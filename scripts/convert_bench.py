@@ -46,7 +46,7 @@ SCALE_PROBE = 2.0
 # warm-up conversion 0 samples at edge 4; conversion c samples at edge 4 + 10c
 FIRST_EDGE = 3
 
-COLUMNS = ["v(vin)", "v(done)"] + [f"v(b{k})" for k in range(1, 10)] + [
+COLUMNS = ["v(vin_src)", "v(done)"] + [f"v(b{k})" for k in range(1, 10)] + [
     "v(vdda)", "v(vrefp_src)", "q_vdda", "q_vdds", "q_vddd", "q_vrefp", "q_preamp", "q_bias", "v(xcore.vtop)", "v(xcore.vcs)"]
 
 
@@ -137,7 +137,7 @@ def conversions(table, period):
     for rise in measure.rising_edges(time, table["v(done)"], vdd / 2):
         middle = rise + period / 2
         bits = [int(measure.at(time, table[f"v(b{k})"], middle) > vdd / 2) for k in range(1, 10)]
-        vin = measure.at(time, table["v(vin)"], rise - 9.5 * period)
+        vin = measure.at(time, table["v(vin_src)"], rise - 9.5 * period)
         found.append((vin, bits))
     return found
 

@@ -68,7 +68,7 @@ def worst_magnitude(record, prefix):
     return peaks[worst], worst
 
 
-def measure(record):
+def measure(record, vdd):
     time = record["time"]
     edges = falling_edges(time, record["track"])
     if len(edges) != CONVERSIONS:
@@ -93,6 +93,7 @@ def measure(record):
 
     figures["vgs_max_v"], worst_gs = worst_magnitude(record, "gs_")
     figures["vgd_max_v"], worst_gd = worst_magnitude(record, "gd_")
+    figures["stress_over_vdd_v"] = max(figures["vgs_max_v"], figures["vgd_max_v"]) - vdd
     return figures, (worst_gs, worst_gd)
 
 
@@ -100,13 +101,18 @@ def main(argv):
     folder = os.environ.get("SIGNOFF_DIR", ".")
     path = argv[1] if len(argv) > 1 else os.path.join(folder, "sampled.dat")
     try:
-        figures, devices = measure(load_record(path))
+        vdd = float(os.environ["SIGNOFF_VDD"])
+    except (KeyError, ValueError):
+        print("sampled_post: SIGNOFF_VDD is not set to a number", file=sys.stderr)
+        return 1
+    try:
+        figures, devices = measure(load_record(path), vdd)
     except RecordError as error:
         print(f"sampled_post: {error}", file=sys.stderr)
         return 1
     print("worst gate-source at %s, gate-drain at %s" % devices, file=sys.stderr)
     for name in ("sfdr_db", "pedestal_low_lsb", "pedestal_mid_lsb", "pedestal_high_lsb",
-                 "pedestal_worst_lsb", "vgs_max_v", "vgd_max_v"):
+                 "pedestal_worst_lsb", "vgs_max_v", "vgd_max_v", "stress_over_vdd_v"):
         print(f"{name} = {figures[name]:.4f}")
     return 0
 

@@ -1,6 +1,10 @@
 .subckt heastep_core VIN VCMP VREFP VREFN CLK SAMPLE EN_LOW EN_HIGH STROBE_EN
 + DH1 DH2 DH3 DH4 DH5 DH6 DH7 DH8 DL1 DL2 DL3 DL4 DL5 DL6 DL7 DL8 CMP VDDA VDDS VDDD VSS
 
+* The comparator is the first instance, as in the offset bench, so a mismatch seed
+* draws the same comparator in both.
+xcmp VTOP VCS strobe en_low_cmp en_high_cmp CMP VDDA VSS heastep_comparator
+
 * control buffers
 xbclk clk_buf CLK VDDD VSS sg13g2_buf_4
 xbsample sample_buf SAMPLE VDDD VSS sg13g2_buf_2
@@ -20,7 +24,11 @@ xscs VCMP VCS track VDDS VSS heastep_sampler
 
 xdac VTOP VCS DH1 DH2 DH3 DH4 DH5 DH6 DH7 DH8 DL1 DL2 DL3 DL4 DL5 DL6 DL7 DL8 VREFP VREFN VDDD VSS heastep_cdac
 
-xcmp VTOP VCS strobe en_low_buf en_high_buf CMP VDDA VSS heastep_comparator
+* preamplifier tails held off until TRACK has fallen, so the tail's kick never lands
+* while the samplers open, whatever the sequencer's clock-to-output delay
+xtaill en_low_cmp track en_low_buf VDDD VSS sg13g2_nor2b_1
+xtailh en_high_cmp track en_high_buf VDDD VSS sg13g2_nor2b_1
+
 
 * reference decoupling, 4 x 5.05 pF
 xdec1 VREFP VSS cap_cmim w=58u l=58u
@@ -46,8 +54,10 @@ xcmpmos4 VSS VCMP VSS VSS sg13_lv_nmos w=100u l=10u ng=10 as=18.7p ad=18.7p ps=1
 xwclk clk_buf VSS cparasitic c=30f
 xwtrack track VSS cparasitic c=20f
 xwstrobe strobe VSS cparasitic c=20f
-xwenl en_low_buf VSS cparasitic c=15f
-xwenh en_high_buf VSS cparasitic c=15f
+xwenl en_low_buf VSS cparasitic c=5f
+xwenh en_high_buf VSS cparasitic c=5f
+xwenlc en_low_cmp VSS cparasitic c=10f
+xwenhc en_high_cmp VSS cparasitic c=10f
 xwcmp CMP VSS cparasitic c=10f
 xwref VREFP VSS cparasitic c=50f
 xwvcmp VCMP VSS cparasitic c=50f

@@ -18,6 +18,10 @@ xgd4 pdly gd3 VDDS VSS sg13g2_inv_1
 xdly1 dly1 trk VDDS VSS sg13g2_inv_1
 xdly2 dly2 dly1 VDDS VSS sg13g2_inv_1
 xcbdn cbdn trk dly2 VDDS VSS sg13g2_nor2_1
+* pgate turns the transmission gate's pmos on only after dly2, once the nmos has lifted
+* the bottom plate, so the edge's overshoot on pgate never meets a grounded drain
+xpon pon trk dly2 VDDS VSS sg13g2_and2_1
+xpgate pgate pon VDDS VSS sg13g2_inv_1
 
 * main switch
 * 14u: ron 68 to 100 ohm at ss_cold over 0.25 V to 1.05 V, charge kept low for the pedestal
@@ -34,9 +38,10 @@ xwbot bot VSS cparasitic c=10f
 * thick-oxide gate connect is too weak at ss_cold to start the boost on its own.
 * 2u: with the gate connect, the gate reaches vin + 0.9 V within 2.2 ns of TRACK at ss_cold
 xbotm bot trk VIN VSS sg13_lv_nmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u
-xbotp bot trkb VIN VDDS sg13_lv_pmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u
-* 2u: the bottom plate has the whole hold phase to discharge
-xbotn bot cbdn VSS VSS sg13_lv_nmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u
+xbotp bot pgate VIN VDDS sg13_lv_pmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u
+* 2u: the bottom plate has the whole hold phase to discharge. Thick oxide, because its gate
+* overshoots VDDS at the tracking edge while its source sits at ground.
+xbotn bot cbdn VSS VSS sg13_hv_nmos w=2u l=0.45u ad=0.68p as=0.68p pd=4.68u ps=4.68u
 
 * boost capacitor recharge, thick oxide because the top plate reaches vin + vdd
 * 2u: the boost capacitor has the whole hold phase to recharge
@@ -49,7 +54,7 @@ xgate gate gdly top top sg13_hv_pmos w=6u l=0.45u ad=2.04p as=2.04p pd=12.68u ps
 * gate pull-down, thick oxide, sets the sampling edge
 * 6u: gate falls within about 0.2 ns, so the turn-off instant moves under 10 ps over the range
 xpd gate trkb VSS VSS sg13_hv_nmos w=6u l=0.45u ad=2.04p as=2.04p pd=12.68u ps=12.68u
-* 3u: holds the gate against the kicks of the tracking edge
-xpdh gate pdly VSS VSS sg13_hv_nmos w=3u l=0.45u ad=1.02p as=1.02p pd=6.68u ps=6.68u
+* 6u: holds the gate against the kicks of the tracking edge, within 40 mV of ground at ss_cold
+xpdh gate pdly VSS VSS sg13_hv_nmos w=6u l=0.45u ad=2.04p as=2.04p pd=12.68u ps=12.68u
 
 .ends heastep_sampler

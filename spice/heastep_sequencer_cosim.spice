@@ -1,3 +1,7 @@
+* Clock-to-output delay of the sequencer's outputs. 0.3 ns stands in until the routed
+* sequencer's own delay is taken from its timing report.
+.param seqdelay=0.3n
+
 * The compiled sequencer is loaded from the run folder: the deck links
 * $ROOT/build/rtl/heastep_sequencer_cosim.vvp there before its first analysis.
 .subckt heastep_sequencer_cosim CLK RST_N EN FORCE_HIGH CMP SAMPLE EN_LOW EN_HIGH STROBE_EN
@@ -11,7 +15,7 @@ aseq [d_clk d_rst_n d_en d_force d_cmp]
 + [d_sample d_en_low d_en_high d_strobe_en d_dh1 d_dh2 d_dh3 d_dh4 d_dh5 d_dh6 d_dh7 d_dh8
 + d_dl1 d_dl2 d_dl3 d_dl4 d_dl5 d_dl6 d_dl7 d_dl8 d_b1 d_b2 d_b3 d_b4 d_b5 d_b6 d_b7 d_b8 d_b9 d_done]
 + sequencer
-.model sequencer d_cosim simulation="ivlng" sim_args=["heastep_sequencer_cosim.vvp"] delay=10e-12
+.model sequencer d_cosim simulation="ivlng" sim_args=["heastep_sequencer_cosim.vvp"] delay={seqdelay}
 
 aout [d_sample d_en_low d_en_high d_strobe_en d_dh1 d_dh2 d_dh3 d_dh4 d_dh5 d_dh6 d_dh7 d_dh8
 + d_dl1 d_dl2 d_dl3 d_dl4 d_dl5 d_dl6 d_dl7 d_dl8 d_b1 d_b2 d_b3 d_b4 d_b5 d_b6 d_b7 d_b8 d_b9 d_done]

@@ -19,12 +19,12 @@ def conversion_table(bits_list, volts, step=0.1e-9):
     stop = bench.edge(bench.FIRST_EDGE + 10 * (count + 1), PERIOD) + PERIOD
     time = np.arange(0, stop, step)
     table = {"time": time, "v(vdda)": np.full_like(time, VDD), "v(done)": np.zeros_like(time),
-             "v(vin)": np.full_like(time, 0.65)}
+             "v(vin_src)": np.full_like(time, 0.65)}
     for k in range(1, 10):
         table[f"v(b{k})"] = np.zeros_like(time)
     for c, (bits, vin) in enumerate(zip(bits_list, volts), start=1):
         change = (10 * c - 1.5) * PERIOD
-        table["v(vin)"][time >= change] = vin
+        table["v(vin_src)"][time >= change] = vin
         rise = bench.edge(bench.FIRST_EDGE + 10 * (c + 1), PERIOD) + 60e-12
         table["v(done)"][(time >= rise) & (time < rise + PERIOD)] = VDD
         for k, bit in enumerate(bits, start=1):

@@ -54,8 +54,11 @@ def write_record(path, pedestal=(0.0, 0.0, 0.0), harmonic=0.0, peaks=None, vcs=0
     return path
 
 
-def run(path):
+def run(path, vdd="1.2"):
     env = dict(os.environ, SIGNOFF_DIR=str(path.parent))
+    env.pop("SIGNOFF_VDD", None)
+    if vdd is not None:
+        env["SIGNOFF_VDD"] = vdd
     result = subprocess.run([sys.executable, str(SCRIPT)], env=env, capture_output=True, text=True)
     figures = {}
     for line in result.stdout.splitlines():
@@ -82,6 +85,21 @@ def test_whole_record(tmp_path):
     assert figures["pedestal_worst_lsb"] == pytest.approx(1.0, abs=1e-3)
     assert figures["vgs_max_v"] == pytest.approx(1.10, abs=1e-6)
     assert figures["vgd_max_v"] == pytest.approx(1.15, abs=1e-6)
+    assert figures["stress_over_vdd_v"] == pytest.approx(-0.05, abs=1e-6)
+
+
+@pytest.mark.parametrize("vdd, over", [("1.08", 0.07), ("1.32", -0.17)])
+def test_stress_against_the_corner_supply(tmp_path, vdd, over):
+    path = write_record(tmp_path / "sampled.dat", peaks={"gd_in_switch": 1.15, "gs_cmp_switch": -1.05})
+    code, figures = run(path, vdd)
+    assert code == 0
+    assert figures["stress_over_vdd_v"] == pytest.approx(over, abs=1e-6)
+
+
+@pytest.mark.parametrize("vdd", [None, "high"])
+def test_missing_supply_fails(tmp_path, vdd):
+    code, figures = run(write_record(tmp_path / "sampled.dat"), vdd)
+    assert code != 0 and not figures
 
 
 def test_pedestal_sign_and_scale():

@@ -1,0 +1,112 @@
+#!/usr/bin/env python3
+"""Convert the ten inputs with the comparator mismatch of chosen offset-bench samples.
+
+The offset bench and the converter's core both instantiate the comparator first, so a
+seed draws the same comparator in both. For each seed this reads the header that signoff
+wrote for that offset sample and the cells of a nominal convert run at the same corner,
+and runs scripts/convert_bench.py with them.
+"""
+
+import csv
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+
+
+class SweepError(Exception):
+    pass
+
+
+def offset_samples(runs, corner):
+    """Offset step and high-gain offset printed by every sample of the offset bench at a corner."""
+    samples = {}
+    for log in sorted(runs.glob(f"{corner}_sample_*/run.log")):
+        seed = int(log.parent.name.rsplit("_", 1)[1])
+        figures = {}
+        for line in log.read_text().splitlines():
+            name, _, value = line.partition(" = ")
+            if name.strip() in ("offset_step_lsb", "offset_high_lsb"):
+                figures[name.strip()] = float(value)
+        if len(figures) != 2:
+            raise SweepError(f"{log}: no offset figures")
+        samples[seed] = figures
+    if not samples:
+        raise SweepError(f"{runs}: no offset samples at {corner}")
+    return samples
+
+
+def chosen_seeds(samples, named, largest):
+    """The named seeds, then the seeds of the largest offset steps by magnitude."""
+    ranked = sorted(samples, key=lambda seed: -abs(samples[seed]["offset_step_lsb"]))
+    seeds = [seed for seed in named if seed in samples]
+    for seed in ranked:
+        if len(seeds) >= len(named) + largest:
+            break
+        if seed not in seeds:
+            seeds.append(seed)
+    return seeds
+
+
+def header(run_deck):
+    """The lines that signoff put ahead of the deck's own: models, seed, temperature, parameters."""
+    lines = []
+    for line in Path(run_deck).read_text().splitlines()[1:]:
+        if line.startswith(".include") and "sg13g2_stdcell" not in line and "bondpad" not in line:
+            break
+        lines.append(line)
+    if not any(line.startswith(".option seed=") for line in lines):
+        raise SweepError(f"{run_deck}: no seed in its header")
+    return "* mismatch sample\n" + "\n".join(lines) + "\n"
+
+
+def main(argv):
+    if len(argv) != 6:
+        print("usage: mismatch_convert.py OFFSET_RUNS CONVERT_RUN CORNER NAMED_SEEDS LARGEST", file=sys.stderr)
+        return 2
+    offset_runs, convert_run, corner = Path(argv[1]), Path(argv[2]), argv[3]
+    named = [int(seed) for seed in argv[4].split(",") if seed]
+    largest = int(argv[5])
+    try:
+        samples = offset_samples(offset_runs, corner)
+        cells = convert_run / "cells.spice"
+        nominal = convert_run / "header.spice"
+        if not cells.exists() or not nominal.exists():
+            raise SweepError(f"{convert_run}: no cells.spice or header.spice from a nominal convert run")
+        params = {line.split()[1].split("=")[0]: line.split("=", 1)[1]
+                  for line in nominal.read_text().splitlines() if line.startswith(".param")}
+        failed = 0
+        for seed in chosen_seeds(samples, named, largest):
+            folder = ROOT / "build" / "mismatch" / f"{corner}_seed_{seed}"
+            folder.mkdir(parents=True, exist_ok=True)
+            deck = offset_runs / f"{corner}_sample_{seed}" / "run.sp"
+            if not deck.exists():
+                raise SweepError(f"no run of offset sample {seed} at {corner}")
+            (folder / "header.spice").write_text(header(deck))
+            env = dict(os.environ, SIGNOFF_DIR=str(folder), SIGNOFF_HEADER=str(folder / "header.spice"),
+                       SIGNOFF_NETLIST=str(cells), SIGNOFF_VCMP=params["vcmp"], SIGNOFF_FCLK=params["fclk"],
+                       SIGNOFF_VDD=params["vdd"], SIGNOFF_CORNER=corner, SIGNOFF_SEED=str(seed))
+            done = subprocess.run([sys.executable, str(ROOT / "scripts" / "convert_bench.py"), "convert"],
+                                  env=env, capture_output=True, text=True, cwd=ROOT)
+            (folder / "convert.log").write_text(done.stdout + done.stderr)
+            figures = dict(line.split(" = ", 1) for line in done.stdout.splitlines() if " = " in line)
+            print(f"seed {seed}: offset_step_lsb = {samples[seed]['offset_step_lsb']:.4f}, "
+                  f"offset_high_lsb = {samples[seed]['offset_high_lsb']:.4f}")
+            if done.returncode != 0:
+                failed += 1
+                print(f"  convert failed: {done.stderr.strip()}")
+                continue
+            codes = " ".join(value for name, value in figures.items() if name.startswith("code_") and name != "code_error_lsb")
+            print(f"  code_error_lsb = {figures['code_error_lsb']}, corrections = {figures['corrections']}, "
+                  f"range_v = {figures['range_v']}")
+            print(f"  codes {codes}")
+    except (SweepError, OSError, KeyError, ValueError) as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+    return 1 if failed else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))
