@@ -1,7 +1,7 @@
 Design review
 =============
 
-Each finding against the plan is listed with the case that fails without its fix, its severity, the fix or the reason for none, and the run or test that covers it. R1 to R10 come from the first review of the architecture. S1 to S3 come from a second review of the plan and the specification, made by reading, and were checked here against the circuits as built. Unless a row says otherwise, its runs were made in the clean-clone CI run of 2026-12-25 on the schematic, whose figures the README's results table gives. A run marked "not made" exists as a bench or row but has not produced the figure yet.
+Each finding against the plan is listed with the case that fails without its fix, its severity, the fix or the reason for none, and the run or test that covers it. R1 to R10 come from the first review of the architecture. S1 to S3 come from a second review of the plan and the specification, made by reading, and were checked here against the circuits as built. R11 to R15 come from the review of the first converter on transistors. Unless a row says otherwise, its runs were made in the clean-clone CI run of 2026-12-25 on the schematic, whose figures the README's results table gives. A run marked "not made" exists as a bench or row but has not produced the figure yet.
 
 .. list-table::
    :header-rows: 1
@@ -41,12 +41,12 @@ Each finding against the plan is listed with the case that fails without its fix
      - A resistor-set tail current is 0.64 times typical at ss_cold and 1.9 times at ff_hot, so the input pair leaves saturation at ff_hot.
      - moderate
      - Replica bias: a load-type triode PMOS into a diode-connected NMOS, so the load drop tracks the load.
-     - ad-hoc ngspice runs of the preamplifier's operating point in both modes at tt, ss_cold and ff_hot while it was sized; no committed bench keeps them, so no run in CI covers this finding directly.
+     - preamplifier bench (bench/preamp.sp), output common mode and tail current in both modes at tt, ss_cold and ff_hot, and at the crossings (doc/crossings.md). The common mode is printed and held by no row.
    * - R7
      - With the thin-oxide switch on, its gate to bulk reaches about 2.2 V at ff_hot.
      - moderate
      - The rule is gate-source and gate-drain within VDD in every phase. Devices whose terminals span the boost are sg13_hv.
-     - sampled bench, worst gate-source and gate-drain voltage of the sampler's devices. The figures are printed, and no row gates them.
+     - sampled bench, worst gate-source and gate-drain voltage of the sampler's thin-oxide devices, held by the project row device_stress (see R13).
    * - R8
      - At 120 MHz the control path leaves 3.85 ns of the half-cycle against a 4 ns settling allowance.
      - moderate
@@ -77,3 +77,28 @@ Each finding against the plan is listed with the case that fails without its fix
      - moderate
      - The offset bench prints the high-gain offset as well, and the project adds rows at every corner: 3 sigma offset step at most 1.2 LSB and 3 sigma high-gain offset at most 1.5 LSB.
      - offset bench, rows offset_step_budget and offset_high, both met at tt, ss_cold and ff_hot after the comparator was resized (doc/failures.md).
+   * - R11
+     - The low-gain preamplifier's outputs recover through the low-gain loads alone, so a first residue of +57 LSB or -57 LSB moves the next comparison's threshold by 1.64 LSB at ff_hot and 100 MHz, and VIN = VCMP - 59.5 LSB reads code 67 instead of 68.
+     - serious
+     - The high-gain loads are off only during a low-gain comparison (one kit gate on ENH and ENL), so both load pairs restore the outputs whenever the tail is off.
+     - memory bench (bench/memory.sp), two comparisons with both inputs floating, at 100 MHz and 120 MHz; project row memory (within 0.25 LSB at 100 MHz) at tt, ss_cold and ff_hot. Before the fix it printed -1.52 LSB at ff_hot (doc/failures.md).
+   * - R12
+     - EN_LOW reaches the tail about 0.09 ns after CLK while the samplers are still opening, and a 0.4 ns delay moves VTOP - VCS at the step-1 strobe by up to 0.42 LSB.
+     - moderate
+     - The core gates both tail enables with TRACK in kit gates, so the tail turns on only after tracking has ended. The d_cosim output delay is a parameter, 0.3 ns until the routed sequencer's clock-to-output delay is known.
+     - make delay-check: the convert bench at tt with the delay at 0.05 ns and 0.5 ns printed ranges of 0.831524 V and 0.831516 V and the same ten codes (7 and 249 at the ends), against 0.83152 V at 0.3 ns (schematic, commit 634f751).
+   * - R13
+     - The sampled bench printed a gate-source voltage of 1.349 V at ff_hot, above VDD, and nothing failed.
+     - moderate
+     - The bottom-plate pull-down is thick oxide, and the transmission gate's PMOS turns on from a delayed phase. The project row device_stress holds the thin-oxide devices' worst gate-source and gate-drain voltage minus VDD at or below zero.
+     - sampled bench, row device_stress at every corner. It is not met at ss_cold after four recorded attempts (doc/failures.md) and stands in signoff/pending with its best figure.
+   * - R14
+     - The modes differ in gain only through settling, and no bench reported each mode's current, common mode, gain or noise, which the model needs.
+     - moderate
+     - None to the circuit. The preamplifier bench prints each mode's tail current, output common mode, DC gain, gain at the strobe and an input-referred noise estimate from .noise.
+     - preamplifier bench (bench/preamp.sp) at every corner; project row gain_order (high-gain gain at the strobe above the low-gain gain). It also covers R6.
+   * - R15
+     - The comparator's schematic carried no wire loads, and 8 fF on each preamplifier output grows the memory of R11 from 1.64 LSB to 2.43 LSB.
+     - moderate
+     - Estimated wire loads on the comparator's internal nets until it was drawn. The drawn comparator's extracted netlist replaces them, and the schematic that LVS compares has none.
+     - the memory, offset, decision and preamplifier benches on the schematic with the estimates (commits 1e7b462 to 634f751), then every bench of both configurations on the extracted comparator.

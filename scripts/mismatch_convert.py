@@ -77,7 +77,7 @@ def main(argv):
             raise SweepError(f"{convert_run}: no cells.spice or header.spice from a nominal convert run")
         params = {line.split()[1].split("=")[0]: line.split("=", 1)[1]
                   for line in nominal.read_text().splitlines() if line.startswith(".param")}
-        failed = 0
+        runs = {}
         for seed in chosen_seeds(samples, named, largest):
             folder = ROOT / "build" / "mismatch" / f"{corner}_seed_{seed}"
             folder.mkdir(parents=True, exist_ok=True)
@@ -88,15 +88,19 @@ def main(argv):
             env = dict(os.environ, SIGNOFF_DIR=str(folder), SIGNOFF_HEADER=str(folder / "header.spice"),
                        SIGNOFF_NETLIST=str(cells), SIGNOFF_VCMP=params["vcmp"], SIGNOFF_FCLK=params["fclk"],
                        SIGNOFF_VDD=params["vdd"], SIGNOFF_CORNER=corner, SIGNOFF_SEED=str(seed))
-            done = subprocess.run([sys.executable, str(ROOT / "scripts" / "convert_bench.py"), "convert"],
-                                  env=env, capture_output=True, text=True, cwd=ROOT)
-            (folder / "convert.log").write_text(done.stdout + done.stderr)
-            figures = dict(line.split(" = ", 1) for line in done.stdout.splitlines() if " = " in line)
+            runs[seed] = subprocess.Popen([sys.executable, str(ROOT / "scripts" / "convert_bench.py"), "convert"],
+                                          env=env, stdout=subprocess.PIPE, stderr=subprocess.PIPE, text=True, cwd=ROOT)
+
+        failed = 0
+        for seed, process in runs.items():
+            stdout, stderr = process.communicate()
+            (ROOT / "build" / "mismatch" / f"{corner}_seed_{seed}" / "convert.log").write_text(stdout + stderr)
+            figures = dict(line.split(" = ", 1) for line in stdout.splitlines() if " = " in line)
             print(f"seed {seed}: offset_step_lsb = {samples[seed]['offset_step_lsb']:.4f}, "
                   f"offset_high_lsb = {samples[seed]['offset_high_lsb']:.4f}")
-            if done.returncode != 0:
+            if process.returncode != 0:
                 failed += 1
-                print(f"  convert failed: {done.stderr.strip()}")
+                print(f"  convert failed: {stderr.strip()}")
                 continue
             codes = " ".join(value for name, value in figures.items() if name.startswith("code_") and name != "code_error_lsb")
             print(f"  code_error_lsb = {figures['code_error_lsb']}, corrections = {figures['corrections']}, "

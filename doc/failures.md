@@ -61,3 +61,26 @@ After the switch was narrowed and VCMP got 20 pF of MIM decoupling, the residual
 ## Range below its window after the input pair grew
 
 With the larger input pair, the convert bench at tt measured a range of 0.819 V with VREFP at 0.897 V, under the 0.82 V to 0.84 V window, and the mid-scale input at VCMP + 17.4 LSB of 3.125 mV then fell 0.02 LSB from a transition and read one code off the fitted line. The pair's gate capacitance adds to the top-plate parasitic of VTOP and of VCS alike, so the DAC's share of the top plate fell by 1.6%. VREFP is now 0.91 V.
+
+## Memory of the low-gain preamplifier
+
+With the high-gain loads switched by EN_HIGH alone, the outputs of a low-gain preamplifier returned to VDDA after its decision through the two small low-gain loads only. A residue of about 57 LSB left the next small comparison's threshold 1.52 LSB apart between the two signs of that residue at ff_hot and 100 MHz, and 3.21 LSB apart at 120 MHz (memory bench, signoff sim on the schematic, before the fix). The high-gain loads now stay on except during a low-gain comparison, through one kit gate on ENH and ENL, so both load pairs restore the outputs once the tail is off. The memory is now -0.09, -0.07 and -0.16 LSB at tt, ss_cold and ff_hot at 100 MHz and -0.17, -0.15 and -0.36 LSB at 120 MHz (memory bench, signoff sim on the schematic with estimated wire loads, commit 634f751).
+
+## Input read during tracking
+
+With the sequencer's output delay raised from 10 ps to 0.3 ns, the convert bench placed the boundary inputs 0.2 LSB below their levels instead of 0.3 LSB above, and the mid-scale input read one code off at tt. The script read each input from v(vin) at a fixed time after DONE, which the larger delay moved 0.3 ns into the tracking phase, where the sampler's charging current pulls VIN 1.3 mV below its source through 50 ohm. The bench now reads the input from the source node, and the inputs lie 0.30 LSB to 0.32 LSB above their levels again at tt.
+
+## Metastable latch in the preamplifier bench
+
+At ss_cold the preamplifier bench's operating point left the set-reset latch at its metastable point despite a nodeset on CMP, and the bench stopped. A 20 kohm pull-down on the small-signal copy's CMP now holds the latch low, where it draws no current.
+
+## Gate overshoot on the sampler's bottom-plate devices
+
+The sampled bench printed a worst gate-source voltage of 1.349 V at ff_hot (VDDS 1.32 V) on the bottom-plate pull-down and a worst gate-drain voltage of 1.338 V on the transmission gate's PMOS. Both come from the coupling of a fast input edge into a CMOS gate's output, which lifts the node 15 mV to 30 mV above VDDS for about 20 ps while the device's other terminal sits at ground. The overshoot is inherent to the kit gates, so the cure has to be in the devices it reaches. The project row device_stress holds the worst gate-source and gate-drain voltage of the thin-oxide devices minus the corner's VDD at or below zero. The attempts, each a sampled run at ff_hot and ss_cold through signoff sim on the schematic:
+
+1. Bottom-plate pull-down and the transmission gate's PMOS in thick oxide (4 um by 0.45 um). The sampled SFDR fell from 67.9 dB to 52.9 dB at ss_cold, under its row, because a thick-oxide PMOS barely conducts at mid-scale inputs there.
+2. The same with a 10 um thick-oxide PMOS. The SFDR was 56.6 dB at ss_cold and 71.1 dB at ff_hot, against the 60 dB that the sampler is budgeted.
+3. Pull-down in thick oxide, the PMOS back in thin oxide and driven from a new phase pgate (an AND of trk and its delayed copy, inverted), so it turns on only after the NMOS has lifted the bottom plate. The SFDR rose to 73.8 dB at ss_cold and 80.4 dB at ff_hot, and the stress fell to +0.5 mV at ff_hot, but at ss_cold pgate dips 80 mV below ground at the hold edge while the input sits at 1.05 V, which gave +53 mV.
+4. As 3, with the gate hold-down doubled to 6 um and pgate driven by an inv_1. SFDR 72.2 dB at ss_cold and 79.1 dB at ff_hot, stress +0.5 mV at ff_hot and +50.8 mV at ss_cold, where the main switch's gate also dips 39 mV below ground at the tracking edge (gate-source 1.089 V against VDDS 1.08 V).
+
+The fourth circuit is kept, because it meets every other row with more margin than the first. The row stays in signoff/pending with its best figure. Closing it needs the gate nodes held within the rails at ss_cold, where a 1.05 V input leaves only 30 mV for any undershoot.
