@@ -1,9 +1,11 @@
 SIGNOFF ?= signoff
 CONFIG := signoff/heastep.toml
 PYTHON ?= python3
+KLAYOUT ?= klayout
+KLAYOUT_TECH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 RTL := rtl/heastep_sequencer.sv rtl/heastep_sequencer_cosim.sv
 
-.PHONY: all rtl cdac test test-python test-rtl convert-tt signoff clean
+.PHONY: all rtl cdac gds layout-png test test-python test-rtl convert-tt signoff clean
 
 all: rtl
 
@@ -16,6 +18,14 @@ build/rtl/heastep_sequencer_cosim.vvp: $(RTL)
 # the DAC netlist is generated; this rewrites it from the weights
 cdac:
 	$(PYTHON) scripts/gen_cdac.py
+
+# the kit's PCells are registered only inside klayout itself
+gds:
+	KLAYOUT_PATH=$(KLAYOUT_TECH) $(KLAYOUT) -zz -r scripts/draw_comparator.py
+
+layout-png: gds
+	GDS=build/gds/heastep_comparator.gds PNG=doc/heastep_comparator_layout.png \
+	  KLAYOUT_PATH=$(KLAYOUT_TECH) $(KLAYOUT) -zz -r scripts/plot_layout.py
 
 test: test-python test-rtl
 

@@ -9,9 +9,4 @@ xgateh enh valid EN_HIGH VDDA VSS sg13g2_nor2b_1
 
 xpreamp INP INN outp outn enl enh VDDA VSS heastep_preamp
 xlatch outp outn STROBE CMP valid VDDA VSS heastep_latch
-
-* estimated wire loads
-xwenl enl VSS cparasitic c=5f
-xwenh enh VSS cparasitic c=5f
-xwvalid valid VSS cparasitic c=5f
 .ends heastep_comparator

@@ -27,13 +27,4 @@ xinvr rst rstb VDDA VSS sg13g2_inv_1
 xnors CMP rst cmpb VDDA VSS sg13g2_nor2_1
 xnorr cmpb set CMP VDDA VSS sg13g2_nor2_1
 xvalid VALID setb rstb VDDA VSS sg13g2_nand2_1
-
-* estimated wire loads
-xwdinp dinp VSS cparasitic c=3f
-xwdinn dinn VSS cparasitic c=3f
-xwsetb setb VSS cparasitic c=4f
-xwrstb rstb VSS cparasitic c=4f
-xwset set VSS cparasitic c=2f
-xwrst rst VSS cparasitic c=2f
-xwcmpb cmpb VSS cparasitic c=2f
 .ends heastep_latch

@@ -38,11 +38,4 @@ xllp OUTP VSS VDDA VDDA sg13_lv_pmos w=0.9u l=2u as=0.306p ad=0.306p ps=2.48u pd
 xgatelh loadh ENH ENL VDDA VSS sg13g2_nor2b_1
 xlhn OUTN loadh VDDA VDDA sg13_lv_pmos w=1.8u l=1u as=0.612p ad=0.612p ps=4.28u pd=4.28u
 xlhp OUTP loadh VDDA VDDA sg13_lv_pmos w=1.8u l=1u as=0.612p ad=0.612p ps=4.28u pd=4.28u
-
-* estimated wire loads
-xwoutp OUTP VSS cparasitic c=8f
-xwoutn OUTN VSS cparasitic c=8f
-xwtail tail VSS cparasitic c=6f
-xwbias bias VSS cparasitic c=5f
-xwloadh loadh VSS cparasitic c=4f
 .ends heastep_preamp
