@@ -39,10 +39,10 @@ build/rtl/tb_heastep_sequencer.vvp: rtl/heastep_sequencer.sv tests/rtl/tb_heaste
 	mkdir -p build/rtl
 	iverilog -g2012 -o $@ $^
 
-convert-tt: rtl
+convert-tt: rtl gds
 	$(SIGNOFF) sim $(CONFIG) convert --corner tt
 
-signoff: rtl
+signoff: rtl gds
 	$(SIGNOFF) run $(CONFIG)
 
 clean:

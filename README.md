@@ -64,4 +64,4 @@ make gds            # the comparator's layout, build/gds/heastep_comparator.gds
 
 `make signoff` runs the whole sign-off. The tool `signoff` is required: it runs the benches at the locked corners and judges every row. Only SIGNOFF PASS, its last line, is signed off. Items that are not met or not built yet are listed in signoff/pending with their reason and best figure, and the run then ends with SIGNOFF OPEN.
 
-The tools are ngspice 45 with XSPICE and d_cosim, Icarus Verilog 13, the IHP SG13G2 kit under $PDK_ROOT, Python 3 with numpy and pytest, and signoff. `.ci/run` installs the Python packages, checks that the tools are present, builds the sequencer, runs the tests and then `signoff run` on each configuration in signoff/, and prints signoff/pending.
+The tools are ngspice 45 with XSPICE and d_cosim, Icarus Verilog 13, KLayout 0.30, the IHP SG13G2 kit under $PDK_ROOT, Python 3 with numpy and pytest, and signoff. `.ci/run` installs the Python packages, checks that the tools are present, builds the sequencer and the comparator's layout, runs the tests and then `signoff run` on each configuration in signoff/, and prints signoff/pending.
