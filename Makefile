@@ -1,10 +1,12 @@
 SIGNOFF ?= signoff
 CONFIG := signoff/heastep.toml
 PYTHON ?= python3
+KLAYOUT ?= klayout
+KLAYOUT_TECH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 RTL := rtl/heastep_sequencer.sv rtl/heastep_sequencer_cosim.sv
 COMPARATOR_GDS := build/gds/heastep_comparator.gds
 
-.PHONY: all rtl cdac test test-python test-rtl convert-tt check-rules signoff crossings mismatch delay-check clean
+.PHONY: all rtl cdac gds layout-png test test-python test-rtl convert-tt check-rules signoff crossings mismatch delay-check clean
 
 all: rtl
 
@@ -18,6 +20,14 @@ build/rtl/heastep_sequencer_cosim.vvp: $(RTL)
 cdac:
 	$(PYTHON) scripts/gen_cdac.py
 
+# the kit's PCells are registered only inside klayout itself
+gds:
+	KLAYOUT_PATH=$(KLAYOUT_TECH) $(KLAYOUT) -zz -r scripts/draw_comparator.py
+
+layout-png: gds
+	GDS=build/gds/heastep_comparator.gds PNG=doc/heastep_comparator_layout.png \
+	  KLAYOUT_PATH=$(KLAYOUT_TECH) $(KLAYOUT) -zz -r scripts/plot_layout.py
+
 test: test-python test-rtl
 
 test-python:
@@ -30,19 +40,19 @@ build/rtl/tb_heastep_sequencer.vvp: rtl/heastep_sequencer.sv tests/rtl/tb_heaste
 	mkdir -p build/rtl
 	iverilog -g2012 -o $@ $^
 
-convert-tt: rtl
+convert-tt: rtl gds
 	$(SIGNOFF) sim $(CONFIG) convert --corner tt
 
-check-rules:
+check-rules: gds
 	$(PYTHON) scripts/check_rules.py $(COMPARATOR_GDS)
 
-signoff: rtl
+signoff: rtl gds
 	$(SIGNOFF) run $(CONFIG)
 
 # sweeps outside CI; their figures are recorded in doc/crossings.md and doc/failures.md
 CROSSING_BENCHES := decision offset preamp memory sampled
 
-crossings: rtl
+crossings: rtl gds
 	mkdir -p build/crossings
 	for bench in $(CROSSING_BENCHES); do \
 		$(SIGNOFF) sim sweeps/heastep_crossings.toml $$bench -j 5 2>&1 | tee build/crossings/$$bench.log; \
@@ -52,7 +62,7 @@ MISMATCH_CORNER := ss_cold
 MISMATCH_NAMED_SEEDS := 1,2
 MISMATCH_LARGEST := 2
 
-mismatch: rtl
+mismatch: rtl gds
 	mkdir -p build/mismatch
 	$(SIGNOFF) sim $(CONFIG) offset --corner $(MISMATCH_CORNER) -j 4 | tee build/mismatch/offset.log
 	$(SIGNOFF) sim $(CONFIG) convert --corner $(MISMATCH_CORNER) --at fclk=100e6 | tee build/mismatch/nominal.log
@@ -63,7 +73,7 @@ mismatch: rtl
 # the convert bench at tt with the sequencer's output delay at both ends of its range
 DELAYS := 0.05n 0.5n
 
-delay-check: rtl
+delay-check: rtl gds
 	for delay in $(DELAYS); do \
 		( rm -rf build/delay/$$delay && mkdir -p build/delay/$$delay/build && \
 		git ls-files | tar -cf - -T - | tar -xf - -C build/delay/$$delay && \
