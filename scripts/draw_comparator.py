@@ -90,7 +90,8 @@ ROWS = [
         ("xinp4", "nmos", 9, 1, 1, "tail", "INP", "outn", True),
         ("dummy_upper_right", "nmos", 9, 1, 1, "VSS", "VSS", "VSS", False)]},
     {"name": "loads", "tap": "VDDA", "sd": ["VSS.a", "dinn|dinp", "outn|outp", "rstb|setb", "VSS.b", "bias"],
-     "gates": ["STROBE", "VSS.a", "setb", "rstb", "VSS.b", "loadh"], "core": [
+     "gates": ["STROBE", "VSS.a", "setb", "rstb", "VSS.b", "loadh", "enl"], "core": [
+        ("xrsn", "pmos", 1, 0.13, 1, "VDDA", "enl", "outn", False),
         ("xlhn", "pmos", 1.8, 1, 1, "VDDA", "loadh", "outn", False),
         ("xlln", "pmos", 0.9, 2, 1, "VDDA", "VSS", "outn", False),
         ("xrdn", "pmos", 0.5, 0.13, 1, "VDDA", "STROBE", "dinn", False),
@@ -100,7 +101,8 @@ ROWS = [
         ("xrop", "pmos", 0.5, 0.13, 1, "VDDA", "STROBE", "setb", True),
         ("xrdp", "pmos", 0.5, 0.13, 1, "VDDA", "STROBE", "dinp", True),
         ("xllp", "pmos", 0.9, 2, 1, "VDDA", "VSS", "outp", True),
-        ("xlhp", "pmos", 1.8, 1, 1, "VDDA", "loadh", "outp", True)], "left": [
+        ("xlhp", "pmos", 1.8, 1, 1, "VDDA", "loadh", "outp", True),
+        ("xrsp", "pmos", 1, 0.13, 1, "VDDA", "enl", "outp", True)], "left": [
         ("xrep", "pmos", 0.5, 10, 1, "VDDA", "VSS", "bias", False)]},
     {"name": "latch", "tap": "VSS", "sd": ["VSS.a", "rstb|setb", "dinn|dinp", "ltail", "VSS.b"],
      "gates": ["VSS.a", "outn|outp", "VSS.b", "setb", "rstb", "VSS.c", "STROBE", "enh", "valid", "rst|set",

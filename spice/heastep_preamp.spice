@@ -38,4 +38,10 @@ xllp OUTP VSS VDDA VDDA sg13_lv_pmos w=0.9u l=2u as=0.306p ad=0.306p ps=2.48u pd
 xgatelh loadh ENH ENL VDDA VSS sg13g2_nor2b_1
 xlhn OUTN loadh VDDA VDDA sg13_lv_pmos w=1.8u l=1u as=0.612p ad=0.612p ps=4.28u pd=4.28u
 xlhp OUTP loadh VDDA VDDA sg13_lv_pmos w=1.8u l=1u as=0.612p ad=0.612p ps=4.28u pd=4.28u
+
+* output reset while the tail is off
+* At 1.08 V and 105 C the loads alone leave 25 mV to 30 mV of the last decision on the
+* outputs at the next edge, which moved the next threshold by 0.4 LSB.
+xrsn OUTN ENL VDDA VDDA sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xrsp OUTP ENL VDDA VDDA sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 .ends heastep_preamp
