@@ -55,7 +55,7 @@ CROSSING_BENCHES := decision offset preamp memory sampled
 crossings: rtl gds
 	mkdir -p build/crossings
 	for bench in $(CROSSING_BENCHES); do \
-		$(SIGNOFF) sim sweeps/heastep_crossings.toml $$bench -j 5 2>&1 | tee build/crossings/$$bench.log; \
+		$(SIGNOFF) sim sweeps/heastep_crossings.toml $$bench -j 4 2>&1 | tee build/crossings/$$bench.log; \
 	done
 
 MISMATCH_CORNER := ss_cold

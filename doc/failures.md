@@ -84,3 +84,15 @@ The sampled bench printed a worst gate-source voltage of 1.349 V at ff_hot (VDDS
 4. As 3, with the gate hold-down doubled to 6 um and pgate driven by an inv_1. SFDR 72.2 dB at ss_cold and 79.1 dB at ff_hot, stress +0.5 mV at ff_hot and +50.8 mV at ss_cold, where the main switch's gate also dips 39 mV below ground at the tracking edge (gate-source 1.089 V against VDDS 1.08 V).
 
 The fourth circuit is kept, because it meets every other row with more margin than the first. The row stays in signoff/pending with its best figure. Closing it needs the gate nodes held within the rails at ss_cold, where a 1.05 V input leaves only 30 mV for any undershoot.
+
+## First drawn comparator never decided
+
+The first layouts of the comparator passed DRC and LVS, but on the extracted netlist the decision bench's comparison at 0.5 LSB never flipped CMP. The inputs, the latch's internal nodes and STROBE were wired asymmetrically, and STROBE carried about 17 fF of wiring that the schematic never estimated, which gave the latch a systematic offset above 10 mV. The layout now mirrors every pair about one axis, each latch pair shares one track split at the axis (dinp and dinn 4.39 fF each, setb and rstb 13.8 fF and 13.7 fF), and STROBE carries 6.7 fF.
+
+## Wire estimates against the extracted comparator
+
+The extracted wiring came out at 16.3 fF and 16.5 fF on the preamplifier outputs (estimate 8 fF), 16.5 fF on the tail (6 fF), 13.8 fF on setb and rstb (4 fF), 19.8 fF on the high-gain load gate (4 fF) and 21.6 fF and 22.8 fF on the enables (5 fF), from signoff's extraction of the comparator with capacitance only. The estimates were two to five times low, so the schematic figures of the comparator benches were optimistic. Every bench now simulates the extracted comparator, and the schematic has no estimates left.
+
+## Memory at low supply and high temperature
+
+The crossings run on the schematic (make crossings on commit 0c715d8) printed a memory of -0.40 LSB at ss, 1.08 V and 105 C and -0.34 LSB at ff, 1.08 V and 105 C, against 0.25 LSB, and -0.85 LSB and -0.73 LSB at 120 MHz. A probe of that run showed 29 mV and -24 mV left across the preamplifier outputs just before the next edge, so the loads alone were too weak to restore the outputs there. A PMOS from each output to VDDA, gated by ENL, now resets the outputs whenever the tail is off. The same bench gave 0.0004 LSB and -0.016 LSB on the schematic and 0.018 LSB and -0.029 LSB on the extracted comparator at those two crossings, and the case is kept as the project row memory_hot_low_supply.
