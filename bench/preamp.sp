@@ -23,7 +23,7 @@ xacwire cmp 0 cparasitic c=5f
 
 * The set-reset latch has a metastable operating point that draws about 24 uA from VDDA,
 * so a pull-down holds its output low, where it draws nothing, while the operating point is solved.
-rhold cmp 0 20k
+rhold cmp 0 2k
 .nodeset v(cmp)=0
 
 * transient copy on its own supply: floating inputs, INP stepped by 1 LSB through its

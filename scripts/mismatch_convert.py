@@ -3,7 +3,7 @@
 
 The offset bench and the converter's core both instantiate the comparator first, so a
 seed draws the same comparator in both. For each seed this reads the header that signoff
-wrote for that offset sample and the cells of a nominal convert run at the same corner,
+wrote for that offset sample the cells and the ngspice start-up file of a nominal convert run at the same corner,
 and runs scripts/convert_bench.py with them.
 """
 
@@ -66,15 +66,16 @@ def main(argv):
     if len(argv) != 6:
         print("usage: mismatch_convert.py OFFSET_RUNS CONVERT_RUN CORNER NAMED_SEEDS LARGEST", file=sys.stderr)
         return 2
-    offset_runs, convert_run, corner = Path(argv[1]), Path(argv[2]), argv[3]
+    offset_runs, convert_run, corner = Path(argv[1]).resolve(), Path(argv[2]).resolve(), argv[3]
     named = [int(seed) for seed in argv[4].split(",") if seed]
     largest = int(argv[5])
     try:
         samples = offset_samples(offset_runs, corner)
-        cells = convert_run / "cells.spice"
-        nominal = convert_run / "header.spice"
-        if not cells.exists() or not nominal.exists():
-            raise SweepError(f"{convert_run}: no cells.spice or header.spice from a nominal convert run")
+        cells = (convert_run / "cells.spice").resolve()
+        nominal = (convert_run / "header.spice").resolve()
+        startup = convert_run.parents[2] / "spice"
+        if not cells.exists() or not nominal.exists() or not (startup / ".spiceinit").exists():
+            raise SweepError(f"{convert_run}: no cells.spice, header.spice or start-up file from a nominal convert run")
         params = {line.split()[1].split("=")[0]: line.split("=", 1)[1]
                   for line in nominal.read_text().splitlines() if line.startswith(".param")}
         runs = {}
@@ -87,7 +88,8 @@ def main(argv):
             (folder / "header.spice").write_text(header(deck))
             env = dict(os.environ, SIGNOFF_DIR=str(folder), SIGNOFF_HEADER=str(folder / "header.spice"),
                        SIGNOFF_NETLIST=str(cells), SIGNOFF_VCMP=params["vcmp"], SIGNOFF_FCLK=params["fclk"],
-                       SIGNOFF_VDD=params["vdd"], SIGNOFF_CORNER=corner, SIGNOFF_SEED=str(seed))
+                       SIGNOFF_VDD=params["vdd"], SIGNOFF_CORNER=corner, SIGNOFF_SEED=str(seed),
+                       SPICE_USERINIT_DIR=str(startup), PDK="ihp-sg13g2")
             runs[seed] = subprocess.Popen([sys.executable, str(ROOT / "scripts" / "convert_bench.py"), "convert"],
                                           env=env, stdout=subprocess.PIPE, stderr=subprocess.PIPE, text=True, cwd=ROOT)
 
