@@ -41,7 +41,7 @@ Each finding against the plan is listed with the case that fails without its fix
      - A resistor-set tail current is 0.64 times typical at ss_cold and 1.9 times at ff_hot, so the input pair leaves saturation at ff_hot.
      - moderate
      - Replica bias: a load-type triode PMOS into a diode-connected NMOS, so the load drop tracks the load.
-     - preamplifier bench (bench/preamp.sp), output common mode and tail current in both modes at tt, ss_cold and ff_hot, and at the crossings (doc/crossings.md). The common mode is printed and held by no row.
+     - preamplifier bench (bench/preamp.sp), output common mode and tail current in both modes at tt, ss_cold and ff_hot, and at the crossings (doc/crossings.md). The common mode is printed and held by no row. At the crossing of ff, 1.08 V and 105 C it fell to 0.70 V in low gain and 0.68 V in high gain, under the 0.75 V of the plan's budget, and the bias branch drew 2.5 uA at ff, 1.32 V and -10 C against 2 uA. The decision, memory and gain rows were still met there.
    * - R7
      - With the thin-oxide switch on, its gate to bulk reaches about 2.2 V at ff_hot.
      - moderate
@@ -80,8 +80,8 @@ Each finding against the plan is listed with the case that fails without its fix
    * - R11
      - The low-gain preamplifier's outputs recover through the low-gain loads alone, so a first residue of +57 LSB or -57 LSB moves the next comparison's threshold by 1.64 LSB at ff_hot and 100 MHz, and VIN = VCMP - 59.5 LSB reads code 67 instead of 68.
      - serious
-     - The high-gain loads are off only during a low-gain comparison (one kit gate on ENH and ENL), so both load pairs restore the outputs whenever the tail is off.
-     - memory bench (bench/memory.sp), two comparisons with both inputs floating, at 100 MHz and 120 MHz; project row memory (within 0.25 LSB at 100 MHz) at tt, ss_cold and ff_hot. Before the fix it printed -1.52 LSB at ff_hot (doc/failures.md).
+     - The high-gain loads are off only during a low-gain comparison (one kit gate on ENH and ENL), and a PMOS from each output to VDDA is on whenever the tail is off, so the outputs are restored before the next comparison.
+     - memory bench (bench/memory.sp), two comparisons with both inputs floating, at 100 MHz and 120 MHz; project row memory (within 0.25 LSB at 100 MHz) at tt, ss_cold and ff_hot, and memory_hot_low_supply at 1.08 V and 105 C, where the crossings found the loads too weak and a reset pair was added. Before the fix it printed -1.52 LSB at ff_hot (doc/failures.md).
    * - R12
      - EN_LOW reaches the tail about 0.09 ns after CLK while the samplers are still opening, and a 0.4 ns delay moves VTOP - VCS at the step-1 strobe by up to 0.42 LSB.
      - moderate
@@ -91,7 +91,7 @@ Each finding against the plan is listed with the case that fails without its fix
      - The sampled bench printed a gate-source voltage of 1.349 V at ff_hot, above VDD, and nothing failed.
      - moderate
      - The bottom-plate pull-down is thick oxide, and the transmission gate's PMOS turns on from a delayed phase. The project row device_stress holds the thin-oxide devices' worst gate-source and gate-drain voltage minus VDD at or below zero.
-     - sampled bench, row device_stress at every corner. It is not met at ss_cold after four recorded attempts (doc/failures.md) and stands in signoff/pending with its best figure.
+     - sampled bench, row device_stress at every corner. It is not met at ss_cold after four recorded attempts (doc/failures.md), nor at any of the crossings (doc/crossings.md), and stands in signoff/pending with its best figure.
    * - R14
      - The modes differ in gain only through settling, and no bench reported each mode's current, common mode, gain or noise, which the model needs.
      - moderate
@@ -101,4 +101,4 @@ Each finding against the plan is listed with the case that fails without its fix
      - The comparator's schematic carried no wire loads, and 8 fF on each preamplifier output grows the memory of R11 from 1.64 LSB to 2.43 LSB.
      - moderate
      - Estimated wire loads on the comparator's internal nets until it was drawn. The drawn comparator's extracted netlist replaces them, and the schematic that LVS compares has none.
-     - the memory, offset, decision and preamplifier benches on the schematic with the estimates (commits 1e7b462 to 634f751), then every bench of both configurations on the extracted comparator.
+     - the memory, offset, decision and preamplifier benches on the schematic with the estimates (commits 1e7b462 to 634f751), then every bench of both configurations on the extracted comparator. The extracted wiring came out two to five times the estimates (doc/failures.md).

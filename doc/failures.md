@@ -83,7 +83,7 @@ The sampled bench printed a worst gate-source voltage of 1.349 V at ff_hot (VDDS
 3. Pull-down in thick oxide, the PMOS back in thin oxide and driven from a new phase pgate (an AND of trk and its delayed copy, inverted), so it turns on only after the NMOS has lifted the bottom plate. The SFDR rose to 73.8 dB at ss_cold and 80.4 dB at ff_hot, and the stress fell to +0.5 mV at ff_hot, but at ss_cold pgate dips 80 mV below ground at the hold edge while the input sits at 1.05 V, which gave +53 mV.
 4. As 3, with the gate hold-down doubled to 6 um and pgate driven by an inv_1. SFDR 72.2 dB at ss_cold and 79.1 dB at ff_hot, stress +0.5 mV at ff_hot and +50.8 mV at ss_cold, where the main switch's gate also dips 39 mV below ground at the tracking edge (gate-source 1.089 V against VDDS 1.08 V).
 
-The fourth circuit is kept, because it meets every other row with more margin than the first. The row stays in signoff/pending with its best figure. Closing it needs the gate nodes held within the rails at ss_cold, where a 1.05 V input leaves only 30 mV for any undershoot.
+The fourth circuit is kept, because it meets every other row with more margin than the first. At tt the same bench printed +0.6 mV, from the overshoot that still reaches pgate through the AND gate. The row stays in signoff/pending with its best figure. Closing it needs the gate nodes held within the rails at ss_cold, where a 1.05 V input leaves only 30 mV for any undershoot.
 
 ## First drawn comparator never decided
 
