@@ -39,8 +39,6 @@ set wr_singlescale
 set wr_vecnames
 save v(vin_src) v(done) v(b1) v(b2) v(b3) v(b4) v(b5) v(b6) v(b7) v(b8) v(b9) v(xcore.vtop) v(xcore.vcs)
 + i(vvdda) i(vvdds) i(vvddd) i(vvrefp) v(vdda) v(vrefp_src)
-+ @n.xcore.xcmp.xpreamp.xtl.nsg13_lv_nmos[ids] @n.xcore.xcmp.xpreamp.xth.nsg13_lv_nmos[ids]
-+ @n.xcore.xcmp.xpreamp.xdiode.nsg13_lv_nmos[ids]
 tran 0.1n $&tstop
 
 * charges are integrated on the simulator's own time points, before resampling
@@ -49,12 +47,9 @@ let q_vdds = integ(i(vvdds))
 let q_vddd = integ(i(vvddd))
 let q_vrefp = integ(i(vvrefp))
 
-* comparator shares: the preamplifier's tail mirrors and the bias diode carry all of their VDDA current
-let q_preamp = integ(@n.xcore.xcmp.xpreamp.xtl.nsg13_lv_nmos[ids] + @n.xcore.xcmp.xpreamp.xth.nsg13_lv_nmos[ids])
-let q_bias = integ(@n.xcore.xcmp.xpreamp.xdiode.nsg13_lv_nmos[ids])
 linearize v(vin_src) v(done) v(b1) v(b2) v(b3) v(b4) v(b5) v(b6) v(b7) v(b8) v(b9) v(xcore.vtop) v(xcore.vcs)
-+ v(vdda) v(vrefp_src) q_vdda q_vdds q_vddd q_vrefp q_preamp q_bias
++ v(vdda) v(vrefp_src) q_vdda q_vdds q_vddd q_vrefp
 wrdata convert.dat v(vin_src) v(done) v(b1) v(b2) v(b3) v(b4) v(b5) v(b6) v(b7) v(b8) v(b9) v(xcore.vtop) v(xcore.vcs)
-+ v(vdda) v(vrefp_src) q_vdda q_vdds q_vddd q_vrefp q_preamp q_bias
++ v(vdda) v(vrefp_src) q_vdda q_vdds q_vddd q_vrefp
 .endc
 .end

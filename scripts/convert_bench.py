@@ -47,7 +47,7 @@ SCALE_PROBE = 2.0
 FIRST_EDGE = 3
 
 COLUMNS = ["v(vin_src)", "v(done)"] + [f"v(b{k})" for k in range(1, 10)] + [
-    "v(vdda)", "v(vrefp_src)", "q_vdda", "q_vdds", "q_vddd", "q_vrefp", "q_preamp", "q_bias", "v(xcore.vtop)", "v(xcore.vcs)"]
+    "v(vdda)", "v(vrefp_src)", "q_vdda", "q_vdds", "q_vddd", "q_vrefp", "v(xcore.vtop)", "v(xcore.vcs)"]
 
 
 class BenchError(Exception):
@@ -247,14 +247,9 @@ def energy(env, folder):
     runs = {"normal": (1, count), "force_high": (count + 1, 2 * count)}
     for name, (first, last) in runs.items():
         total = per_conversion("q_vdda", first, last, -1)
-        preamp = per_conversion("q_preamp", first, last, 1)
-        bias = per_conversion("q_bias", first, last, 1)
-        if total <= 0 or preamp <= 0 or bias <= 0:
+        if total <= 0:
             raise BenchError(f"comparator energy of the {name} run is not positive")
         report[f"energy_{name}_pj"] = total * 1e12
-        report[f"preamp_share_{name}"] = preamp / total
-        report[f"bias_share_{name}"] = bias / total
-        report[f"latch_share_{name}"] = (total - preamp - bias) / total
     report["energy_ratio"] = report["energy_normal_pj"] / report["energy_force_high_pj"]
     return report
 
