@@ -69,7 +69,7 @@ ROWS = [
     {"name": "tail_high_b", "tap": "VSS", "sd": ["tailh"], "gates": ["bias"], "core": [
         ("xth_b", "nmos", 12, 1, 24, "VSS", "bias", "tailh", False)]},
     {"name": "tail_low", "tap": "VSS", "sd": ["taill", "bias"], "gates": ["bias"], "core": [
-        ("xtl", "nmos", 6, 1, 12, "VSS", "bias", "taill", False),
+        ("xtl", "nmos", 7.5, 1, 15, "VSS", "bias", "taill", False),
         ("xdiode", "nmos", 0.5, 1, 1, "VSS", "bias", "bias", False)]},
     {"name": "pair_lower", "tap": "VSS", "sd": ["taill", "outn", "tail", "outp", "tailh"],
      "gates": ["enl", "enh", "VSS.a", "INP", "INN", "VSS.b"], "core": [
@@ -108,9 +108,9 @@ ROWS = [
      "gates": ["VSS.a", "outn|outp", "VSS.b", "setb", "rstb", "VSS.c", "STROBE", "enh", "valid", "rst|set",
                "CMP", "VSS.d", "cmpb"], "core": [
         ("xcnn", "nmos", 1.5, 0.2, 1, "dinn", "setb", "rstb", False),
-        ("xinn", "nmos", 4, 1, 1, "ltail", "outn", "dinn", False),
+        ("xinn", "nmos", 2, 1, 1, "ltail", "outn", "dinn", False),
         ("xtail", "nmos", 2, 0.13, 1, "VSS", "STROBE", "ltail", False),
-        ("xinp", "nmos", 4, 1, 1, "ltail", "outp", "dinp", True),
+        ("xinp", "nmos", 2, 1, 1, "ltail", "outp", "dinp", True),
         ("xcnp", "nmos", 1.5, 0.2, 1, "dinp", "rstb", "setb", True)]},
 ]
 
@@ -119,7 +119,7 @@ LOGIC_LEFT = [
     ("xnors", "sg13g2_nor2_1", True, [(0.515, 1.685, "rst", "down"), (1.41, 1.685, "cmpb", "down", 1.8), (1.02, 0.9, "CMP", "down")]),
     ("xinvr", "sg13g2_inv_1", True, [(0.465, 1.685, "rstb", "down"), (0.97, 2.9, "rst", "down")]),
     ("xgateh", "sg13g2_nor2b_1", False, [(0.445, 1.685, "EN_HIGH", "up"), (1.895, 1.685, "valid", "down"), (1.895, 2.9, "enh", "up")]),
-    ("xgatelh", "sg13g2_nor2b_1", False, [(0.445, 1.685, "enl", "up"), (1.895, 1.685, "enh", "down"), (1.895, 2.9, "loadh", "up")]),
+    ("xgatelh", "sg13g2_nor2b_1", False, [(0.445, 1.685, "EN_LOW", "up"), (1.895, 1.685, "EN_HIGH", "up", 1.3), (1.895, 2.9, "loadh", "up")]),
     ("xgatel", "sg13g2_nor2b_1", False, [(0.445, 1.685, "EN_LOW", "up"), (1.895, 1.685, "valid", "down"), (1.895, 2.9, "enl", "up")]),
 ]
 LOGIC_CENTRE = ("xvalid", "sg13g2_nand2_1", False, [(0.475, 1.685, "rstb", "down"), (1.435, 1.685, "setb", "down"), (0.96, 2.9, "valid", "down")])

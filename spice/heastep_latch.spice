@@ -5,9 +5,10 @@
 * differs between the gain modes, so it sets the offset step: every pair is sized for matching
 * as far as the 3 ns decision time and the energy ratio allow.
 xtail tail CLK VSS VSS sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-* input pair 4u by 1u, 4 um2 a side
-xinp dinp INP tail VSS sg13_lv_nmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xinn dinn INN tail VSS sg13_lv_nmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+* input pair 2u by 1u: its offset reaches the input divided by the preamplifier gain, and its
+* gate loads both preamplifier outputs, whose swing is most of the comparison energy
+xinp dinp INP tail VSS sg13_lv_nmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xinn dinn INN tail VSS sg13_lv_nmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 * regenerative pairs at 0.2 um, more than twice the area of minimum length at a small loss of speed
 xcnp setb rstb dinp VSS sg13_lv_nmos w=1.5u l=0.2u as=0.51p ad=0.51p ps=3.68u pd=3.68u
 xcnn rstb setb dinn VSS sg13_lv_nmos w=1.5u l=0.2u as=0.51p ad=0.51p ps=3.68u pd=3.68u

@@ -1,4 +1,4 @@
-.subckt heastep_preamp INP INN OUTP OUTN ENL ENH VDDA VSS
+.subckt heastep_preamp INP INN OUTP OUTN ENL ENH LOADH VDDA VSS
 
 * bias replica
 * a long load-type pmos feeds the diode, so the tail current, and with it the load drop, follows the loads through supply and corner.
@@ -7,9 +7,11 @@ xrep bias VSS VDDA VDDA sg13_lv_pmos w=0.5u l=10u as=0.17p ad=0.17p ps=1.68u pd=
 xdiode bias bias VSS VSS sg13_lv_nmos w=0.5u l=1u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xdecap bias VSS cap_cmim w=30u l=30u
 
-* tail sources, 12 and 48 times the diode
+* tail sources, 15 and 48 times the diode
+* The low-gain tail carries a quarter of the current rather than a fifth, because its gain at
+* the strobe divides the latch's offset in steps 1 to 5 and so sets the offset step.
 * the switches sit on the drain side so the mirror gates stay biased and the tail is ready at once
-xtl taill bias VSS VSS sg13_lv_nmos w=6u l=1u ng=12 as=1.19p ad=1.19p ps=11.8u pd=11.8u
+xtl taill bias VSS VSS sg13_lv_nmos w=7.5u l=1u ng=15 as=1.49p ad=1.49p ps=14.75u pd=14.75u
 xswl tail ENL taill VSS sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xth tailh bias VSS VSS sg13_lv_nmos w=24u l=1u ng=48 as=4.25p ad=4.25p ps=42.0u pd=42.0u
 xswh tail ENH tailh VSS sg13_lv_nmos w=6u l=0.13u as=2.04p ad=2.04p ps=12.68u pd=12.68u
@@ -32,16 +34,13 @@ xinn4 OUTP INN tail VSS sg13_lv_nmos w=9u l=1u as=3.06p ad=3.06p ps=18.68u pd=18
 xlln OUTN VSS VDDA VDDA sg13_lv_pmos w=0.9u l=2u as=0.306p ad=0.306p ps=2.48u pd=2.48u
 xllp OUTP VSS VDDA VDDA sg13_lv_pmos w=0.9u l=2u as=0.306p ad=0.306p ps=2.48u pd=2.48u
 
-* high-gain loads, added in parallel
-* They are off only in a low-gain comparison, so with the tail off both load pairs pull
-* the outputs back to VDDA within about 0.4 ns and the next comparison starts from rest.
-xgatelh loadh ENH ENL VDDA VSS sg13g2_nor2b_1
-xlhn OUTN loadh VDDA VDDA sg13_lv_pmos w=1.8u l=1u as=0.612p ad=0.612p ps=4.28u pd=4.28u
-xlhp OUTP loadh VDDA VDDA sg13_lv_pmos w=1.8u l=1u as=0.612p ad=0.612p ps=4.28u pd=4.28u
+* high-gain loads, added in parallel, off through the low-gain steps
+xlhn OUTN LOADH VDDA VDDA sg13_lv_pmos w=1.8u l=1u as=0.612p ad=0.612p ps=4.28u pd=4.28u
+xlhp OUTP LOADH VDDA VDDA sg13_lv_pmos w=1.8u l=1u as=0.612p ad=0.612p ps=4.28u pd=4.28u
 
 * output reset while the tail is off
-* At 1.08 V and 105 C the loads alone leave 25 mV to 30 mV of the last decision on the
-* outputs at the next edge, which moved the next threshold by 0.4 LSB.
+* The loads alone leave up to 30 mV of the last decision on the outputs at the next edge
+* at 1.08 V and 105 C, which moves the next threshold by 0.4 LSB.
 xrsn OUTN ENL VDDA VDDA sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xrsp OUTP ENL VDDA VDDA sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 .ends heastep_preamp

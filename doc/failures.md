@@ -96,3 +96,7 @@ The extracted wiring came out at 16.3 fF and 16.5 fF on the preamplifier outputs
 ## Memory at low supply and high temperature
 
 The crossings run on the schematic (make crossings on commit 0c715d8) printed a memory of -0.40 LSB at ss, 1.08 V and 105 C and -0.34 LSB at ff, 1.08 V and 105 C, against 0.25 LSB, and -0.85 LSB and -0.73 LSB at 120 MHz. A probe of that run showed 29 mV and -24 mV left across the preamplifier outputs just before the next edge, so the loads alone were too weak to restore the outputs there. A PMOS from each output to VDDA, gated by ENL, now resets the outputs whenever the tail is off. The same bench gave 0.0004 LSB and -0.016 LSB on the schematic and 0.018 LSB and -0.029 LSB on the extracted comparator at those two crossings, and the case is kept as the project row memory_hot_low_supply.
+
+## Offset step over its budget on the extracted comparator
+
+With the comparator extracted and the reset pair added, 30 mismatch samples of the offset bench at ss_cold (signoff sim, commit a379055) gave a 3 sigma offset step of 1.34 LSB, against the project's 1.2 LSB, where the schematic with estimated wire loads had given 0.96 LSB. The step is mostly the latch's offset divided by the low-gain preamplifier's gain at the strobe, 3.97 at ss_cold, less the same offset divided by the high-gain one. The low-gain tail now mirrors 15 times the bias diode instead of 12, a quarter of the total current, which lifts the low-gain gain at the strobe to 5.38 at ss_cold, and the same bench gives 0.65 LSB. The low-gain output common mode falls with it, to 0.73 V at ss_cold, 0.69 V at tt and 0.61 V at ff_hot (preamplifier bench, extracted), under the 0.75 V of the plan's budget. The input pair keeps about 0.3 V across it at ff_hot, which holds it in saturation at the small residues that the low-gain steps resolve.
