@@ -25,7 +25,7 @@ Each finding against the plan is listed with the case that fails without its fix
    * - R3
      - With I_L a quarter of the current, the latch at a quarter of a high-gain step and a 5 uA bias, the energy ratio is 0.70 instead of 0.6.
      - serious
-     - I_L about a fifth of about 100 uA, latch with its gates at most 0.12 of a high-gain step, bias branch on VDDA at most 2 uA. Target 0.63.
+     - I_L about a fifth of about 100 uA, latch with its gates at most 0.12 of a high-gain step, bias branch on VDDA at most 2 uA. Target 0.63. On the extracted comparator the fixed energy of a comparison is about 0.42 pJ against the 0.12 of a 1 pJ step that was planned, and I_L is 23 uA of 100 uA at tt, because the offset step needs the low-gain gain; the ratio meets its row by 0.001 (doc/failures.md).
      - energy bench (row energy_ratio), which prints the comparator's VDDA energy per conversion in both runs. Its preamplifier, latch and bias shares came from device currents of the schematic and are not printed since the benches simulate the extracted comparator, whose devices are renumbered. The preamplifier bench prints the tail currents of both modes and the bias branch's current in their place.
    * - R4
      - A latch sigma of 5 mV, referred through gains of 2 and 6, gives a 3 sigma offset step of 1.6 LSB, and with settling and noise the sum passes the 2 LSB window.

@@ -69,7 +69,7 @@ ROWS = [
     {"name": "tail_high_b", "tap": "VSS", "sd": ["tailh"], "gates": ["bias"], "core": [
         ("xth_b", "nmos", 12, 1, 24, "VSS", "bias", "tailh", False)]},
     {"name": "tail_low", "tap": "VSS", "sd": ["taill", "bias"], "gates": ["bias"], "core": [
-        ("xtl", "nmos", 7.5, 1, 15, "VSS", "bias", "taill", False),
+        ("xtl", "nmos", 7, 1, 14, "VSS", "bias", "taill", False),
         ("xdiode", "nmos", 0.5, 1, 1, "VSS", "bias", "bias", False)]},
     {"name": "pair_lower", "tap": "VSS", "sd": ["taill", "outn", "tail", "outp", "tailh"],
      "gates": ["enl", "enh", "VSS.a", "INP", "INN", "VSS.b"], "core": [
@@ -91,7 +91,7 @@ ROWS = [
         ("dummy_upper_right", "nmos", 9, 1, 1, "VSS", "VSS", "VSS", False)]},
     {"name": "loads", "tap": "VDDA", "sd": ["VSS.a", "dinn|dinp", "outn|outp", "rstb|setb", "VSS.b", "bias"],
      "gates": ["STROBE", "VSS.a", "setb", "rstb", "VSS.b", "loadh", "enl"], "core": [
-        ("xrsn", "pmos", 1, 0.13, 1, "VDDA", "enl", "outn", False),
+        ("xrsn", "pmos", 0.6, 0.13, 1, "VDDA", "enl", "outn", False),
         ("xlhn", "pmos", 1.8, 1, 1, "VDDA", "loadh", "outn", False),
         ("xlln", "pmos", 0.9, 2, 1, "VDDA", "VSS", "outn", False),
         ("xrdn", "pmos", 0.5, 0.13, 1, "VDDA", "STROBE", "dinn", False),
@@ -102,7 +102,7 @@ ROWS = [
         ("xrdp", "pmos", 0.5, 0.13, 1, "VDDA", "STROBE", "dinp", True),
         ("xllp", "pmos", 0.9, 2, 1, "VDDA", "VSS", "outp", True),
         ("xlhp", "pmos", 1.8, 1, 1, "VDDA", "loadh", "outp", True),
-        ("xrsp", "pmos", 1, 0.13, 1, "VDDA", "enl", "outp", True)], "left": [
+        ("xrsp", "pmos", 0.6, 0.13, 1, "VDDA", "enl", "outp", True)], "left": [
         ("xrep", "pmos", 0.5, 10, 1, "VDDA", "VSS", "bias", False)]},
     {"name": "latch", "tap": "VSS", "sd": ["VSS.a", "rstb|setb", "dinn|dinp", "ltail", "VSS.b"],
      "gates": ["VSS.a", "outn|outp", "VSS.b", "setb", "rstb", "VSS.c", "STROBE", "enh", "valid", "rst|set",

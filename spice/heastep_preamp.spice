@@ -7,11 +7,11 @@ xrep bias VSS VDDA VDDA sg13_lv_pmos w=0.5u l=10u as=0.17p ad=0.17p ps=1.68u pd=
 xdiode bias bias VSS VSS sg13_lv_nmos w=0.5u l=1u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xdecap bias VSS cap_cmim w=30u l=30u
 
-* tail sources, 15 and 48 times the diode
-* The low-gain tail carries a quarter of the current rather than a fifth, because its gain at
-* the strobe divides the latch's offset in steps 1 to 5 and so sets the offset step.
+* tail sources, 14 and 48 times the diode
+* The low-gain tail carries more than a fifth of the current, because its gain at the strobe
+* divides the latch's offset in steps 1 to 5 and so sets the offset step.
 * the switches sit on the drain side so the mirror gates stay biased and the tail is ready at once
-xtl taill bias VSS VSS sg13_lv_nmos w=7.5u l=1u ng=15 as=1.49p ad=1.49p ps=14.75u pd=14.75u
+xtl taill bias VSS VSS sg13_lv_nmos w=7u l=1u ng=14 as=1.39p ad=1.39p ps=13.77u pd=13.77u
 xswl tail ENL taill VSS sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xth tailh bias VSS VSS sg13_lv_nmos w=24u l=1u ng=48 as=4.25p ad=4.25p ps=42.0u pd=42.0u
 xswh tail ENH tailh VSS sg13_lv_nmos w=6u l=0.13u as=2.04p ad=2.04p ps=12.68u pd=12.68u
@@ -41,6 +41,6 @@ xlhp OUTP LOADH VDDA VDDA sg13_lv_pmos w=1.8u l=1u as=0.612p ad=0.612p ps=4.28u 
 * output reset while the tail is off
 * The loads alone leave up to 30 mV of the last decision on the outputs at the next edge
 * at 1.08 V and 105 C, which moves the next threshold by 0.4 LSB.
-xrsn OUTN ENL VDDA VDDA sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xrsp OUTP ENL VDDA VDDA sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xrsn OUTN ENL VDDA VDDA sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+xrsp OUTP ENL VDDA VDDA sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
 .ends heastep_preamp

@@ -97,6 +97,12 @@ The extracted wiring came out at 16.3 fF and 16.5 fF on the preamplifier outputs
 
 The crossings run on the schematic (make crossings on commit 0c715d8) printed a memory of -0.40 LSB at ss, 1.08 V and 105 C and -0.34 LSB at ff, 1.08 V and 105 C, against 0.25 LSB, and -0.85 LSB and -0.73 LSB at 120 MHz. A probe of that run showed 29 mV and -24 mV left across the preamplifier outputs just before the next edge, so the loads alone were too weak to restore the outputs there. A PMOS from each output to VDDA, gated by ENL, now resets the outputs whenever the tail is off. The same bench gave 0.0004 LSB and -0.016 LSB on the schematic and 0.018 LSB and -0.029 LSB on the extracted comparator at those two crossings, and the case is kept as the project row memory_hot_low_supply.
 
-## Offset step over its budget on the extracted comparator
+## Offset step and energy ratio on the extracted comparator
 
-With the comparator extracted and the reset pair added, 30 mismatch samples of the offset bench at ss_cold (signoff sim, commit a379055) gave a 3 sigma offset step of 1.34 LSB, against the project's 1.2 LSB, where the schematic with estimated wire loads had given 0.96 LSB. The step is mostly the latch's offset divided by the low-gain preamplifier's gain at the strobe, 3.97 at ss_cold, less the same offset divided by the high-gain one. The low-gain tail now mirrors 15 times the bias diode instead of 12, a quarter of the total current, which lifts the low-gain gain at the strobe to 5.38 at ss_cold, and the same bench gives 0.65 LSB. The low-gain output common mode falls with it, to 0.73 V at ss_cold, 0.69 V at tt and 0.61 V at ff_hot (preamplifier bench, extracted), under the 0.75 V of the plan's budget. The input pair keeps about 0.3 V across it at ff_hot, which holds it in saturation at the small residues that the low-gain steps resolve.
+The clean-clone CI run of commit a379055, the first with every bench on the extracted comparator, missed two rows that the schematic had met: offset_step_budget at ss_cold, a 3 sigma offset step of 1.34 LSB against 1.2 LSB (0.96 LSB on the schematic with estimated wire loads), and energy_ratio at tt, 0.742 against 0.70 (0.654 on the schematic before the repairs). The extracted wiring loads the preamplifier outputs and the enable nets two to five times the estimates, which lowers the low-gain gain at the strobe, 3.97 at ss_cold, by which the latch's offset is divided in steps 1 to 5. The outputs also swing between VDDA and the output common mode in every comparison, so that charge and the enable nets' switching set a fixed energy of about 0.42 pJ per comparison, which the low-gain steps pay in full. The attempts, each an energy run at tt and 30 offset samples at ss_cold through signoff sim on the extracted comparator:
+
+1. Low-gain tail at 15 times the bias diode instead of 12. The offset step fell to 0.65 LSB, and the energy ratio rose to 0.750.
+2. As 1, with the high-gain loads' gate taken from the ungated EN_HIGH and EN_LOW, so it toggles twice a conversion instead of in every low-gain comparison, and the latch's input pair at 2u by 1u instead of 4u by 1u, which takes about 18 fF off each preamplifier output. The offset step was 0.65 LSB and the energy ratio 0.703.
+3. As 2, with the low-gain tail at 14 times the diode and the output reset pair at 0.6 um. The offset step is -0.98 LSB at worst (ss_cold), the high-gain offset 1.18 LSB (ff_hot), and the energy ratio 0.699.
+
+The third is kept. The energy ratio meets its row by 0.001 only, so any change that adds capacitance to the preamplifier outputs or the enable nets must be checked against it. Shorter enable routes in the layout are the next saving. The low-gain output common mode falls with the larger tail, to 0.755 V at tt, 0.766 V at ss_cold and 0.713 V at ff_hot (preamplifier bench, extracted), so ff_hot lies under the 0.75 V of the plan's budget. The input pair keeps about 0.4 V across it there, which holds it in saturation at the small residues that the low-gain steps resolve.
