@@ -41,7 +41,7 @@ Each finding against the plan is listed with the case that fails without its fix
      - A resistor-set tail current is 0.64 times typical at ss_cold and 1.9 times at ff_hot, so the input pair leaves saturation at ff_hot.
      - moderate
      - Replica bias: a load-type triode PMOS into a diode-connected NMOS, so the load drop tracks the load.
-     - preamplifier bench (bench/preamp.sp), output common mode and tail current in both modes at tt, ss_cold and ff_hot, and at the crossings (doc/crossings.md). The common mode is printed and held by no row. At the crossing of ff, 1.08 V and 105 C it fell to 0.70 V in low gain and 0.68 V in high gain, under the 0.75 V of the plan's budget, and the bias branch drew 2.5 uA at ff, 1.32 V and -10 C against 2 uA. The decision, memory and gain rows were still met there.
+     - preamplifier bench (bench/preamp.sp), output common mode and tail current in both modes at tt, ss_cold and ff_hot, and at the crossings (doc/crossings.md). The common mode is printed and held by no row. It is 0.71 V in low gain at ff_hot, and at the crossing of ff, 1.08 V and 105 C it fell to 0.58 V in low gain and 0.66 V in high gain, under the 0.75 V of the plan's budget, after the low-gain tail was enlarged for the offset step (doc/failures.md). The bias branch drew 2.5 uA at ff, 1.32 V and -10 C against 2 uA. The decision, memory and gain rows were still met at every crossing.
    * - R7
      - With the thin-oxide switch on, its gate to bulk reaches about 2.2 V at ff_hot.
      - moderate
