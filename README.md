@@ -20,29 +20,34 @@ The analog blocks are hand-written SPICE on the kit's devices. The sequencer is 
 
 ## Results
 
-Figures from the schematic, before the comparator was drawn. All come from one run, `.ci/run` on a clean clone of commit 4f7e58f on 2026-12-25, which ran `signoff run signoff/heastep.toml` at tt, ss_cold and ff_hot and ended with SIGNOFF OPEN. The worst corner is given with each figure.
+Every figure below comes from one run, `.ci/run` on a clean clone of commit d59754e on 2026-12-25, which ran `signoff run` on both configurations. heastep_comparator ended with SIGNOFF PASS and heastep with SIGNOFF OPEN, every failing item being listed in signoff/pending. The comparator is simulated from its extracted layout (capacitance only) in every bench, while the sampler, the DAC and the core's gates and buffers are schematic with estimated wire loads. The worst corner is given with each figure. The run took 140.7 core-minutes.
 
 | Row | Limit | Figure |
 |---|---|---|
 | function_tt | at most 1 LSB | 0 LSB at tt |
 | code_error | at most 1 LSB | 1 LSB at ff_hot, 0 LSB at tt and ss_cold |
-| code_error_12msps (stretch) | at most 1 LSB | 1 LSB at ss_cold and ff_hot, 0 LSB at tt |
-| decision_time | at most 3 ns | 0.84 ns at ss_cold |
-| offset_step, 3 sigma of 30 samples | within 3 LSB | -1.03 LSB at ss_cold |
-| offset_step_budget (project) | within 1.2 LSB | -1.03 LSB at ss_cold |
-| offset_high (project), 3 sigma of 30 samples | within 1.5 LSB | 1.37 LSB at ff_hot |
-| sfdr_sampled | at least 55 dB | 67.9 dB at ss_cold |
-| pedestal_residual (project) | at most 1.5 LSB | 0.93 LSB at ff_hot |
-| energy_ratio | at most 0.70 | 0.654 at tt |
-| power | at most 250 uW | 81.6 uW at tt |
+| code_error_12msps (stretch) | at most 1 LSB | 1 LSB at ff_hot, 0 LSB at tt and ss_cold |
+| decision_time, extracted comparator in its own configuration | at most 3 ns | 1.42 ns at ss_cold, 0.96 ns at tt and ff_hot |
+| offset_step, 3 sigma of 30 samples | within 3 LSB | -0.98 LSB at ss_cold |
+| offset_step_budget (project) | within 1.2 LSB | -0.98 LSB at ss_cold |
+| offset_high (project), 3 sigma of 30 samples | within 1.5 LSB | 1.18 LSB at ff_hot |
+| memory (project), low gain at 100 MHz | within 0.25 LSB | -0.080 LSB at ff_hot (-0.158 LSB at 120 MHz) |
+| memory_hot_low_supply (project), 1.08 V and 105 C | within 0.25 LSB | -0.110 LSB at ff_hot |
+| gain_order (project), high minus low gain at the strobe | at least 0 | 2.17 at ff_hot |
+| sfdr_sampled | at least 55 dB | 72.2 dB at ss_cold |
+| pedestal_residual (project) | at most 1.5 LSB | 0.92 LSB at ff_hot |
+| device_stress (project) | at most 0 V | +0.0508 V at ss_cold, missed and listed in signoff/pending |
+| dac_step_error (project), 30 samples | at most 0.25 LSB | 0.127 LSB at tt (sample 7) |
+| energy_ratio | at most 0.70 | 0.699 at tt |
+| power | at most 250 uW | 90.9 uW at tt |
 | model_sndr, model_sndr_47, model_agreement | | not built |
 | logic_bench, flow_violations, flow_slack | | not built |
 
-The one-code errors are single inputs. At ff_hot the mid-scale input, VCMP + 17.4 LSB of 3.125 mV, lies 0.11 LSB of the converter's own step from a transition. At ss_cold with the 120 MHz clock the input 2.3 LSB above 0.25 V reads one code off. The same run's convert bench printed a range of 0.835 V, 0.831 V and 0.825 V at ss_cold, tt and ff_hot with VREFP at 0.91 V, and 0, 3 and 0 corrections at 10 MS/s at tt, ff_hot and ss_cold.
+The one-code errors at ff_hot are the input 2.3 LSB above 0.25 V, at both clocks. The same run's convert bench printed a range of 0.834 V, 0.828 V and 0.822 V at ss_cold, tt and ff_hot with VREFP at 0.91 V, and the boundary inputs lay 0.28 LSB to 0.36 LSB above their levels. The drawn comparator is 5901 um2 with 239 fF of extracted wiring. The energy ratio meets its row by 0.001 only (doc/failures.md).
 
 ## Layout
 
-The comparator (preamplifier, latch and their gates) is drawn by scripts/draw_comparator.py, which places the kit's PCells and standard cells from a placement table and joins them with straight wires. The input pair is a common-centroid quad with a dummy at each end, and every other pair is mirrored about the cell's axis. It is 6050 um2, passes the kit's DRC deck and LVS, and every bench simulates its extracted netlist (capacitance only). The sampler and the DAC stay schematic with estimated wire loads.
+The comparator (preamplifier, latch and their gates) is drawn by scripts/draw_comparator.py, which places the kit's PCells and standard cells from a placement table and joins them with straight wires. The input pair is a common-centroid quad with a dummy at each end, and every other pair is mirrored about the cell's axis. It passes the kit's DRC deck and LVS, and every bench simulates its extracted netlist (capacitance only). scripts/check_rules.py measures LU.b and the wide-metal spacing on it in CI, where it printed an LU.b margin of 7.7 um. The sampler and the DAC stay schematic with estimated wire loads.
 
 ![Layout of heastep_comparator](doc/heastep_comparator_layout.png)
 
