@@ -1,7 +1,7 @@
 Design review
 =============
 
-Each finding against the plan is listed with the case that fails without its fix, its severity, the fix or the reason for none, and the run or test that covers it. R1 to R10 come from the first review of the architecture. S1 to S3 come from a second review of the plan and the specification, made by reading, and were checked here against the circuits as built. R11 to R15 come from the review of the first converter on transistors. Unless a row says otherwise, its runs were made in the clean-clone CI run of 2026-12-25 on the schematic, whose figures the README's results table gives. A run marked "not made" exists as a bench or row but has not produced the figure yet.
+Each finding against the plan is listed with the case that fails without its fix, its severity, the fix or the reason for none, and the run or test that covers it. R1 to R10 come from the first review of the architecture. S1 to S3 come from a second review of the plan and the specification, made by reading, and were checked here against the circuits as built. R11 to R15 come from the review of the first converter on transistors. Unless a row says otherwise, its runs were made in the clean-clone CI run of commit d59754e on 2026-12-25, with the extracted comparator, whose figures the README's results table gives. A run marked "not made" exists as a bench or row but has not produced the figure yet.
 
 .. list-table::
    :header-rows: 1
@@ -16,7 +16,7 @@ Each finding against the plan is listed with the case that fails without its fix
      - The top-plate switch's channel charge (18 fC to 55 fC on 1.38 pF) lowers VTOP by 4 to 12 LSB, so the input at 0.25 V + 2.3 LSB reads code 0 on a range of 0.80 V to 0.82 V.
      - serious
      - A replica bootstrapped switch samples VCMP onto VCS, matched to VTOP, at the same edge; the comparator compares VTOP with VCS. The range is 0.82 V to 0.84 V.
-     - sampled bench, pedestal residual at 0.25 V, 0.65 V and 1.05 V (row pedestal_residual); convert bench, end inputs 2.3 LSB inside the range (rows function_tt and code_error). The worst residual was 0.93 LSB at ff_hot, and the end inputs read codes 6 to 7 and 248 to 250.
+     - sampled bench, pedestal residual at 0.25 V, 0.65 V and 1.05 V (row pedestal_residual); convert bench, end inputs 2.3 LSB inside the range (rows function_tt and code_error). The worst residual was 0.92 LSB at ff_hot, and the end inputs read codes 5 to 7 and 248 to 250.
    * - R2
      - VTOP floats while VCMP is held through 1 kohm, so the preamplifier's kick stays on VTOP alone and moves the mode step and the 127/128 transition by 0.1 LSB to 0.7 LSB.
      - serious
@@ -56,12 +56,12 @@ Each finding against the plan is listed with the case that fails without its fix
      - A pedestal or offset of several LSB moves the real levels away from the boundaries, so no low-gain decision need differ from the high-gain one.
      - moderate
      - R1 cuts the shift, and the convert bench prints corrections.
-     - convert bench, corrections at each corner. It printed 0 at tt and ss_cold and 3 at ff_hot at 10 MS/s, so the redundancy acted at ff_hot.
+     - convert bench, corrections at each corner. It printed 0 at every corner at 10 MS/s and 2 at ff_hot at 12 MS/s. With comparator mismatch, seed 6 at ss_cold gave 5 (make mismatch, doc/mismatch.md), so the redundancy is seen acting on a real offset step.
    * - R10
      - The CPU budget left out the 12 MS/s, energy, model-search and fault runs.
      - minor
      - Recounted at about 95 core-minutes.
-     - the CI log's total time, about 24 minutes on 8 cores with 1295 s in the rows; it is not held to a budget.
+     - the CPU time that .ci/run prints, 140.7 core-minutes, with 1747 s in the rows of the models configuration; it is not held to a budget.
    * - S1
      - The boundary inputs were placed in LSB of 3.125 mV while the DAC steps in range/256 (3.24 mV at 0.83 V), so step 4's input at +110 lay about 4 LSB from its level, outside the 2 LSB window, and the row could not see the redundancy act.
      - serious
@@ -76,7 +76,7 @@ Each finding against the plan is listed with the case that fails without its fix
      - No row held the offsets on which the windows and the range margin depend: a 3 sigma offset step of 2.9 LSB passes the locked 3 LSB row, and the high-gain offset had no budget.
      - moderate
      - The offset bench prints the high-gain offset as well, and the project adds rows at every corner: 3 sigma offset step at most 1.2 LSB and 3 sigma high-gain offset at most 1.5 LSB.
-     - offset bench, rows offset_step_budget and offset_high, both met at tt, ss_cold and ff_hot after the comparator was resized (doc/failures.md).
+     - offset bench, rows offset_step_budget and offset_high, both met at tt, ss_cold and ff_hot after the comparator was resized, and again on the extracted comparator after the low-gain tail was enlarged (doc/failures.md).
    * - R11
      - The low-gain preamplifier's outputs recover through the low-gain loads alone, so a first residue of +57 LSB or -57 LSB moves the next comparison's threshold by 1.64 LSB at ff_hot and 100 MHz, and VIN = VCMP - 59.5 LSB reads code 67 instead of 68.
      - serious
