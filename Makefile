@@ -1,3 +1,7 @@
+# a failing stage of a piped recipe fails the target
+SHELL := /bin/bash
+.SHELLFLAGS := -o pipefail -c
+
 SIGNOFF ?= signoff
 CONFIG := signoff/heastep.toml
 PYTHON ?= python3

@@ -239,14 +239,14 @@ def energy(env, folder):
         raise BenchError("the energy run did not report every conversion")
     time, vdd = table["time"], table["v(vdda)"][0]
 
-    def per_conversion(column, first, last, sign):
+    def per_conversion(first, last):
         start, stop = edge(FIRST_EDGE + 10 * first, period), edge(FIRST_EDGE + 10 * (last + 1), period)
-        return sign * vdd * (measure.at(time, table[column], stop) - measure.at(time, table[column], start)) / (last + 1 - first)
+        return -vdd * (measure.at(time, table["q_vdda"], stop) - measure.at(time, table["q_vdda"], start)) / (last + 1 - first)
 
     report = {}
     runs = {"normal": (1, count), "force_high": (count + 1, 2 * count)}
     for name, (first, last) in runs.items():
-        total = per_conversion("q_vdda", first, last, -1)
+        total = per_conversion(first, last)
         if total <= 0:
             raise BenchError(f"comparator energy of the {name} run is not positive")
         report[f"energy_{name}_pj"] = total * 1e12

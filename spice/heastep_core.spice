@@ -29,7 +29,6 @@ xdac VTOP VCS DH1 DH2 DH3 DH4 DH5 DH6 DH7 DH8 DL1 DL2 DL3 DL4 DL5 DL6 DL7 DL8 VR
 xtaill en_low_cmp track en_low_buf VDDD VSS sg13g2_nor2b_1
 xtailh en_high_cmp track en_high_buf VDDD VSS sg13g2_nor2b_1
 
-
 * reference decoupling, 4 x 5.05 pF
 xdec1 VREFP VSS cap_cmim w=58u l=58u
 xdec2 VREFP VSS cap_cmim w=58u l=58u

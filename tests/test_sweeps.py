@@ -1,0 +1,75 @@
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "scripts"))
+import crossings_table as crossings  # noqa: E402
+import mismatch_convert as mismatch  # noqa: E402
+
+
+def write_sample(runs, corner, seed, step, high):
+    folder = runs / f"{corner}_sample_{seed}"
+    folder.mkdir(parents=True)
+    (folder / "run.log").write_text(f"noise\noffset_low_lsb = 0.1\noffset_high_lsb = {high}\noffset_step_lsb = {step}\n")
+    return folder
+
+
+def test_offset_samples_read_each_seed(tmp_path):
+    write_sample(tmp_path, "ss_cold", 3, -0.7, 0.2)
+    write_sample(tmp_path, "ss_cold", 12, 0.4, -0.1)
+    write_sample(tmp_path, "tt", 3, 2.0, 2.0)
+    samples = mismatch.offset_samples(tmp_path, "ss_cold")
+    assert samples == {3: {"offset_step_lsb": -0.7, "offset_high_lsb": 0.2},
+                       12: {"offset_step_lsb": 0.4, "offset_high_lsb": -0.1}}
+
+
+def test_offset_sample_without_figures_fails(tmp_path):
+    folder = write_sample(tmp_path, "ss_cold", 3, -0.7, 0.2)
+    (folder / "run.log").write_text("offset search failed\n")
+    with pytest.raises(mismatch.SweepError):
+        mismatch.offset_samples(tmp_path, "ss_cold")
+
+
+def test_no_offset_samples_fails(tmp_path):
+    with pytest.raises(mismatch.SweepError):
+        mismatch.offset_samples(tmp_path, "ss_cold")
+
+
+@pytest.mark.parametrize("steps, expected", [((0.9, -1.3, 0.2, 0.5), [4, 2, 1]), ((0.5, 0.2, -1.3, 0.9), [4, 3, 1])])
+def test_largest_steps_by_magnitude_in_either_order(steps, expected):
+    samples = {seed: {"offset_step_lsb": step} for seed, step in enumerate(steps, start=1)}
+    assert mismatch.chosen_seeds(samples, [4], 2) == expected
+
+
+def test_named_seed_is_not_counted_twice():
+    samples = {1: {"offset_step_lsb": 2.0}, 2: {"offset_step_lsb": 0.1}, 3: {"offset_step_lsb": -1.0}}
+    assert mismatch.chosen_seeds(samples, [1], 1) == [1, 3]
+
+
+def test_header_stops_at_the_deck_cells(tmp_path):
+    deck = tmp_path / "run.sp"
+    deck.write_text("* run at ss_cold\n.lib models mos_ss_mismatch\n.option seed=7 method=gear\n.param vdd=1.08\n"
+                    '.include "/kit/sg13g2_stdcell.spice"\n.include cells.spice\nxdut a b c heastep_comparator\n')
+    text = mismatch.header(deck)
+    assert ".option seed=7" in text and "sg13g2_stdcell" in text
+    assert "cells.spice" not in text and "xdut" not in text
+
+
+def test_header_without_seed_fails(tmp_path):
+    deck = tmp_path / "run.sp"
+    deck.write_text("* run\n.lib models mos_ss\n.include cells.spice\n")
+    with pytest.raises(mismatch.SweepError):
+        mismatch.header(deck)
+
+
+def test_crossing_figures_missing_fail(tmp_path, monkeypatch):
+    monkeypatch.setattr(crossings, "RUNS", tmp_path)
+    folder = tmp_path / "heastep_crossings.sim.memory" / "spec" / "memory" / "ss_hot_low"
+    folder.mkdir(parents=True)
+    (folder / "run.log").write_text("memory_lsb = -0.08\n")
+    with pytest.raises(crossings.TableError):
+        crossings.figures("memory", "ss_hot_low")
+    (folder / "run.log").write_text("memory_lsb = -0.08\nmemory_120_lsb = -0.16\n")
+    assert crossings.figures("memory", "ss_hot_low")["memory_120_lsb"] == "-0.16"
