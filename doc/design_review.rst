@@ -1,7 +1,7 @@
 Design review
 =============
 
-Each finding against the plan is listed with the case that fails without its fix, its severity, the fix or the reason for none, and the run or test that covers it. R1 to R10 come from the first review of the architecture. S1 to S3 come from a second review of the plan and the specification, made by reading, and were checked here against the circuits as built. R11 to R15 come from the review of the first converter on transistors. Unless a row says otherwise, its runs were made in the clean-clone CI run of commit d59754e on 2026-12-25, with the extracted comparator, whose figures the README's results table gives. A run marked "not made" exists as a bench or row but has not produced the figure yet.
+Each finding against the plan is listed with the case that fails without its fix, its severity, the fix or the reason for none, and the run or test that covers it. R1 to R10 come from the first review of the architecture. S1 to S3 come from a second review of the plan and the specification, made by reading, and were checked here against the circuits as built. R11 to R15 come from the review of the first converter on transistors. Unless a row says otherwise, its runs were made in the clean-clone CI run of commit f0f47e5 on 2026-12-25, with the extracted comparator, whose figures the README's results table gives. A run marked "not made" exists as a bench or row but has not produced the figure yet.
 
 .. list-table::
    :header-rows: 1
@@ -61,7 +61,7 @@ Each finding against the plan is listed with the case that fails without its fix
      - The CPU budget left out the 12 MS/s, energy, model-search and fault runs.
      - minor
      - Recounted at about 95 core-minutes.
-     - the CPU time that .ci/run prints, 140.7 core-minutes, with 1747 s in the rows of the models configuration; it is not held to a budget.
+     - the CPU time that .ci/run prints, 123.1 core-minutes, with 1264 s in the rows of the models configuration; it is not held to a budget.
    * - S1
      - The boundary inputs were placed in LSB of 3.125 mV while the DAC steps in range/256 (3.24 mV at 0.83 V), so step 4's input at +110 lay about 4 LSB from its level, outside the 2 LSB window, and the row could not see the redundancy act.
      - serious

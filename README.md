@@ -20,7 +20,7 @@ The analog blocks are hand-written SPICE on the kit's devices. The sequencer is 
 
 ## Results
 
-Every figure below comes from one run, `.ci/run` on a clean clone of commit d59754e on 2026-12-25, which ran `signoff run` on both configurations. heastep_comparator ended with SIGNOFF PASS and heastep with SIGNOFF OPEN, every failing item being listed in signoff/pending. The comparator is simulated from its extracted layout (capacitance only) in every bench, while the sampler, the DAC and the core's gates and buffers are schematic with estimated wire loads. The worst corner is given with each figure. The run took 140.7 core-minutes.
+Every figure below comes from one run, `.ci/run` on a clean clone of commit f0f47e5 on 2026-12-25, which ran `signoff run` on both configurations. heastep_comparator ended with SIGNOFF PASS and heastep with SIGNOFF OPEN, every failing item being listed in signoff/pending. The comparator is simulated from its extracted layout (capacitance only) in every bench, while the sampler, the DAC and the core's gates and buffers are schematic with estimated wire loads. The worst corner is given with each figure. The run took 123.1 core-minutes and about 27 minutes on 8 cores.
 
 | Row | Limit | Figure |
 |---|---|---|
