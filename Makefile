@@ -10,7 +10,7 @@ KLAYOUT_TECH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 RTL := rtl/heastep_sequencer.sv rtl/heastep_sequencer_cosim.sv
 COMPARATOR_GDS := build/gds/heastep_comparator.gds
 
-.PHONY: all rtl cdac gds layout-png test test-python test-rtl convert-tt check-rules signoff crossings mismatch delay-check clean
+.PHONY: all rtl cdac gds plots layout-png test test-python test-rtl logic convert-tt check-rules flow flow-table signoff crossings mismatch delay-check clean
 
 all: rtl
 
@@ -28,6 +28,10 @@ cdac:
 gds:
 	KLAYOUT_PATH=$(KLAYOUT_TECH) $(KLAYOUT) -zz -r scripts/draw_comparator.py
 
+# datasheet plots from the last `signoff run` (model corners and the energy run at tt)
+plots:
+	$(PYTHON) scripts/plots.py build/signoff/heastep/spec/model build/signoff/heastep/spec/energy/tt/energy doc
+
 layout-png: gds
 	GDS=build/gds/heastep_comparator.gds PNG=doc/heastep_comparator_layout.png \
 	  KLAYOUT_PATH=$(KLAYOUT_TECH) $(KLAYOUT) -zz -r scripts/plot_layout.py
@@ -37,18 +41,30 @@ test: test-python test-rtl
 test-python:
 	$(PYTHON) -m pytest -q tests
 
-test-rtl: build/rtl/tb_heastep_sequencer.vvp
-	vvp -n $<
+test-rtl: build/rtl/tb_heastep_sequencer.vvp build/rtl/tb_heastep_model.vvp
+	vvp -n build/rtl/tb_heastep_sequencer.vvp
+	vvp -n build/rtl/tb_heastep_model.vvp
 
-build/rtl/tb_heastep_sequencer.vvp: rtl/heastep_sequencer.sv tests/rtl/tb_heastep_sequencer.sv
+build/rtl/tb_%.vvp: rtl/heastep_sequencer.sv tests/rtl/tb_%.sv
 	mkdir -p build/rtl
 	iverilog -g2012 -o $@ $^
+
+# both testbenches, as the logic bench of signoff runs them
+logic:
+	$(PYTHON) scripts/logic_bench.py
 
 convert-tt: rtl gds
 	$(SIGNOFF) sim $(CONFIG) convert --corner tt
 
 check-rules: gds
 	$(PYTHON) scripts/check_rules.py $(COMPARATOR_GDS)
+
+# the sequencer through the kit's OpenROAD flow; flow-table rewrites the committed delay table
+flow:
+	$(PYTHON) scripts/flow_bench.py
+
+flow-table:
+	$(PYTHON) scripts/flow_bench.py --write-table
 
 signoff: rtl gds
 	$(SIGNOFF) run $(CONFIG)
@@ -74,8 +90,9 @@ mismatch: rtl gds
 		build/signoff/heastep.sim.convert/spec/convert/$(MISMATCH_CORNER)_fclk_100000000.0 \
 		$(MISMATCH_CORNER) $(MISMATCH_NAMED_SEEDS) $(MISMATCH_LARGEST) | tee build/mismatch/convert.log
 
-# the convert bench at tt with the sequencer's output delay at both ends of its range
-DELAYS := 0.05n 0.5n
+# the convert bench at tt with the sequencer's output delay at both ends of its range, in ns;
+# the routed sequencer gives 0.38 ns to 0.91 ns over the corners
+DELAYS := 0.05 1.0
 
 delay-check: rtl gds
 	for delay in $(DELAYS); do \
@@ -83,11 +100,11 @@ delay-check: rtl gds
 		git ls-files | tar -cf - -T - | tar -xf - -C build/delay/$$delay && \
 		cp -r build/rtl build/delay/$$delay/build/ && \
 		if [ -d build/gds ]; then cp -r build/gds build/delay/$$delay/build/; fi && \
-		sed -i "s/^.param seqdelay=.*/.param seqdelay=$$delay/" build/delay/$$delay/spice/heastep_sequencer_cosim.spice && \
+		sed -i -E "s/^(tt|ss_cold|ff_hot)( +)[0-9.]+$$/\1\2$$delay/" build/delay/$$delay/flow/heastep_sequencer/clock_to_output.txt && \
 		cd build/delay/$$delay && $(SIGNOFF) sim $(CONFIG) convert --corner tt --at fclk=100e6 > convert.log 2>&1 ) & \
 	done; wait
 	for delay in $(DELAYS); do \
-		echo "seqdelay $$delay:"; grep -E "^row|range_v|code_low_end|code_high_end" build/delay/$$delay/convert.log | tr ',' '\n' | grep -E "row|range_v|code_low_end|code_high_end"; \
+		echo "sequencer delay $$delay ns:"; grep -E "^row|range_v|code_low_end|code_high_end" build/delay/$$delay/convert.log | tr ',' '\n' | grep -E "row|range_v|code_low_end|code_high_end"; \
 	done
 
 clean:

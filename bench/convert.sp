@@ -29,7 +29,7 @@ rvin vin_src vin 50
 
 xseq clk rst_n en force cmp sample en_low en_high strobe_en
 + dh1 dh2 dh3 dh4 dh5 dh6 dh7 dh8 dl1 dl2 dl3 dl4 dl5 dl6 dl7 dl8
-+ b1 b2 b3 b4 b5 b6 b7 b8 b9 done heastep_sequencer_cosim
++ b1 b2 b3 b4 b5 b6 b7 b8 b9 d7 d6 d5 d4 d3 d2 d1 d0 done heastep_sequencer_cosim
 
 xcore vin vcmp vrefp vrefn clk sample en_low en_high strobe_en
 + dh1 dh2 dh3 dh4 dh5 dh6 dh7 dh8 dl1 dl2 dl3 dl4 dl5 dl6 dl7 dl8 cmp vdda vdds vddd 0 heastep_core
@@ -38,6 +38,7 @@ xcore vin vcmp vrefp vrefn clk sample en_low en_high strobe_en
 set wr_singlescale
 set wr_vecnames
 save v(vin_src) v(done) v(b1) v(b2) v(b3) v(b4) v(b5) v(b6) v(b7) v(b8) v(b9) v(xcore.vtop) v(xcore.vcs)
++ v(d0) v(d1) v(d2) v(d3) v(d4) v(d5) v(d6) v(d7)
 + i(vvdda) i(vvdds) i(vvddd) i(vvrefp) v(vdda) v(vrefp_src)
 tran 0.1n $&tstop
 
@@ -48,8 +49,10 @@ let q_vddd = integ(i(vvddd))
 let q_vrefp = integ(i(vvrefp))
 
 linearize v(vin_src) v(done) v(b1) v(b2) v(b3) v(b4) v(b5) v(b6) v(b7) v(b8) v(b9) v(xcore.vtop) v(xcore.vcs)
++ v(d0) v(d1) v(d2) v(d3) v(d4) v(d5) v(d6) v(d7)
 + v(vdda) v(vrefp_src) q_vdda q_vdds q_vddd q_vrefp
 wrdata convert.dat v(vin_src) v(done) v(b1) v(b2) v(b3) v(b4) v(b5) v(b6) v(b7) v(b8) v(b9) v(xcore.vtop) v(xcore.vcs)
++ v(d0) v(d1) v(d2) v(d3) v(d4) v(d5) v(d6) v(d7)
 + v(vdda) v(vrefp_src) q_vdda q_vdds q_vddd q_vrefp
 .endc
 .end

@@ -11,6 +11,7 @@ module heastep_sequencer (
     output logic [8:1] DH,
     output logic [8:1] DL,
     output logic [9:1] B,
+    output logic [7:0] D,
     output logic       DONE
 );
 
@@ -23,6 +24,33 @@ module heastep_sequencer (
     logic [3:0] phase;
     logic [9:1] decisions;
     logic       warm;
+
+    // redundant weights J_k, summing to 255
+    function automatic logic [7:0] weight(input int k);
+        case (k)
+            1:       return 8'd124;
+            2:       return 8'd64;
+            3:       return 8'd32;
+            4:       return 8'd16;
+            5:       return 8'd8;
+            6, 7:    return 8'd4;
+            8:       return 8'd2;
+            default: return 8'd1;
+        endcase
+    endfunction
+
+    // correction: D = sum of b_k J_k
+    function automatic logic [7:0] corrected(input logic [9:1] bits);
+        logic [7:0] sum;
+        sum = '0;
+        for (int k = 1; k <= 9; k++)
+            if (bits[k]) sum = sum + weight(k);
+        return sum;
+    endfunction
+
+    // steps 1 to 8 are summed during step 9, so only a select follows CMP
+    logic [7:0] partial_sum;
+    assign partial_sum = corrected({1'b0, decisions[8:1]});
 
     logic [3:0] next_phase;
     assign next_phase = (phase == PARK || phase == 4'(LAST_PHASE)) ? 4'd0 : phase + 4'd1;
@@ -39,6 +67,7 @@ module heastep_sequencer (
             DH        <= '0;
             DL        <= '0;
             B         <= '0;
+            D         <= '0;
             DONE      <= 1'b0;
         end else if (!EN) begin
             phase     <= PARK;
@@ -72,6 +101,7 @@ module heastep_sequencer (
                 DL        <= '0;
                 if (phase == 4'(LAST_PHASE)) begin
                     B    <= {CMP, decisions[8:1]};
+                    D    <= CMP ? partial_sum + 8'd1 : partial_sum;
                     DONE <= warm;
                     warm <= 1'b1;
                 end

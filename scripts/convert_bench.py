@@ -20,6 +20,7 @@ ROOT = Path(__file__).resolve().parent.parent
 VVP = ROOT / "build" / "rtl" / "heastep_sequencer_cosim.vvp"
 DECK = ROOT / "bench" / "convert.sp"
 CELLS = ("heastep_core.spice", "heastep_sequencer_cosim.spice")
+DELAY_TABLE = ROOT / "flow" / "heastep_sequencer" / "clock_to_output.txt"
 
 LSB_SPEC = 0.8 / 256
 LSB_DESIGN = 0.83 / 256
@@ -46,7 +47,7 @@ SCALE_PROBE = 2.0
 # warm-up conversion 0 samples at edge 4; conversion c samples at edge 4 + 10c
 FIRST_EDGE = 3
 
-COLUMNS = ["v(vin_src)", "v(done)"] + [f"v(b{k})" for k in range(1, 10)] + [
+COLUMNS = ["v(vin_src)", "v(done)"] + [f"v(b{k})" for k in range(1, 10)] + [f"v(d{i})" for i in range(8)] + [
     "v(vdda)", "v(vrefp_src)", "q_vdda", "q_vdds", "q_vddd", "q_vrefp", "v(xcore.vtop)", "v(xcore.vcs)"]
 
 
@@ -56,9 +57,34 @@ class BenchError(Exception):
 
 def environment():
     try:
-        return {name: os.environ[f"SIGNOFF_{name.upper()}"] for name in ("dir", "header", "netlist", "vcmp", "fclk", "vdd")}
+        env = {name: os.environ[f"SIGNOFF_{name.upper()}"] for name in ("dir", "header", "netlist", "vcmp", "fclk", "vdd", "corner")}
     except KeyError as missing:
         raise BenchError(f"{missing.args[0]} is not set: run this through signoff") from None
+    env["delay"] = sequencer_delay(env["corner"])
+    return env
+
+
+def sequencer_delay(corner, table=DELAY_TABLE):
+    """Clock-to-output delay of the routed sequencer at this corner, in seconds, for the d_cosim model."""
+    try:
+        lines = Path(table).read_text().split("\n")
+    except OSError as error:
+        raise BenchError(f"{table}: {error}") from None
+    delays = {}
+    for line in lines:
+        fields = line.split()
+        if not fields or fields[0].startswith("#"):
+            continue
+        try:
+            name, value = fields
+            delays[name] = float(value) * 1e-9
+        except ValueError:
+            raise BenchError(f"{table}: cannot read the line '{line}'") from None
+    if corner not in delays:
+        raise BenchError(f"{table} has no delay for the corner {corner}")
+    if not 0 < delays[corner] < 5e-9:
+        raise BenchError(f"{table}: {delays[corner]:g} s at {corner} is no clock-to-output delay")
+    return delays[corner]
 
 
 def input_volts(vcmp, lsb):
@@ -81,8 +107,8 @@ def pwl(points):
     return "\n".join(f"+ {time:.6e} {value:.6f}" for time, value in points)
 
 
-def inputs_deck(vcmp, period, levels, force_from, stop):
-    """VIN, FORCE_HIGH and the stop time of one run; levels[c] is the input of conversion c."""
+def inputs_deck(vcmp, period, levels, force_from, stop, delay):
+    """VIN, FORCE_HIGH, the sequencer's delay and the stop time of one run; levels[c] is the input of conversion c."""
     points = [(0.0, levels[0])]
     for conversion in range(1, len(levels)):
         change = (10 * conversion - 1.5) * period
@@ -94,6 +120,7 @@ def inputs_deck(vcmp, period, levels, force_from, stop):
     return "\n".join([
         f"vvin vin_src 0 pwl(\n{pwl(points)}\n+ )",
         f"vforce force 0 {force}",
+        f".param seqdelay={delay:.6e}",
         f".param tstop={stop:.6e}",
         ".csparam tstop={tstop}",
     ]) + "\n"
@@ -130,15 +157,16 @@ def step_margin(table, period, conversion, step):
 
 
 def conversions(table, period):
-    """Each reported conversion as (input volts, decisions), in order of DONE."""
+    """Each reported conversion as (input volts, decisions, code D from the sequencer), in order of DONE."""
     time = table["time"]
     vdd = table["v(vdda)"][0]
     found = []
     for rise in measure.rising_edges(time, table["v(done)"], vdd / 2):
         middle = rise + period / 2
         bits = [int(measure.at(time, table[f"v(b{k})"], middle) > vdd / 2) for k in range(1, 10)]
+        code = sum(int(measure.at(time, table[f"v(d{i})"], middle) > vdd / 2) << i for i in range(8))
         vin = measure.at(time, table["v(vin_src)"], rise - 9.5 * period)
-        found.append((vin, bits))
+        found.append((vin, bits, code))
     return found
 
 
@@ -166,11 +194,12 @@ def convert(env, folder):
 
     volts = input_volts(vcmp, LSB_DESIGN)
     probe = volts[1] + SCALE_PROBE * LSB_DESIGN
-    first = run(folder / "placement", env, inputs_deck(vcmp, period, [vcmp] + volts + [probe], None, stop + 10 * period))
+    first = run(folder / "placement", env, inputs_deck(vcmp, period, [vcmp] + volts + [probe], None, stop + 10 * period,
+                                                          env["delay"]))
     placed = conversions(first, period)
     if len(placed) != count + 1:
         raise BenchError(f"{len(placed)} conversions reported DONE in the placement run, {count + 1} expected")
-    _, gain, _ = measure.code_errors([vin for vin, _ in placed[:count]], [measure.decode(bits) for _, bits in placed[:count]])
+    _, gain, _ = measure.code_errors([vin for vin, _, _ in placed[:count]], [code for _, _, code in placed[:count]])
     lsb = 1 / gain
     if not 0.8 * LSB_DESIGN < lsb < 1.2 * LSB_DESIGN:
         raise BenchError(f"converter step {lsb * 1e3:.4f} mV is far from its design value")
@@ -179,7 +208,7 @@ def convert(env, folder):
         raise BenchError(f"VTOP - VCS moves {scale:.3f} V/V with the input at the strobe")
     boundary = [conversion for conversion, entry in enumerate(INPUTS, start=1) if entry[1] == "level"]
     steps = {conversion: INPUTS[conversion - 1][3] for conversion in boundary}
-    volts = [vin for vin, _ in placed[:count]]
+    volts = [vin for vin, _, _ in placed[:count]]
     margins = {conversion: step_margin(first, period, conversion, steps[conversion]) for conversion in boundary}
     scales = dict.fromkeys(boundary, scale)
 
@@ -188,7 +217,7 @@ def convert(env, folder):
         runs += 1
         for conversion in boundary:
             volts[conversion - 1] += BOUNDARY_OFFSET * lsb - margins[conversion] / scales[conversion]
-        table = run(folder / f"inputs{runs}", env, inputs_deck(vcmp, period, [vcmp] + volts, None, stop))
+        table = run(folder / f"inputs{runs}", env, inputs_deck(vcmp, period, [vcmp] + volts, None, stop, env["delay"]))
         results = conversions(table, period)
         if len(results) != count:
             raise BenchError(f"{len(results)} conversions reported DONE, {count} expected")
@@ -213,13 +242,15 @@ def convert(env, folder):
         report[f"margin_{name}_lsb"] = distances[conversion]
         if abs(distances[conversion]) > PLACEMENT_LIMIT:
             raise BenchError(f"input {name} lies {distances[conversion]:.2f} LSB from the level of step {step}")
-    codes = [measure.decode(bits) for _, bits in results]
-    errors, gain, offset = measure.code_errors([vin for vin, _ in results], codes)
+    codes = [code for _, _, code in results]
+    errors, gain, offset = measure.code_errors([vin for vin, _, _ in results], codes)
     for (name, _, _, _), code, error in zip(INPUTS, codes, errors):
         report[f"code_{name}"] = code
         report[f"error_{name}"] = int(error)
     report["code_error_lsb"] = int(errors.max())
-    report["corrections"] = measure.corrections([bits for _, bits in results])
+    report["corrections"] = measure.corrections([bits for _, bits, _ in results])
+    # the sequencer's D against the sum of its own decisions, as a cross-check of the d_cosim wiring
+    report["code_mismatches"] = sum(code != measure.decode(bits) for _, bits, code in results)
     report["range_v"] = 256 / gain
 
     power = charge_power(table, edge(FIRST_EDGE + 10, period), edge(FIRST_EDGE + 10 * (count + 1), period))
@@ -234,7 +265,8 @@ def energy(env, folder):
     levels = input_volts(vcmp, LSB_DESIGN)
     count = len(levels)
     table = run(folder / "energy", env, inputs_deck(vcmp, period, [vcmp] + levels + levels, count + 1,
-                                                    edge(FIRST_EDGE + 10 * (2 * count + 1), period) + period))
+                                                    edge(FIRST_EDGE + 10 * (2 * count + 1), period) + period,
+                                                    env["delay"]))
     if len(conversions(table, period)) != 2 * count:
         raise BenchError("the energy run did not report every conversion")
     time, vdd = table["time"], table["v(vdda)"][0]

@@ -13,8 +13,9 @@ VDD = 1.2
 LSB = 3.21e-3
 
 
-def conversion_table(bits_list, volts, step=0.1e-9):
-    """A record as the deck writes it: DONE for each conversion after the warm-up, B held from DONE on."""
+def conversion_table(bits_list, volts, step=0.1e-9, codes=None):
+    """A record as the deck writes it: DONE for each conversion after the warm-up, B and D held from DONE on."""
+    codes = codes or [measure.decode(bits) for bits in bits_list]
     count = len(bits_list)
     stop = bench.edge(bench.FIRST_EDGE + 10 * (count + 1), PERIOD) + PERIOD
     time = np.arange(0, stop, step)
@@ -22,13 +23,17 @@ def conversion_table(bits_list, volts, step=0.1e-9):
              "v(vin_src)": np.full_like(time, 0.65)}
     for k in range(1, 10):
         table[f"v(b{k})"] = np.zeros_like(time)
-    for c, (bits, vin) in enumerate(zip(bits_list, volts), start=1):
+    for i in range(8):
+        table[f"v(d{i})"] = np.zeros_like(time)
+    for c, (bits, vin, code) in enumerate(zip(bits_list, volts, codes), start=1):
         change = (10 * c - 1.5) * PERIOD
         table["v(vin_src)"][time >= change] = vin
         rise = bench.edge(bench.FIRST_EDGE + 10 * (c + 1), PERIOD) + 60e-12
         table["v(done)"][(time >= rise) & (time < rise + PERIOD)] = VDD
         for k, bit in enumerate(bits, start=1):
             table[f"v(b{k})"][time >= rise] = bit * VDD
+        for i in range(8):
+            table[f"v(d{i})"][time >= rise] = (code >> i & 1) * VDD
     return table
 
 
@@ -68,10 +73,16 @@ def test_conversions_read_bits_and_input_in_order():
     second = measure.search(-86.7)
     table = conversion_table([first, second], [0.65 + 40.3 * LSB, 0.65 - 86.7 * LSB])
     found = bench.conversions(table, PERIOD)
-    assert [bits for _, bits in found] == [first, second]
+    assert [bits for _, bits, _ in found] == [first, second]
     assert found[0][0] == pytest.approx(0.65 + 40.3 * LSB)
     assert found[1][0] == pytest.approx(0.65 - 86.7 * LSB)
-    assert measure.decode(found[0][1]) == 168
+    assert [code for _, _, code in found] == [168, 41]
+
+
+def test_code_is_read_from_the_sequencer_not_summed_from_the_bits():
+    bits = measure.search(40.3)
+    table = conversion_table([bits, bits], [0.7, 0.7], codes=[168, 0b10000001])
+    assert [code for _, _, code in bench.conversions(table, PERIOD)] == [168, 129]
 
 
 def test_charge_power_sign_and_scale():
@@ -90,7 +101,8 @@ def test_charge_power_sign_and_scale():
 
 
 def test_inputs_deck_changes_between_samples():
-    text = bench.inputs_deck(0.65, PERIOD, [0.65, 0.3, 0.9], None, 1e-6)
+    text = bench.inputs_deck(0.65, PERIOD, [0.65, 0.3, 0.9], None, 1e-6, 0.4e-9)
+    assert ".param seqdelay=4.000000e-10" in text.split("\n")
     times = [float(line.split()[1]) for line in text.split("\n") if line.startswith("+ ") and len(line.split()) == 3]
     for conversion in (1, 2):
         change = (10 * conversion - 1.5) * PERIOD
@@ -142,9 +154,9 @@ class FakeConverter:
 
 
 def run_convert(monkeypatch, tmp_path, converter):
-    monkeypatch.setattr(bench, "inputs_deck", lambda vcmp, period, levels, force, stop: list(levels))
+    monkeypatch.setattr(bench, "inputs_deck", lambda vcmp, period, levels, force, stop, delay: list(levels))
     monkeypatch.setattr(bench, "run", lambda folder, env, inputs: converter.table(inputs))
-    return bench.convert({"vcmp": "0.65", "fclk": str(1 / PERIOD)}, tmp_path)
+    return bench.convert({"vcmp": "0.65", "fclk": str(1 / PERIOD), "delay": 0.4e-9}, tmp_path)
 
 
 def margins(report):
@@ -174,3 +186,24 @@ def test_convert_fails_when_an_input_stays_off_its_level(monkeypatch, tmp_path):
     converter = FakeConverter(3.2e-3, lambda step: 0.9, stuck_step=3)
     with pytest.raises(bench.BenchError, match="step3"):
         run_convert(monkeypatch, tmp_path, converter)
+
+
+def test_sequencer_delay_of_each_corner(tmp_path):
+    table = tmp_path / "clock_to_output.txt"
+    table.write_text("# generated\n# corner  delay_ns\ntt 0.57\nss_cold   0.91\nff_hot 0.38\n")
+    assert bench.sequencer_delay("ss_cold", table) == pytest.approx(0.91e-9)
+    assert bench.sequencer_delay("ff_hot", table) == pytest.approx(0.38e-9)
+    assert bench.sequencer_delay("tt", table) == pytest.approx(0.57e-9)
+
+
+@pytest.mark.parametrize("text", ["tt 0.57\n", "tt 0.57\nss_cold 0,91\n", "tt 0.57\nss_cold\n", "ss_cold 910\n"])
+def test_sequencer_delay_missing_or_garbled_fails(tmp_path, text):
+    table = tmp_path / "clock_to_output.txt"
+    table.write_text(text)
+    with pytest.raises(bench.BenchError):
+        bench.sequencer_delay("ss_cold", table)
+
+
+def test_sequencer_delay_without_a_table_fails(tmp_path):
+    with pytest.raises(bench.BenchError):
+        bench.sequencer_delay("tt", tmp_path / "absent.txt")

@@ -76,7 +76,8 @@ module tb_heastep_sequencer;
     always @(posedge clk) begin
         #1;
         if (rst_n !== 1'bx && $time > 2) begin
-            if ($isunknown({sample, en_low, en_high, strobe_en, dh, dl, b, done})) begin
+            // reduction XOR, because $isunknown of a concatenation can read 1 for known values in Icarus 13
+            if ((^{sample, en_low, en_high, strobe_en, dh, dl, b, done}) === 1'bx) begin
                 failed++;
                 $display("FAIL at %0t: unknown output %b %b %b %b %b %b %b %b", $time, sample, en_low, en_high, strobe_en, dh, dl, b, done);
                 $fatal(1, "unknown output after reset");

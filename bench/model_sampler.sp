@@ -1,0 +1,55 @@
+model_sampler: both samplers into the DAC and comparator, three DC pedestals then 16 samples of a full-scale sine
+
+.include spice/heastep_core.spice
+
+.param tclk={1/fclk}
+.param tconv={10*tclk}
+.param fin={31/64/tconv}
+.param vrefp=0.91
+
+* conversion k samples on the CLK rising edge at (10k + 2) tclk: k = 0 is a warm-up, k = 1 to 3 read
+* the pedestal at 0.25 V, 0.65 V and 1.05 V, k = 4 is a warm-up on the sine and k = 5 to 20 are the
+* sine samples, 16 of the 64 phases that the sampled testbench reads
+.param tlevel1={tconv + 7*tclk}
+.param tlevel2={2*tconv + 7*tclk}
+.param tsine={3*tconv + 7*tclk}
+.param tstop={20*tconv + 10*tclk}
+
+* supplies and references
+vvdda vdda 0 {vdd}
+vvdds vdds 0 {vdd}
+vvddd vddd 0 {vdd}
+vvrefp vrefp_src 0 {vrefp}
+rrefp vrefp_src vrefp 50
+vvrefn vrefn 0 0
+
+* CLK drops for the tracking half-cycle of each conversion only, as in the sampled testbench
+vclk clk_src 0 pulse({vdd} 0 {1.5*tclk} 100p 100p {tclk/2-100p} {tconv})
+rclk clk_src clk 50
+vsample sample_src 0 pulse(0 {vdd} {tclk+0.3n} 100p 100p {tclk-100p} {tconv})
+rsample sample_src sample 50
+
+* input: three DC levels, then the sine around the middle level
+vlevel vin_dc 0 pwl(0 0.25 {tlevel1} 0.25 {tlevel1+1n} 0.65 {tlevel2} 0.65 {tlevel2+1n} 1.05
++ {tsine} 1.05 {tsine+1n} 0.65)
+vsine vin_src vin_dc sin(0 0.4 {fin} {tsine+1n})
+rvin vin_src vin 50
+vvcmp vcmp_src 0 {vcmp}
+rvcmp vcmp_src vcmp 1k
+
+xcore vin vcmp vrefp vrefn clk sample 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 cmp vdda vdds vddd 0 heastep_core
+
+.save v(xcore.track) v(xcore.vtop) v(xcore.vcs) v(vin_src) v(vcmp_src)
+.ic v(xcore.vtop)=0.25 v(xcore.vcs)=0.65
+.tran 1n {tstop}
+
+.control
+run
+let track = v(xcore.track)
+let vtop = v(xcore.vtop)
+let vcs = v(xcore.vcs)
+set wr_singlescale
+set wr_vecnames
+wrdata model_sampler.dat track vtop vcs vin_src vcmp_src
+.endc
+.end

@@ -1,0 +1,359 @@
+#!/usr/bin/env python3
+"""Model bench: block runs at this corner give the behavioural model its parameters, the model
+converts a full-scale sine, and one transistor transient checks its 127/128 transition.
+"""
+
+import json
+import math
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "scripts"))
+sys.path.insert(0, str(ROOT / "model"))
+import convert_bench  # noqa: E402
+import heastep_measure as measure  # noqa: E402
+import heastep_model as model  # noqa: E402
+import sampled_post  # noqa: E402
+
+BENCH_LSB = 3.125e-3
+KIT_CAPACITOR_STATISTICS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/ngspice/models/capacitors_mod_mismatch.lib"
+
+# sine record: coherent near 4.84375 MHz, full scale 0.8 V, fixed seeds for noise and capacitor draws
+SINE_FREQUENCY = 4.84375e6
+SINE_AMPLITUDE = 0.4
+SINE_SAMPLES = 16384
+MODEL_SEEDS = tuple(range(1, 11))
+
+# short sampler run
+SAMPLER_CONVERSIONS = 21
+SAMPLER_LEVELS = ((1, 0.25), (2, 0.65), (3, 1.05))
+SAMPLER_SINE_FIRST = 5
+SAMPLER_READ_DELAY = 5e-9
+
+# transistor staircase around the model's transition, in the specification's LSB, so that a transition
+# beyond it lies more than 0.5 LSB from the model's whatever the converter's own step
+STAIRCASE_STEP_LSB = 0.25
+STAIRCASE_POINTS = 6
+STAIRCASE_RETRY_LSB = 1.75
+
+DAC_LOAD_ESTIMATE = ("xint vtop 0 cparasitic c=200f\n", "xinc vcs 0 cparasitic c=200f\n")
+DAC_REAL_LOAD = """vsa vdda 0 {vdd}
+xcmp vtop vcs 0 0 0 cmp vdda 0 heastep_comparator
+xcmpload cmp_buf cmp vddd 0 sg13g2_buf_1
+"""
+
+
+class BenchError(Exception):
+    pass
+
+
+def environment():
+    try:
+        env = {name: os.environ[f"SIGNOFF_{name.upper()}"] for name in ("dir", "header", "netlist", "vcmp", "fclk", "vdd", "temp", "corner")}
+    except KeyError as missing:
+        raise BenchError(f"{missing.args[0]} is not set: run this through signoff") from None
+    try:
+        env["delay"] = convert_bench.sequencer_delay(env["corner"])
+    except convert_bench.BenchError as error:
+        raise BenchError(str(error)) from None
+    return env
+
+
+# block runs
+
+def run_deck(deck, folder, env, *, edit=None):
+    """One ngspice run of a deck with this corner's header and cells; returns its printed figures."""
+    folder.mkdir(parents=True, exist_ok=True)
+    text = (ROOT / deck).read_text()
+    title, body = text.split("\n", 1)
+    body = re.sub(r"^\.include\s+spice/", f".include {ROOT}/spice/", body, flags=re.M)
+    if edit:
+        body = edit(body)
+    includes = "".join(f'.include "{path}"\n' for path in (env["header"], env["netlist"]))
+    (folder / "run.sp").write_text(title + "\n" + includes + body)
+    done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True)
+    log = done.stdout + done.stderr
+    (folder / "run.log").write_text(log)
+    bad = [line for line in log.split("\n") if re.search(
+        r"^\s*(error|fatal)\b|timestep too small|mismatched|interrupted due to error|aborted|failed", line, re.I)]
+    if done.returncode != 0 or bad:
+        raise BenchError(f"ngspice on {deck} in {folder}: " + "; ".join(bad[:3] or [f"exit {done.returncode}"]))
+    figures = {}
+    for line in log.split("\n"):
+        found = re.match(r"^\s*([a-z_][a-z0-9_]*)\s*=\s*([-+0-9.eE]+)\s*$", line)
+        if found:
+            figures[found.group(1)] = float(found.group(2))
+    return figures
+
+
+def need(figures, names, deck):
+    missing = [name for name in names if name not in figures or not math.isfinite(figures[name])]
+    if missing:
+        raise BenchError(f"{deck} printed no {', '.join(missing)}")
+    return [figures[name] for name in names]
+
+
+def unit_sigma(netlist, statistics=KIT_CAPACITOR_STATISTICS):
+    """Relative sigma of the DAC's unit capacitor from the kit's cap_cmim mismatch statistics."""
+    try:
+        kit = Path(statistics).read_text()
+        cells = Path(netlist).read_text()
+    except OSError as error:
+        raise BenchError(str(error)) from error
+    rule = re.search(r"cap_carea_mm\s*=\s*'agauss\(1,\s*([0-9.eE+-]+),\s*\(mm_ok != 1 \? 0 : 1\)\)'", kit)
+    scale = re.search(r"scale='\(1\+\(cap_carea_mm-1\)/sqrt\(l\*w\*1e12\)\)'", kit)
+    if not rule or not scale:
+        raise BenchError(f"{statistics}: the cap_cmim mismatch rule is not in the form this bench reads")
+    dac = re.search(r"^\.subckt heastep_cdac\b.*?^\.ends", cells, re.M | re.S | re.I)
+    if not dac:
+        raise BenchError(f"{netlist}: no heastep_cdac")
+    sizes = set(re.findall(r"cap_cmim\s+w=([0-9.]+)u\s+l=([0-9.]+)u", dac.group(0)))
+    if len(sizes) != 1:
+        raise BenchError(f"{netlist}: the DAC's capacitors are not one unit size ({sorted(sizes)})")
+    width, length = (float(value) for value in sizes.pop())
+    return float(rule.group(1)) / math.sqrt(width * length)
+
+
+def dac_settling(record_path, first, slot, period):
+    """Time constant of the largest move (H_1), from its 10% and 1% residues."""
+    table = measure.read_table(record_path, ["vd"])
+    time, vd = table["time"], table["vd"]
+    start, settled = first, first + slot / 2 - 0.1e-9
+    before = measure.at(time, vd, start - 0.1e-9)
+    after = measure.at(time, vd, settled)
+    window = (time >= start) & (time <= settled)
+    residue = np.abs(vd[window] - after) / abs(after - before)
+    times = time[window]
+
+    def last_above(share):
+        above = np.nonzero(residue > share)[0]
+        if above.size == 0 or above[-1] + 1 >= residue.size:
+            raise BenchError(f"the DAC record does not resolve the {share:.0%} residue")
+        i = above[-1]
+        fraction = (residue[i] - share) / (residue[i] - residue[i + 1])
+        return times[i] + fraction * (times[i + 1] - times[i])
+
+    tau = (last_above(0.01) - last_above(0.1)) / math.log(10)
+    if not 0 < tau < period:
+        raise BenchError(f"DAC time constant {tau:g} s is not a settling")
+    return tau
+
+
+def sampler_fit(record_path, vcmp, fclk):
+    """Pedestal residual (cubic in u = VIN - VCMP) and tracking delay (linear in u) from the short sampler run."""
+    try:
+        record = sampled_post.load_record(record_path)
+    except sampled_post.RecordError as error:
+        raise BenchError(str(error)) from error
+    time = record["time"]
+    edges = sampled_post.falling_edges(time, record["track"])
+    if len(edges) != SAMPLER_CONVERSIONS:
+        raise BenchError(f"{len(edges)} sampling edges in the sampler run, expected {SAMPLER_CONVERSIONS}")
+    reads = edges + SAMPLER_READ_DELAY
+    if reads[-1] > time[-1]:
+        raise BenchError("the sampler record ends before its last read")
+    vtop, vcs = np.interp(reads, time, record["vtop"]), np.interp(reads, time, record["vcs"])
+    vin = np.interp(edges, time, record["vin_src"])
+    step = 0.2e-9
+    slope = (np.interp(edges + step, time, record["vin_src"]) - np.interp(edges - step, time, record["vin_src"])) / (2 * step)
+    for index, level in SAMPLER_LEVELS:
+        if abs(vin[index] - level) > 1e-3:
+            raise BenchError(f"sampler input {vin[index]:.4f} V at a DC read, expected {level} V")
+    used = [index for index, _ in SAMPLER_LEVELS] + list(range(SAMPLER_SINE_FIRST, SAMPLER_CONVERSIONS))
+    u = vin[used] - vcmp
+    error = (vtop - vcs)[used] - u
+    s = slope[used]
+    s[: len(SAMPLER_LEVELS)] = 0.0
+    basis = np.column_stack([np.ones_like(u), u, u ** 2, u ** 3, -s, -s * u])
+    solution, residual, rank, _ = np.linalg.lstsq(basis, error, rcond=None)
+    if rank < basis.shape[1]:
+        raise BenchError("the sampler reads do not determine the pedestal and tracking terms")
+    fit_rms = float(np.sqrt(np.mean((basis @ solution - error) ** 2)))
+    return list(solution[:4]), list(solution[4:]), fit_rms
+
+
+def parameters(env, folder):
+    fclk, vcmp = float(env["fclk"]), float(env["vcmp"])
+    period = 1 / fclk
+
+    preamp = run_deck("bench/preamp.sp", folder / "preamp", env)
+    gain_low, gain_high, bandwidth_low, bandwidth_high, noise_low, noise_high = need(preamp, [
+        "gain_dc_low", "gain_dc_high", "bandwidth_low_mhz", "bandwidth_high_mhz", "noise_low_lsb", "noise_high_lsb"], "preamp")
+
+    offset = run_deck("bench/offset.sp", folder / "offset", env)
+    offset_low, offset_high = need(offset, ["offset_low_lsb", "offset_high_lsb"], "offset")
+
+    def real_load(body):
+        """The DAC deck with the comparator itself, idle as while the array samples, on VTOP and VCS.
+
+        The deck's linear 200 fF estimates give a 15% top-plate parasitic, where the idle comparator
+        gives the 9% that the converter's range shows, so the model takes its LSB from this run.
+        """
+        for line in DAC_LOAD_ESTIMATE:
+            if line not in body:
+                raise BenchError(f"bench/dac.sp has no line '{line.strip()}' to replace")
+            body = body.replace(line, "")
+        body = body.replace("xdut vtop vcs", DAC_REAL_LOAD + "xdut vtop vcs", 1)
+        return body.replace("let vd = v(vtop) - v(vcs)\n",
+                            "let vd = v(vtop) - v(vcs)\nset wr_singlescale\nset wr_vecnames\nwrdata dac_record.dat vd\n", 1)
+
+    dac = run_deck("bench/dac.sp", folder / "dac", env, edit=real_load)
+    unit_mv, = need(dac, ["unit_mv"], "dac")
+    half_high = need(dac, [f"weight_h{k}" for k in range(1, 9)], "dac")
+    half_low = need(dac, [f"weight_l{k}" for k in range(1, 9)], "dac")
+    dac_text = (ROOT / "bench/dac.sp").read_text()
+    first = float(re.search(r"^\.param tfirst=([0-9.]+)n", dac_text, re.M).group(1)) * 1e-9
+    slot = float(re.search(r"^\.param tslot=([0-9.]+)n", dac_text, re.M).group(1)) * 1e-9
+    dac_tau = dac_settling(folder / "dac" / "dac_record.dat", first, slot, period)
+
+    capacitance = run_deck("bench/model_capacitance.sp", folder / "capacitance", env)
+    c_top, c_cs = need(capacitance, ["c_top", "c_cs"], "model_capacitance")
+    if not (c_top > 0 and c_cs > 0):
+        raise BenchError("the array's capacitance is not positive")
+    kelvin = float(env["temp"]) + 273.15
+
+    run_deck("bench/model_sampler.sp", folder / "sampler", env)
+    pedestal, tracking, fit_rms = sampler_fit(folder / "sampler" / "model_sampler.dat", vcmp, fclk)
+
+    params = {
+        "fclk_hz": fclk,
+        "vcmp_v": vcmp,
+        "unit_v": unit_mv * 1e-3,
+        "half_high": half_high,
+        "half_low": half_low,
+        "unit_sigma": unit_sigma(env["netlist"]),
+        "offset_low_v": offset_low * BENCH_LSB,
+        "offset_high_v": offset_high * BENCH_LSB,
+        "noise_low_v": noise_low * BENCH_LSB,
+        "noise_high_v": noise_high * BENCH_LSB,
+        "preamp_tau_low_s": 1 / (2 * math.pi * bandwidth_low * 1e6),
+        "preamp_tau_high_s": 1 / (2 * math.pi * bandwidth_high * 1e6),
+        "dac_tau_s": dac_tau,
+        "strobe_s": period / 2 - env["delay"],
+        "pedestal_v": pedestal,
+        "tracking_s": tracking,
+        "ktc_v": math.sqrt(model.BOLTZMANN * kelvin * (1 / c_top + 1 / c_cs)),
+    }
+    notes = {"gain_dc_low": gain_low, "gain_dc_high": gain_high, "c_top_pf": c_top * 1e12,
+             "c_cs_pf": c_cs * 1e12, "sampler_fit_rms_lsb": fit_rms / BENCH_LSB}
+    return model.check_parameters(params), notes
+
+
+# transistor search
+
+def staircase(env, folder, centre, lsb):
+    """Codes of one converter transient over inputs STAIRCASE_STEP_LSB apart around centre."""
+    vcmp, period = float(env["vcmp"]), 1 / float(env["fclk"])
+    inputs = [centre + (i - (STAIRCASE_POINTS - 1) / 2) * STAIRCASE_STEP_LSB * lsb for i in range(STAIRCASE_POINTS)]
+    stop = convert_bench.edge(convert_bench.FIRST_EDGE + 10 * (len(inputs) + 1), period) + period
+    try:
+        table = convert_bench.run(folder, env, convert_bench.inputs_deck(vcmp, period, [vcmp] + inputs, None, stop, env["delay"]))
+        found = convert_bench.conversions(table, period)
+    except (convert_bench.BenchError, measure.MeasureError) as error:
+        raise BenchError(str(error)) from error
+    if len(found) != len(inputs):
+        raise BenchError(f"{len(found)} conversions reported DONE in the staircase, {len(inputs)} expected")
+    return [vin for vin, _, _ in found], [code for _, _, code in found]
+
+
+def transition(volts, codes):
+    """127/128 transition of an ascending staircase: the midpoint after the inputs that read 127 or less.
+
+    Returns None when the staircase lies wholly on one side. A code outside 126 to 129 means the
+    converter is not near mid-scale, which fails the bench.
+    """
+    volts, codes = np.asarray(volts, dtype=float), np.asarray(codes)
+    if volts.size < 2 or volts.size != codes.size or np.any(np.diff(volts) <= 0):
+        raise BenchError("the staircase needs ascending inputs, one code each")
+    if np.any(codes < 126) or np.any(codes > 129):
+        raise BenchError(f"staircase codes {codes.tolist()} are not around 127/128")
+    below = int(np.sum(codes <= 127))
+    if below in (0, codes.size):
+        return None
+    step = float(np.mean(np.diff(volts)))
+    return float(volts[0] + (below - 0.5) * step)
+
+
+def least_distance(volts, codes, predicted):
+    """Smallest distance from predicted to the transition that staircases which never crossed it allow."""
+    volts, codes = np.asarray(volts, dtype=float), np.asarray(codes)
+    below, above = volts[codes <= 127], volts[codes >= 128]
+    lower = below.max() if below.size else -np.inf
+    upper = above.min() if above.size else np.inf
+    if lower >= upper:
+        raise BenchError("the staircases read 128 below an input that read 127")
+    if lower <= predicted <= upper:
+        return 0.0
+    return float(min(abs(predicted - lower), abs(predicted - upper)))
+
+
+def main():
+    try:
+        env = environment()
+        folder = Path(env["dir"])
+        params, notes = parameters(env, folder)
+        (folder / "parameters.json").write_text(json.dumps(params, indent=1) + "\n")
+        model.load_parameters(folder / "parameters.json")
+
+        results = [model.sine_test(params, SINE_SAMPLES, SINE_FREQUENCY, SINE_AMPLITUDE, seed) for seed in MODEL_SEEDS]
+        sndr = [r[0] for r in results]
+        worst = int(np.argmin(sndr))
+        np.savetxt(folder / "model_codes.txt", results[worst][2], fmt="%d",
+                   header=f"model codes, seed {MODEL_SEEDS[worst]}, fundamental in bin {results[worst][3]} of {SINE_SAMPLES}")
+
+        predicted = model.midscale_transition(params)
+        volts, codes = staircase(env, folder / "staircase", predicted, BENCH_LSB)
+        found = transition(volts, codes)
+        retried = 0
+        if found is None:
+            retried = 1
+            shift = STAIRCASE_RETRY_LSB * BENCH_LSB * (1 if codes[0] <= 127 else -1)
+            more_volts, more_codes = staircase(env, folder / "staircase_retry", predicted + shift, BENCH_LSB)
+            found = transition(more_volts, more_codes)
+            if found is None:
+                # The transition lies beyond both staircases, so only a bound on the error is known,
+                # and it already exceeds the 0.625 LSB that the first staircase spans.
+                bound = least_distance(volts + more_volts, codes + more_codes, predicted)
+                print(f"note: the transistors' 127/128 transition lies beyond both staircases; "
+                      f"midscale_error_lsb is the least error that they allow", file=sys.stderr)
+    except (BenchError, model.ModelError, measure.MeasureError) as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+
+    report = {
+        "sndr_db": min(sndr),
+        "sndr_median_db": float(np.median(sndr)),
+        "sfdr_db": results[worst][1],
+        "enob": model.enob(min(sndr)),
+        "midscale_error_lsb": (abs(predicted - found) if found is not None else bound) / BENCH_LSB,
+        "midscale_model_lsb": (predicted - params["vcmp_v"]) / BENCH_LSB,
+        "midscale_bracketed": int(found is not None),
+        "staircase_retries": retried,
+        "offset_low_lsb": params["offset_low_v"] / BENCH_LSB,
+        "offset_high_lsb": params["offset_high_v"] / BENCH_LSB,
+        "noise_low_lsb": params["noise_low_v"] / BENCH_LSB,
+        "noise_high_lsb": params["noise_high_v"] / BENCH_LSB,
+        "ktc_lsb": params["ktc_v"] / BENCH_LSB,
+        "unit_sigma_pct": params["unit_sigma"] * 100,
+        "dac_tau_ns": params["dac_tau_s"] * 1e9,
+        "preamp_tau_low_ns": params["preamp_tau_low_s"] * 1e9,
+        "preamp_tau_high_ns": params["preamp_tau_high_s"] * 1e9,
+        "pedestal_mid_lsb": params["pedestal_v"][0] / BENCH_LSB,
+        "range_v": 256 * params["unit_v"],
+        **notes,
+    }
+    if found is not None:
+        report["midscale_transistor_lsb"] = (found - params["vcmp_v"]) / BENCH_LSB
+    for name, value in report.items():
+        print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

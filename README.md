@@ -2,7 +2,7 @@
 
 Heastep is an 8-bit, 10 MS/s successive-approximation ADC hard macro on IHP SG13G2 for the supply-droop and thermal channels of a processor's power controller. It converts a single-ended input of 0.25 V to 1.05 V around the comparison level VCMP = 0.65 V (LSB 3.125 mV) in ten cycles of a 100 MHz clock: one cycle of tracking and nine comparisons. The DAC weights J = (124, 64, 32, 16, 8, 4, 4, 2, 1) make the search redundant, so the comparator's preamplifier runs at low gain and low current for the first five steps and at high gain for the last four, and the redundancy absorbs the offset step between the modes. The output code is D = sum of b_k J_k.
 
-The analog blocks are hand-written SPICE on the kit's devices. The sequencer is synthesisable SystemVerilog, simulated inside ngspice through d_cosim with Icarus Verilog.
+The analog blocks are hand-written SPICE on the kit's devices. The sequencer is synthesisable SystemVerilog, simulated inside ngspice through d_cosim with Icarus Verilog, and placed and routed by the kit's OpenROAD flow. A behavioural model in Python takes its parameters from block runs at each corner. The datasheet is doc/datasheet.md.
 
 ```
             VIN ──┤ heastep_sampler ├── VTOP ─┬────────────────────┐
@@ -20,49 +20,94 @@ The analog blocks are hand-written SPICE on the kit's devices. The sequencer is 
 
 ## Results
 
-Every figure below comes from one run, `.ci/run` on a clean clone of commit f0f47e5 on 2026-12-25, which ran `signoff run` on both configurations. heastep_comparator ended with SIGNOFF PASS and heastep with SIGNOFF OPEN, every failing item being listed in signoff/pending. The comparator is simulated from its extracted layout (capacitance only) in every bench, while the sampler, the DAC and the core's gates and buffers are schematic with estimated wire loads. The worst corner is given with each figure. The run took 123.1 core-minutes and about 27 minutes on 8 cores.
+Every figure below comes from one run, `.ci/run` on a clean clone of commit d43a4f8 on 2026-12-25, which ran `signoff run` on both configurations. Both heastep and heastep_comparator ended with SIGNOFF PASS, and signoff/pending holds only a 'tool:' row. The comparator is simulated from its extracted layout (capacitance only) in every bench, while the sampler, the DAC and the core's gates and buffers are schematic with estimated wire loads, and the model rows come from the behavioural model with its parameters from block runs at the same corner. The worst corner is given with each figure. The run took 211.0 core-minutes and 41 minutes on 8 cores, over the CI budget of 200 core-minutes and the aim of 30 minutes (doc/failures.md). A model bench run outside CI shared the machine for its first 10 minutes, but the rows took as long in a later run alone. The datasheet (doc/datasheet.md) gives the figures of every corner.
 
 | Row | Limit | Figure |
 |---|---|---|
 | function_tt | at most 1 LSB | 0 LSB at tt |
 | code_error | at most 1 LSB | 1 LSB at ff_hot, 0 LSB at tt and ss_cold |
 | code_error_12msps (stretch) | at most 1 LSB | 1 LSB at ff_hot, 0 LSB at tt and ss_cold |
-| decision_time, extracted comparator in its own configuration | at most 3 ns | 1.42 ns at ss_cold, 0.96 ns at tt and ff_hot |
-| offset_step, 3 sigma of 30 samples | within 3 LSB | -0.98 LSB at ss_cold |
-| offset_step_budget (project) | within 1.2 LSB | -0.98 LSB at ss_cold |
-| offset_high (project), 3 sigma of 30 samples | within 1.5 LSB | 1.18 LSB at ff_hot |
-| memory (project), low gain at 100 MHz | within 0.25 LSB | -0.080 LSB at ff_hot (-0.158 LSB at 120 MHz) |
-| memory_hot_low_supply (project), 1.08 V and 105 C | within 0.25 LSB | -0.110 LSB at ff_hot |
-| gain_order (project), high minus low gain at the strobe | at least 0 | 2.17 at ff_hot |
-| sfdr_sampled | at least 55 dB | 72.2 dB at ss_cold |
-| pedestal_residual (project) | at most 1.5 LSB | 0.92 LSB at ff_hot |
-| device_stress (project) | at most 0 V | +0.0508 V at ss_cold, missed and listed in signoff/pending |
+| decision_time, extracted comparator in its own configuration | at most 3 ns | 1.41 ns at ss_cold |
+| offset_step, 3 sigma of 30 samples | within 3 LSB | -1.05 LSB at ss_cold |
+| offset_step_budget (project) | within 1.2 LSB | -1.05 LSB at ss_cold |
+| offset_high (project), 3 sigma of 30 samples | within 1.5 LSB | 1.21 LSB at ff_hot |
+| memory (project), low gain at 100 MHz | within 0.25 LSB | -0.095 LSB at ff_hot |
+| memory_hot_low_supply (project), 1.08 V and 105 C | within 0.25 LSB | -0.126 LSB at ff_hot |
+| gain_order (project), high minus low gain at the strobe | at least 0 | 2.24 at ff_hot |
+| sfdr_sampled | at least 55 dB | 69.3 dB at ss_cold |
+| pedestal_residual (project) | at most 1.5 LSB | 0.94 LSB at ff_hot |
+| device_stress (project) | at most 0 V | -0.012 V at ss_cold |
 | dac_step_error (project), 30 samples | at most 0.25 LSB | 0.127 LSB at tt (sample 7) |
-| energy_ratio | at most 0.70 | 0.699 at tt |
-| power | at most 250 uW | 90.9 uW at tt |
-| model_sndr, model_sndr_47, model_agreement | | not built |
-| logic_bench, flow_violations, flow_slack | | not built |
+| energy_ratio | at most 0.70 | 0.698 at tt |
+| power | at most 250 uW | 94.1 uW at tt |
+| model_sndr (model) | at least 45 dB | 49.20 dB at ff_hot |
+| model_sndr_47 (stretch, model) | at least 47 dB | 49.20 dB at ff_hot |
+| model_agreement (model against transistors) | at most 0.5 LSB | 0.25 LSB at tt and ff_hot |
+| logic_bench | 0 failures | 0 of 47755 checks |
+| flow_violations | 0 | 0 |
+| flow_slack | at least 0 ns | 0.114 ns (hold, fast library) |
+| cosim_delay (project) | at most 20 ps | 0 ps |
 
-The one-code errors at ff_hot are the input 2.3 LSB above 0.25 V, at both clocks. The same run's convert bench printed a range of 0.834 V, 0.828 V and 0.822 V at ss_cold, tt and ff_hot with VREFP at 0.91 V, and the boundary inputs lay 0.28 LSB to 0.36 LSB above their levels. The drawn comparator is 5901 um2 with 239 fF of extracted wiring. The energy ratio meets its row by 0.001 only (doc/failures.md).
+The one-code errors at ff_hot are the input 2.3 LSB above 0.25 V, at both clocks. The same run's convert bench printed a range of 0.834 V, 0.828 V and 0.822 V at ss_cold, tt and ff_hot with VREFP at 0.91 V. The drawn comparator is 5901 um2. The model bench resolves the transistors' 127/128 transition to a 0.25 LSB staircase, so its agreement figure moves in steps of 0.25 LSB. The three planted faults (a dropped DAC unit, a DAC unit typed a tenth of its length, a wrong weight in the correction adder) and the comparator's layout fault were each caught.
 
 ## Layout
 
-The comparator (preamplifier, latch and their gates) is drawn by scripts/draw_comparator.py, which places the kit's PCells and standard cells from a placement table and joins them with straight wires. The input pair is a common-centroid quad with a dummy at each end, and every other pair is mirrored about the cell's axis. It passes the kit's DRC deck and LVS, and every bench simulates its extracted netlist (capacitance only). scripts/check_rules.py measures LU.b and the wide-metal spacing on it in CI, where it printed an LU.b margin of 7.7 um. The sampler and the DAC stay schematic with estimated wire loads.
+The comparator (preamplifier, latch and their gates) is drawn by scripts/draw_comparator.py, which places the kit's PCells and standard cells from a placement table and joins them with straight wires. The input pair is a common-centroid quad with a dummy at each end, and every other pair is mirrored about the cell's axis. It passes the kit's DRC deck and LVS, and every bench simulates its extracted netlist (capacitance only). scripts/check_rules.py measures LU.b and the wide-metal spacing on it in CI, where it printed an LU.b margin of 7.68 um in the clean-clone run of d43a4f8. The sampler and the DAC stay schematic with estimated wire loads.
 
 ![Layout of heastep_comparator](doc/heastep_comparator_layout.png)
+
+## Sequencer layout
+
+The sequencer is placed and routed by the kit's stock OpenROAD flow (ORFS, in $FLOW_HOME) from flow/heastep_sequencer/config.mk and constraint.sdc. Yosys reads the SystemVerilog with read_slang. The flow repairs timing at the slow and fast libraries with 50 ps of setup and hold margin, builds the clock tree in clusters of at most 8 sinks, and fills the rows with sg13g2_fill_1 and sg13g2_fill_2. The core is 60% utilised, and the die is 117.5 um square, most of its margin being the platform's TopMetal power ring. The figures of this section come from `signoff sim signoff/heastep.toml flow` on the branch commit 09e17d6, whose flow files d43a4f8 carries unchanged, and the clean-clone run of d43a4f8 printed the same violations, slacks and delays.
+
+| Port | Reference edge | Delay | Driver or load |
+|---|---|---|---|
+| CLK | 100 MHz, uncertainty 0.2 ns (setup) and 0.05 ns (hold) | | sg13g2_buf_4 |
+| RST_N, EN, FORCE_HIGH | rising CLK | 0.2 ns to 2.5 ns | sg13g2_buf_2 |
+| CMP | falling CLK | 0 ns to 3.0 ns | sg13g2_nor2_1 of the set-reset latch |
+| every output | falling CLK | valid 3.5 ns before it, held until CLK has risen | 3 fF of pin and 15 fF of wire |
+
+Every cell and net is derated by 0.95 early and 1.05 late. The budgets count from CLK at the pin, not from the clock tree, because the core's track and strobe gates take CLK from the same pin. An output budget of 1.3 ns after the rising edge leaves the array and the preamplifier 3.5 ns to settle before the strobe.
+
+After the flow, flow/heastep_sequencer/run.sh checks the GDS with the kit's main and extra KLayout decks, counts unrouted nets and antenna violations on the routed database in OpenROAD, and times the routed netlist in OpenSTA with the flow's extracted wiring, once for each library. The kit's density rules are not run, because they hold over the whole chip after its fill. On the macro alone, the flow's own minimal deck finds 15 density markers and nothing else. The wiring is extracted once with the flow's rules and used at every library. The project's corner names stand for the kit's libraries as below, since the kit has no Liberty at -10 C or 105 C.
+
+| Corner | Library |
+|---|---|
+| tt | sg13g2_stdcell_typ_1p20V_25C |
+| ss_cold | sg13g2_stdcell_slow_1p08V_125C |
+| ff_hot | sg13g2_stdcell_fast_1p32V_m40C |
+
+`make flow` runs scripts/flow_bench.py, the bench flow of signoff/heastep.toml, which starts the script afresh and prints these figures. It exits non-zero, with no figures, when a step fails or a report is missing or cannot be read.
+
+| Figure | Meaning |
+|---|---|
+| violations | sum of the counts below, held to 0 |
+| drc_route_violations | the detailed router's final count, or the entries of its report if there are more |
+| drc_kit_main_violations, drc_kit_extra_violations | markers of the kit's main and extra decks |
+| unrouted_nets | nets of two pins or more that have no wire |
+| antenna_violations | nets that check_antennas flags on the routed database |
+| max_slew_violations, max_cap_violations, max_fanout_violations | the largest count of the flow's final report and the three library sessions |
+| worst_slack_ns | least setup or hold slack (recovery and removal included) at ss_cold and ff_hot, held to 0 or more |
+| setup_slack_CORNER_ns, hold_slack_CORNER_ns | the same at each library |
+| clock_to_output_CORNER_ns | CLK pin to the slowest output, without the derates |
+| cosim_delay_error_ps | largest difference between flow/heastep_sequencer/clock_to_output.txt and this run, held to 20 ps |
+
+The clock-to-output table is generated by `make flow-table` and committed for the d_cosim wrapper. The flow takes about 100 s of CPU time on at most 4 threads, and one and three threads gave the same layout.
 
 ## Files
 
 | Path | Contents |
 |---|---|
 | spice/ | one subcircuit per block: heastep_sampler, heastep_cdac (generated by scripts/gen_cdac.py), heastep_preamp, heastep_latch, heastep_comparator, heastep_core, and the d_cosim wrapper heastep_sequencer_cosim |
-| rtl/ | heastep_sequencer.sv and its d_cosim container |
-| bench/ | ngspice testbenches: convert (run by scripts/convert_bench.py for the convert and energy benches), decision, offset, memory, preamp, dac, sampled |
-| scripts/ | measurement code (code fit, decoding, spectrum), the DAC netlist generator, the comparator's layout script (draw_comparator.py) and its picture (plot_layout.py), the layout rule check (check_rules.py), and the drivers of the sweeps below |
-| tests/ | pytest tests of the measurement code, the Icarus testbench of the sequencer, test inputs in tests/cases/, and planted faults in tests/faults/ |
+| rtl/ | heastep_sequencer.sv (sequencer and correction adder) and its d_cosim container |
+| model/ | heastep_model.py, the behavioural model of one conversion, its decoding and spectrum measurement |
+| bench/ | ngspice testbenches: convert (run by scripts/convert_bench.py for the convert and energy benches), decision, offset, memory, preamp, dac, sampled, and the model bench's short sampler and array capacitance decks |
+| flow/ | the sequencer's ORFS configuration, constraints, hooks and run script in heastep_sequencer/, with its generated clock-to-output table |
+| scripts/ | measurement code (code fit, decoding, spectrum), the DAC netlist generator, the model bench (model_bench.py), the logic bench (logic_bench.py), the flow bench (flow_bench.py), the datasheet's table and plots (datasheet_table.py, plots.py), the comparator's layout script (draw_comparator.py) and its picture (plot_layout.py), the layout rule check (check_rules.py), and the drivers of the sweeps below |
+| tests/ | pytest tests of the measurement code and the model, the Icarus testbenches of the sequencer (tests/rtl/tb_heastep_model.sv checks D against the model's decoding), test inputs in tests/cases/ (the logic cases generated by scripts/gen_logic_cases.py), and planted faults in tests/faults/ |
 | signoff/ | heastep.toml (benches, cells, project rows and faults), heastep_comparator.toml (the drawn comparator's DRC, LVS and extracted decision time), the locked limits files heastep.limits.toml and heastep_comparator.limits.toml (copied unchanged) and pending (open items) |
 | sweeps/ | the configuration of the crossings, run outside CI |
-| doc/ | design_review.rst (review findings and what covers them), failures.md (design failures with cause and fix), crossings.md (generated by scripts/crossings_table.py), mismatch.md (the fixed-seed mismatch run of the converter), heastep_comparator_layout.png (generated by make layout-png) |
+| doc/ | datasheet.md (the reference manual of the macro, with its generated characteristics table and plots), design_review.rst (review findings and what covers them), failures.md (design failures with cause and fix), crossings.md (generated by scripts/crossings_table.py), mismatch.md (the fixed-seed mismatch run of the converter), heastep_comparator_layout.png (generated by make layout-png) |
 
 ## Use
 
@@ -70,12 +115,14 @@ Two commands set up and check the design:
 
 ```
 make convert-tt     # the whole converter at typical, prints each input's code
-make test           # measurement tests and the sequencer's Icarus testbench
+make test           # tests of the measurement code and the model, and the sequencer's Icarus testbenches
 ```
+
+`make logic` runs the logic bench, `make flow` the sequencer's layout flow, and `make plots` draws the datasheet's plots from the last `signoff run`.
 
 `make gds` draws the comparator into build/gds/heastep_comparator.gds, and every target that simulates builds it first.
 
-The sequencer's outputs reach the core through d_cosim with a clock-to-output delay of 0.3 ns, a stand-in until the routed sequencer's own delay is known. The core enables the preamplifier's tails only after TRACK has fallen, so `make delay-check`, the convert bench at tt with 0.05 ns and 0.5 ns, prints the same codes and range (doc/design_review.rst, R12).
+The sequencer's outputs reach the core through d_cosim with the routed sequencer's clock-to-output delay at each corner, which the convert, energy and model benches read from flow/heastep_sequencer/clock_to_output.txt. The core enables the preamplifier's tails only after TRACK has fallen, so the conversion does not depend on that delay's exact value, and `make delay-check` runs the convert bench at tt with the delay set to 0.05 ns and 1.0 ns (doc/design_review.rst, R12).
 
 Three sweeps run outside CI, and their results are recorded in doc/:
 
@@ -83,7 +130,7 @@ Three sweeps run outside CI, and their results are recorded in doc/:
 |---|---|---|
 | make crossings | decision, offset (no mismatch), preamp, memory and sampled at the crossings of supply, temperature and passives that the locked corners leave out | doc/crossings.md |
 | make mismatch | the offset bench with 30 mismatch samples at ss_cold, then the convert bench with the comparator of two named seeds and of the two seeds with the largest offset step | doc/mismatch.md |
-| make delay-check | the convert bench at tt with the sequencer's output delay at 0.05 ns and 0.5 ns | doc/design_review.rst |
+| make delay-check | the convert bench at tt with the sequencer's output delay at 0.05 ns and 1.0 ns | doc/design_review.rst |
 
 `make check-rules` measures two kit layout rules on the comparator's GDS (build/gds/heastep_comparator.gds) with scripts/check_rules.py, which takes a GDS file and optionally the cell to check. The cell is flattened, and one line is printed for each rule:
 
@@ -100,4 +147,4 @@ The LU.b margin is 20 um less the largest distance from N+Activ in PWell to the 
 
 `make signoff` runs the whole sign-off. The tool `signoff` is required: it runs the benches at the locked corners and judges every row. Only SIGNOFF PASS, its last line, is signed off. Items that are not met or not built yet are listed in signoff/pending with their reason and best figure, and the run then ends with SIGNOFF OPEN.
 
-The tools are ngspice 45 with XSPICE and d_cosim, Icarus Verilog 13, KLayout 0.30, the IHP SG13G2 kit under $PDK_ROOT, Python 3 with numpy, pytest and klayout, and signoff. `.ci/run` installs the Python packages, checks that the tools are present, builds the sequencer and the comparator's layout, runs the tests and the layout rule check, then `signoff run` on each configuration in signoff/, prints signoff/pending and its own CPU time.
+The tools are ngspice 45 with XSPICE and d_cosim, Icarus Verilog 13, KLayout 0.30, ORFS with OpenROAD 26Q2, Yosys 0.69 and OpenSTA for the sequencer's layout, the IHP SG13G2 kit under $PDK_ROOT, Python 3 with numpy, scipy, matplotlib, pytest and klayout, and signoff. `.ci/run` installs the Python packages, checks that the tools are present, builds the sequencer and the comparator's layout, runs the tests and the layout rule check, then `signoff run` on each configuration in signoff/, prints signoff/pending and its own CPU time.

@@ -76,14 +76,19 @@ At ss_cold the preamplifier bench's operating point left the set-reset latch at 
 
 ## Gate overshoot on the sampler's bottom-plate devices
 
-The sampled bench printed a worst gate-source voltage of 1.349 V at ff_hot (VDDS 1.32 V) on the bottom-plate pull-down and a worst gate-drain voltage of 1.338 V on the transmission gate's PMOS. Both come from the coupling of a fast input edge into a CMOS gate's output, which lifts the node 15 mV to 30 mV above VDDS for about 20 ps while the device's other terminal sits at ground. The overshoot is inherent to the kit gates, so the cure has to be in the devices it reaches. The project row device_stress holds the worst gate-source and gate-drain voltage of the thin-oxide devices minus the corner's VDD at or below zero. The attempts, each a sampled run at ff_hot and ss_cold through signoff sim on the schematic:
+The sampled bench printed a worst gate-source voltage of 1.349 V at ff_hot (VDDS 1.32 V) on the bottom-plate pull-down and a worst gate-drain voltage of 1.338 V on the transmission gate's PMOS. Both come from the coupling of a fast input edge into a CMOS gate's output, which lifts the node 15 mV to 30 mV above VDDS for about 20 ps while the device's other terminal sits at ground. The overshoot is inherent to the kit gates, so the cure has to be in the devices it reaches. The project row device_stress holds the worst gate-source and gate-drain voltage of the thin-oxide devices minus the corner's VDD at or below zero. The attempts, each a sampled run through signoff sim on the schematic (at ff_hot and ss_cold for the first four):
 
 1. Bottom-plate pull-down and the transmission gate's PMOS in thick oxide (4 um by 0.45 um). The sampled SFDR fell from 67.9 dB to 52.9 dB at ss_cold, under its row, because a thick-oxide PMOS barely conducts at mid-scale inputs there.
 2. The same with a 10 um thick-oxide PMOS. The SFDR was 56.6 dB at ss_cold and 71.1 dB at ff_hot, against the 60 dB that the sampler is budgeted.
 3. Pull-down in thick oxide, the PMOS back in thin oxide and driven from a new phase pgate (an AND of trk and its delayed copy, inverted), so it turns on only after the NMOS has lifted the bottom plate. The SFDR rose to 73.8 dB at ss_cold and 80.4 dB at ff_hot, and the stress fell to +0.5 mV at ff_hot, but at ss_cold pgate dips 80 mV below ground at the hold edge while the input sits at 1.05 V, which gave +53 mV.
 4. As 3, with the gate hold-down doubled to 6 um and pgate driven by an inv_1. SFDR 72.2 dB at ss_cold and 79.1 dB at ff_hot, stress +0.5 mV at ff_hot and +50.8 mV at ss_cold, where the main switch's gate also dips 39 mV below ground at the tracking edge (gate-source 1.089 V against VDDS 1.08 V).
+5. As 4, with the falling edges of trkb1 and trkb ramped by discrete inverters whose NMOS are 0.74 um by 0.5 um (the PMOS as in inv_1 and inv_4, so the hold edge keeps its speed), and pgate driven by a NAND of trk and dly2 through 21 kohm of rppd, with a 0.15 um by 20 um NMOS (gate at VDDS) bleeding about 1 uA from pgate. Run signoff sim signoff/heastep.toml sampled --corner ss_cold on the schematic sampler: stress -4.0 mV, SFDR 71.0 dB, pedestal 0.78 LSB. The margin was held by trk, which still fell 26 mV below ground at the tracking edge while the input sat at 1.05 V.
+6. As 5, with the trkb1 pull-down at 1 um long, gdly driven by a discrete inverter with a 0.74 um by 0.5 um NMOS, and a 20 fF MIM capacitor on trk. Runs signoff sim signoff/heastep.toml sampled --corner X on the schematic sampler, at ss_cold, tt and ff_hot: stress -11.8, -16.2 and -15.7 mV, SFDR 70.1, 71.3 and 71.7 dB, pedestal 0.80, 0.83 and 0.94 LSB. The bleeder's gate at VDDS, though, saw a gate-drain voltage 7 mV above VDDS whenever pgate dipped below ground at the hold edge.
+7. As 6, with the bleeder diode-connected. Same runs at ss_cold, tt and ff_hot: stress -12.4, -16.3 and -16.0 mV, SFDR 69.3, 71.4 and 71.4 dB, pedestal 0.80, 0.83 and 0.94 LSB.
 
-The fourth circuit is kept, because it meets every other row with more margin than the first. At tt the same bench printed +0.6 mV, from the overshoot that still reaches pgate through the AND gate. The row stays in signoff/pending with its best figure. Closing it needs the gate nodes held within the rails at ss_cold, where a 1.05 V input leaves only 30 mV for any undershoot.
+The seventh circuit is kept and meets the row at every corner. Two effects had set the earlier figures. A kit inverter whose output starts to rise first pulls it below ground, because at 1.08 V its input falls through a range where neither device conducts well, and an NMOS whose gate falls returns part of its channel charge to the node it held. Both reached the thin-oxide gates at the tracking edge (trk, and the switch gate through xpd and the gate connect) and pgate at the hold edge. Each of those falling edges now ramps over 150 ps to 200 ps while the opposite edge keeps its speed, trk carries more capacitance, and the resistor on pgate filters the edges out. In hold, pgate at VDDS against the bottom plate at ground had no margin at all, so the 0.5 mV of overshoot at tt and ff_hot and a 0.8 mV dip of the bottom plate, coupled from trk, each broke the row. The bleeder keeps pgate 19 mV to 23 mV below VDDS there, and the PMOS stays off up to the 1.05 V input.
+
+The worst figure at every corner is now the PMOS's gate-drain voltage in hold, when the bench's 0.4 V input step in 1 ns lifts pgate by about 8 mV through the PMOS's gate-source overlap. The next are trk and the switch gate, 15 mV to 18 mV below ground at the ss_cold tracking edge, against the 30 mV that the 1.05 V input leaves. The ramped edges start the boost later. In a transient of the sampled bench's first conversions at ss_cold, the gate reaches VIN + 0.9 V 1.6, 2.6 and 1.8 ns after TRACK rises at 0.25 V, 0.65 V and 1.05 V, against 1.2, 2.2 and 1.1 ns for the fourth circuit, inside the 5 ns track phase. The bleeder draws 0.87 uA to 1.2 uA per sampler in hold over the corners, about 2.7 uW for both samplers at tt. On the whole converter, signoff sim signoff/heastep.toml convert --corner tt gives a code error of 0 LSB with no corrections and a power of 95.1 uW, and 0 LSB at 12 MS/s.
 
 ## First drawn comparator never decided
 
@@ -106,3 +111,34 @@ The clean-clone CI run of commit a379055, the first with every bench on the extr
 3. As 2, with the low-gain tail at 14 times the diode and the output reset pair at 0.6 um. The offset step is -0.98 LSB at worst (ss_cold), the high-gain offset 1.18 LSB (ff_hot), and the energy ratio 0.699.
 
 The third is kept. The energy ratio meets its row by 0.001 only, so any change that adds capacitance to the preamplifier outputs or the enable nets must be checked against it. Shorter enable routes in the layout are the next saving. The low-gain output common mode falls with the larger tail, to 0.755 V at tt, 0.766 V at ss_cold and 0.713 V at ff_hot (preamplifier bench, extracted), so ff_hot lies under the 0.75 V of the plan's budget. The input pair keeps about 0.4 V across it there, which holds it in saturation at the small residues that the low-gain steps resolve.
+
+## Code port wider than 32 bits in d_cosim
+
+With D added, the sequencer's one output vector grew to 38 bits, and a converter transient of two conversions took over 7 minutes of CPU instead of about one. The Icarus shim of d_cosim reads a single 32-bit word of each port's value, so the bits above 32 were never read properly and kept the bridges busy. The wrapper now gives D its own 8-bit output port beside the 30-bit control vector, and d_cosim still sees one output list, port after port. Warm-up plus one conversion then took 60 s and D equalled the sum of its decisions (code 144 at 0.701 V, tt).
+
+## DAC bench load against the converter's range
+
+The first model run took its LSB from the DAC bench, whose 200 fF linear estimates of the comparator input give a 15.5% top-plate parasitic and an LSB of 3.005 mV, a range of 0.769 V where the convert bench measures 0.828 V at tt. The model's full-scale sine would have clipped. The model bench now runs the DAC deck with the comparator itself on VTOP and VCS, idle as while the array samples, which gives 8.8% and 3.242 mV (range 0.830 V). With the comparator's preamplifier held on instead, the static gain of the preamplifier distorts the moves (2.65 mV, step errors of 0.6 LSB), so that load does not stand for the converter either.
+
+## Model bench over its CPU budget
+
+The first complete model bench at tt took 5 min 14 s of CPU against the 5 core-minutes allowed a corner, 219 s of it in the transistor staircase of seven inputs. Inputs near mid-scale leave steps 1, 7 and 9 with less than 1 LSB of overdrive in every conversion, so each conversion costs about 27 s. The staircase now has six inputs 0.25 LSB apart, which still brackets a transition within 0.625 LSB of the model's, and a second staircase is run only when the first lies wholly on one side.
+
+## Energy ratio with the routed sequencer's delay
+
+With the d_cosim delay taken from the routed sequencer (0.57 ns at tt instead of the 0.3 ns stand-in), the preamplifier's enables arrive later in every step of both runs, and the energy ratio rose from 0.699 to 0.70076, over its 0.70 limit (energy bench at tt, extracted comparator, commit 0087757 with the new sampler). The attempts, each an energy run at tt and 30 offset samples at ss_cold through signoff sim:
+
+1. Bias replica and diode at 0.25 um instead of 0.5 um, for half the bias current. The kit's PCell at that width breaks DRC and LVS (no contacted active), and the extracted bias branch carried no current.
+2. Both at 0.3 um, the narrowest contacted width (1.07 uA of bias). The energy ratio was 0.6975, but the narrow devices no longer track the loads: at ss_cold the tails rose by 12% and the output common mode fell to 0.69 V and 0.74 V, and in 4 of 30 mismatch samples the high-gain outputs collapsed to 0.3 V, so the offset search never saw a 1.
+3. Both at 0.4 um (1.38 uA). Energy ratio 0.6987, and one of 30 samples at ss_cold still collapsed in high gain.
+4. Bias branch unchanged and the low-gain tail at 13 times the diode instead of 14 (21.5 uA at tt). Energy ratio 0.6975, offset step 3 sigma -1.05 LSB at ss_cold against 1.2 LSB, high-gain offset 1.18 LSB.
+
+The fourth is kept. The ratio now meets its row by 0.0025, and the offset step by 0.15 LSB at ss_cold. The memory rows held (-0.095 LSB at ff_hot, -0.126 LSB at 1.08 V and 105 C), and the drawn comparator stayed DRC- and LVS-clean.
+
+## Planted DAC fault crashed the model bench
+
+In the first CI run with the planted unit typo (the DAC's unit capacitor a tenth of its length), the model bench stopped at ff_hot: the transistors' 127/128 transition lay beyond both staircases, and the bench exited with an error, so signoff counted no value and the fault as not caught, although the model's SNDR had fallen to 15.9 dB at tt (clean-clone run of a4a9035). The bench now prints its figures in that case, with midscale_error_lsb as the least error that the staircases allow and midscale_bracketed = 0. The staircases first stepped in the converter's own LSB, which the fault shrank to 2.0 mV, so that least error came out at 0.39 LSB of the specification and would have met the 0.5 LSB row without a transition ever being found. They now step in the specification's LSB (3.125 mV), so a transition beyond them is always more than 0.625 LSB from the model's.
+
+## CI over its CPU budget
+
+The clean-clone CI run of commit d43a4f8 passed (SIGNOFF PASS on both configurations) but printed 211.0 core-minutes and took 41 minutes on 8 cores, over the 200 core-minutes that CI must stay under and the 30 minutes that it aims at. The run of a4a9035, with the same benches, printed 179.2 core-minutes and 42 minutes. A model bench run outside CI shared the machine during the first 10 minutes of the later run, but a further clean-clone run of 7bedad9 (docs and plots only changed), alone on the machine, spent 1823 s in the rows against 1785 s, so the excess is the design's own. The additions of this stage are the model bench (under 5 CPU-minutes at each of three corners), its planted fault, which reruns the model bench at the three corners after the rows (about 11 minutes of wall time at the end of the run), the logic and flow benches (about 2 CPU-minutes), and slower converter transients with the routed sequencer's delay. Not yet mended. The candidates are the convert bench's separate placement transient, which doubles the converter runs at six corner and clock pairs, and a cheaper sampler run in the model bench.

@@ -1,0 +1,135 @@
+# Heastep datasheet
+
+## Description
+
+Heastep is an 8-bit, 10 MS/s successive-approximation ADC hard macro on IHP SG13G2. It digitizes a single-ended input of 0.25 V to 1.05 V around the comparison level VCMP = 0.65 V, for the supply-droop and thermal channels of a power controller. A conversion takes ten cycles of a 100 MHz clock: one cycle of tracking and nine comparisons.
+
+The DAC weights J = (124, 64, 32, 16, 8, 4, 4, 2, 1) sum to 255, so each of the first six steps tolerates a decision error (4 LSB at step 1 and 2 LSB at steps 2 to 6). The preamplifier runs at low gain and low current for steps 1 to 5 and at high gain for steps 6 to 9, and the redundancy absorbs the offset step between the modes. The sequencer registers the code D = sum of b_k J_k at DONE.
+
+```
+            VIN ──┤ heastep_sampler ├── VTOP ─┬────────────────────┐
+                  (bootstrapped NMOS)         │ heastep_cdac        │ INP
+                                              │ split MIM array,    ├──┤ heastep_comparator ├── CMP ──┐
+           VCMP ──┤ heastep_sampler ├── VCS ──┤ VCS matched to VTOP │ INN  preamp (2 modes)           │
+                  (replica, same edge)        └────────────────────┘       StrongARM + SR latch      │
+                          ▲                      ▲ DH[1:8], DL[1:8]           ▲ STROBE, EN_LOW/HIGH   │
+                          │ TRACK = SAMPLE·!CLK  │                            │ STROBE = STROBE_EN·!CLK│
+    CLK ──► kit gates ────┴──────────────────────┴────────────────────────────┘                       │
+              ▲                                                                                         │
+              └── heastep_sequencer ◄── CLK, RST_N, EN, FORCE_HIGH ◄───────────────────────────────────┘
+                  D[7:0], B[9:1], DONE
+```
+
+Two bootstrapped NMOS switches sample VIN onto the DAC's top plate VTOP and VCMP onto the matched node VCS at the same edge, so the switches' charge injection and the preamplifier's kick reach both comparator inputs alike. The DAC is a split array of 256 cap_cmim units. During tracking every H half sits at VREFP and every L half at VREFN, and after step k one half of capacitor k moves, which shifts VTOP by J_k/2 LSB towards VCS.
+
+## Pins
+
+| Pin | Direction | Description |
+|---|---|---|
+| VIN | analog in | input, 0.25 V to 1.05 V, sampled onto about 1.36 pF |
+| VCMP | analog in | comparison level, 0.65 V; the 127/128 transition lies at VCMP |
+| VREFP | analog in | DAC reference, 0.91 V, sets the full-scale range; 20 pF of MIM decoupling inside |
+| VREFN | analog in | DAC reference low, 0 V |
+| CLK | in | conversion clock, 100 MHz |
+| RST_N | in | asynchronous reset, active low |
+| EN | in | conversions run while EN is high; low parks the converter with the switch open and the preamplifier off |
+| FORCE_HIGH | in | high gain on all nine steps, for characterisation and the energy comparison |
+| D[7:0] | out | corrected code, registered at the end of each conversion and valid from DONE until the next conversion ends |
+| B[9:1] | out | raw decisions b_1 to b_9, registered with D |
+| DONE | out | one-cycle pulse when D is new |
+| VDDA | supply | comparator, 1.08 V to 1.32 V |
+| VDDS | supply | both samplers and their phase drivers |
+| VDDD | supply | control buffers, DAC switch drivers and the sequencer's cells |
+| VSS | ground | single ground and substrate |
+
+## Operating conditions
+
+| Parameter | Min | Typ | Max | Unit |
+|---|---|---|---|---|
+| VDDA, VDDS, VDDD | 1.08 | 1.2 | 1.32 | V |
+| Junction temperature | -10 | 27 | 105 | C |
+| CLK frequency | | 100 | 120 | MHz |
+| VREFP | | 0.91 | | V |
+| VCMP | | 0.65 | | V |
+| VIN | 0.25 | | 1.05 | V |
+
+The characterisation drives VIN and CLK through 50 ohm with 100 ps edges, VREFP through 50 ohm and VCMP through 1 kohm. The three corners are tt (typical, 1.2 V, 27 C), ss_cold (slow devices and worst-case passives, 1.08 V, -10 C) and ff_hot (fast devices and best-case passives, 1.32 V, 105 C).
+
+## Timing
+
+| Phase | CLK cycle | Action |
+|---|---|---|
+| 0 | track | both switches on, DAC halves in their tracking state, preamplifier off |
+| 1 to 9 | step k | rising edge: the half of capacitor k-1 moves (k of 2 or more) and the preamplifier turns on in its mode; falling edge: latch strobe |
+
+The sampling instant is the rising edge that ends phase 0. The preamplifier's tails turn on only after TRACK has fallen. The decision of step k is registered at the rising edge that ends phase k. D, B and DONE are registered at the edge that ends phase 9, nine cycles (90 ns at 100 MHz) after the sampling instant, and a new conversion starts tracking in the same cycle, so the converter delivers one code every ten cycles. The first conversion after EN rises gives no DONE, although it updates D and B. The routed sequencer's outputs follow the CLK pin by 0.57 ns at tt, 0.91 ns at the slow library and 0.38 ns at the fast library (flow/heastep_sequencer/clock_to_output.txt, routed layout, equal to the flow bench's figures in the clean-clone CI run of d43a4f8), and the transistor benches model its outputs with that delay at each corner.
+
+## Electrical characteristics
+
+Transistor figures come from whole-converter and block runs with every analog block on transistors, the comparator from its extracted layout (capacitance only), and the samplers, the DAC and the core's gates and buffers from their schematics with estimated wire loads. Model figures come from the behavioural model (model/heastep_model.py), whose parameters are taken from block runs at the same corner. Noise figures are estimates from ngspice's .noise analysis, since transient device noise is not simulated.
+
+<!-- electrical characteristics: generated by scripts/datasheet_table.py, do not edit -->
+Figures of the clean-clone CI run of commit d43a4f8, by corner. The last column says what each figure is simulated on.
+
+| Parameter | Unit | tt | ss_cold | ff_hot | From |
+|---|---|---|---|---|---|
+| Full-scale range (VREFP 0.91 V) | V | 0.828 | 0.834 | 0.822 | transistors |
+| Gain error against 0.8 V | % | +3.5 | +4.2 | +2.8 | transistors |
+| Offset, 127/128 transition less VCMP | LSB | -0.18 | -0.45 | -0.20 | transistors |
+| Code error, ten DC inputs, 10 MS/s | LSB | 0 | 0 | 1 | transistors |
+| Code error, 12 MS/s (120 MHz clock) | LSB | 0 | 0 | 1 | transistors |
+| SFDR of the sampled top plate, 4.84375 MHz | dB | 71.5 | 69.3 | 71.4 | transistors |
+| Pedestal residual, worst of 0.25, 0.65, 1.05 V | LSB | 0.83 | 0.80 | 0.94 | transistors |
+| SNDR, 4.84 MHz full scale, worst of 10 seeds | dB | 49.30 | 49.41 | 49.20 | model |
+| ENOB | bit | 7.90 | 7.92 | 7.88 | model |
+| Model against transistors, 127/128 transition | LSB | 0.25 | 0.00 | 0.25 | model and transistors |
+| Decision time, high gain, 0.5 LSB | ns | 0.95 | 1.41 | 0.93 | extracted |
+| Power, total at 10 MS/s | uW | 94.1 | 68.9 | 125.8 | transistors |
+| Power, VDDA (comparator) | uW | 58.6 | 39.0 | 83.0 | transistors |
+| Power, VDDS (samplers) | uW | 9.5 | 7.1 | 12.1 | transistors |
+| Power, VDDD (buffers, DAC drivers) | uW | 21.3 | 17.7 | 26.3 | transistors |
+| Power, VREFP (reference charge) | uW | 4.7 | 5.2 | 4.3 | transistors |
+| Comparator energy ratio, normal against FORCE_HIGH |  | 0.698 |  |  | transistors |
+| Comparator energy a conversion, normal | pJ | 5.85 |  |  | transistors |
+| Preamplifier gain at the strobe, low gain |  | 6.85 | 4.78 | 6.89 | extracted |
+| Preamplifier gain at the strobe, high gain |  | 9.34 | 8.16 | 9.13 | extracted |
+| Preamplifier DC gain, low gain |  | 9.65 | 8.92 | 9.07 | extracted |
+| Preamplifier DC gain, high gain |  | 7.27 | 6.67 | 7.03 | extracted |
+| Tail current, low gain | uA | 21.5 | 14.8 | 26.9 | extracted |
+| Tail current, high gain | uA | 98.3 | 67.7 | 122.9 | extracted |
+| Bias branch current | uA | 1.67 | 1.21 | 2.10 | extracted |
+| Offset without mismatch, low gain | LSB | +0.099 | +0.046 | +0.241 | extracted |
+| Offset without mismatch, high gain | LSB | +0.055 | +0.004 | +0.118 | extracted |
+| Offset step, mean less and plus 3 sigma of 30 samples | LSB | -0.73 to +0.69 | -1.05 to +0.97 | -0.70 to +0.78 | extracted |
+| High-gain offset, mean less and plus 3 sigma of 30 samples | LSB | -1.06 to +1.15 | -1.17 to +1.18 | -0.98 to +1.21 | extracted |
+| Input-referred noise, low gain (.noise estimate) | LSB rms | 0.039 | 0.038 | 0.046 | extracted |
+| Input-referred noise, high gain (.noise estimate) | LSB rms | 0.048 | 0.047 | 0.057 | extracted |
+| kT/C noise of VTOP - VCS | LSB rms | 0.025 | 0.022 | 0.029 | schematic |
+| Memory of the previous comparison, low gain, 100 MHz | LSB | -0.048 | -0.032 | -0.095 | extracted |
+<!-- end of generated table -->
+
+The energy ratio and the energy are given at tt, where the specification sets the row. The code error is the worst integer distance of ten DC inputs (the ends 2.3 LSB inside the input range, decision levels of steps 1 to 5 plus 0.3 LSB, and one mid input) from an ideal quantizer with the fitted gain and offset. The gain error is that of the full-scale range against the specified 0.8 V span. The range is made 3 LSB or more wider at each end by design, so that a full-scale input never clips. The model's SNDR is the lowest of ten fixed seeds (1 to 10) of capacitor mismatch and noise, for 16384 samples of a full-scale sine at 4.84314 MHz, the coherent frequency nearest 4.84375 MHz with an odd cycle count. The model-against-transistor figure resolves the transistors' transition to a 0.25 LSB staircase.
+
+## Behavioural model
+
+model/heastep_model.py follows one conversion. The sampled value VTOP - VCS is VIN - VCMP plus the pedestal residual (a cubic in VIN - VCMP), less a tracking delay times the input's slope, plus kT/C noise. Each step compares it, less the DAC level, with the offset of its mode plus Gaussian noise of that mode's rms, after the share of the last DAC move that the DAC and the preamplifier have not settled at the strobe. The DAC moves are the half moves measured on transistors with the comparator as their load, plus one draw of the unit capacitor's mismatch from the kit's cap_cmim statistics (0.56% rms for the 1.8 um unit).
+
+The model bench (scripts/model_bench.py) runs, at its corner, the preamplifier, offset, DAC, array capacitance and a short sampler testbench for the parameters, converts the sine, and then runs one converter transient with a staircase of six inputs 0.25 LSB apart around the model's 127/128 transition to find the transistors' transition. It costs under 5 CPU-minutes a corner.
+
+![Model output spectrum at the worst corner](heastep_model_spectrum.png)
+
+![Model DNL and INL at the worst corner](heastep_model_linearity.png)
+
+## Comparator energy
+
+The comparator's VDDA energy of each phase, averaged over the ten DC inputs, is shown below for normal operation and with FORCE_HIGH. Steps 1 to 5 in low gain draw well under half the energy of the same steps in high gain, which sets the energy ratio. A high-gain step of normal operation costs slightly more than one with FORCE_HIGH, because the high-gain loads' gate and the second tail switch toggle at the change of mode.
+
+![Comparator energy per phase](heastep_step_energy.png)
+
+## Layout
+
+The comparator (preamplifier, latch and their gates) is drawn by scripts/draw_comparator.py. It is DRC- and LVS-clean with the kit's decks, and every comparator figure above comes from its extracted netlist. The input pair is a common-centroid quad with a dummy at each end. In the clean-clone CI run of d43a4f8 the cell measured 5901 um2 with 238 fF of extracted wiring, and the sequencer, placed and routed by the kit's OpenROAD flow on a die of 117.5 um square, had no violation and a worst slack of 0.114 ns (hold at the fast library) with a 5% derate. The sampler, the DAC and the core's gates and buffers are not drawn.
+
+![Layout of heastep_comparator](heastep_comparator_layout.png)
+
+The plots are generated files: `make plots` (scripts/plots.py) drew the model and energy plots from the runs of the clean-clone CI run of d43a4f8, and `make layout-png` (scripts/plot_layout.py) drew the layout of that commit.
