@@ -40,6 +40,10 @@ set wr_vecnames
 save v(vin_src) v(done) v(b1) v(b2) v(b3) v(b4) v(b5) v(b6) v(b7) v(b8) v(b9) v(xcore.vtop) v(xcore.vcs)
 + v(d0) v(d1) v(d2) v(d3) v(d4) v(d5) v(d6) v(d7)
 + i(vvdda) i(vvdds) i(vvddd) i(vvrefp) v(vdda) v(vrefp_src)
+* an XSPICE device makes ngspice lower trtol from 7 to 1; xtrtol puts the default back. A 245 ns
+* run of this deck at tt took 41 s instead of 69 s with VTOP - VCS at every strobe within 4 uV
+* (0.001 LSB) and the supply charges within 0.2% of the trtol = 1 run
+set xtrtol=7
 tran 0.1n $&tstop
 
 * charges are integrated on the simulator's own time points, before resampling

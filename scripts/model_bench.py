@@ -1,6 +1,10 @@
 #!/usr/bin/env python3
 """Model bench: block runs at this corner give the behavioural model its parameters, the model
-converts a full-scale sine, and one transistor transient checks its 127/128 transition.
+converts a full-scale sine, and a transistor staircase checks its 127/128 transition.
+
+The five block runs are independent single-threaded ngspice processes and run side by side, as do
+the two halves of the staircase, each a converter transient of its own, so that the bench takes
+the wall time of its longest runs rather than of all of them.
 """
 
 import json
@@ -9,6 +13,7 @@ import os
 import re
 import subprocess
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -40,6 +45,7 @@ SAMPLER_READ_DELAY = 5e-9
 # beyond it lies more than 0.5 LSB from the model's whatever the converter's own step
 STAIRCASE_STEP_LSB = 0.25
 STAIRCASE_POINTS = 6
+STAIRCASE_PARTS = 2
 STAIRCASE_RETRY_LSB = 1.75
 
 DAC_LOAD_ESTIMATE = ("xint vtop 0 cparasitic c=200f\n", "xinc vcs 0 cparasitic c=200f\n")
@@ -182,13 +188,6 @@ def parameters(env, folder):
     fclk, vcmp = float(env["fclk"]), float(env["vcmp"])
     period = 1 / fclk
 
-    preamp = run_deck("bench/preamp.sp", folder / "preamp", env)
-    gain_low, gain_high, bandwidth_low, bandwidth_high, noise_low, noise_high = need(preamp, [
-        "gain_dc_low", "gain_dc_high", "bandwidth_low_mhz", "bandwidth_high_mhz", "noise_low_lsb", "noise_high_lsb"], "preamp")
-
-    offset = run_deck("bench/offset.sp", folder / "offset", env)
-    offset_low, offset_high = need(offset, ["offset_low_lsb", "offset_high_lsb"], "offset")
-
     def real_load(body):
         """The DAC deck with the comparator itself, idle as while the array samples, on VTOP and VCS.
 
@@ -203,7 +202,26 @@ def parameters(env, folder):
         return body.replace("let vd = v(vtop) - v(vcs)\n",
                             "let vd = v(vtop) - v(vcs)\nset wr_singlescale\nset wr_vecnames\nwrdata dac_record.dat vd\n", 1)
 
-    dac = run_deck("bench/dac.sp", folder / "dac", env, edit=real_load)
+    runs = {
+        "preamp": ("bench/preamp.sp", None),
+        "offset": ("bench/offset.sp", None),
+        "dac": ("bench/dac.sp", real_load),
+        "capacitance": ("bench/model_capacitance.sp", None),
+        "sampler": ("bench/model_sampler.sp", None),
+    }
+    with ThreadPoolExecutor(max_workers=len(runs)) as pool:
+        started = {name: pool.submit(run_deck, deck, folder / name, env, edit=edit) for name, (deck, edit) in runs.items()}
+    # each result is read after all have ended, so a failed run raises its own error here
+    figures = {name: future.result() for name, future in started.items()}
+
+    preamp = figures["preamp"]
+    gain_low, gain_high, bandwidth_low, bandwidth_high, noise_low, noise_high = need(preamp, [
+        "gain_dc_low", "gain_dc_high", "bandwidth_low_mhz", "bandwidth_high_mhz", "noise_low_lsb", "noise_high_lsb"], "preamp")
+
+    offset = figures["offset"]
+    offset_low, offset_high = need(offset, ["offset_low_lsb", "offset_high_lsb"], "offset")
+
+    dac = figures["dac"]
     unit_mv, = need(dac, ["unit_mv"], "dac")
     half_high = need(dac, [f"weight_h{k}" for k in range(1, 9)], "dac")
     half_low = need(dac, [f"weight_l{k}" for k in range(1, 9)], "dac")
@@ -212,13 +230,12 @@ def parameters(env, folder):
     slot = float(re.search(r"^\.param tslot=([0-9.]+)n", dac_text, re.M).group(1)) * 1e-9
     dac_tau = dac_settling(folder / "dac" / "dac_record.dat", first, slot, period)
 
-    capacitance = run_deck("bench/model_capacitance.sp", folder / "capacitance", env)
+    capacitance = figures["capacitance"]
     c_top, c_cs = need(capacitance, ["c_top", "c_cs"], "model_capacitance")
     if not (c_top > 0 and c_cs > 0):
         raise BenchError("the array's capacitance is not positive")
     kelvin = float(env["temp"]) + 273.15
 
-    run_deck("bench/model_sampler.sp", folder / "sampler", env)
     pedestal, tracking, fit_rms = sampler_fit(folder / "sampler" / "model_sampler.dat", vcmp, fclk)
 
     params = {
@@ -247,10 +264,9 @@ def parameters(env, folder):
 
 # transistor search
 
-def staircase(env, folder, centre, lsb):
-    """Codes of one converter transient over inputs STAIRCASE_STEP_LSB apart around centre."""
+def staircase_part(env, folder, inputs):
+    """Codes of one converter transient: a warm-up conversion at VCMP, then these inputs in order."""
     vcmp, period = float(env["vcmp"]), 1 / float(env["fclk"])
-    inputs = [centre + (i - (STAIRCASE_POINTS - 1) / 2) * STAIRCASE_STEP_LSB * lsb for i in range(STAIRCASE_POINTS)]
     stop = convert_bench.edge(convert_bench.FIRST_EDGE + 10 * (len(inputs) + 1), period) + period
     try:
         table = convert_bench.run(folder, env, convert_bench.inputs_deck(vcmp, period, [vcmp] + inputs, None, stop, env["delay"]))
@@ -258,8 +274,27 @@ def staircase(env, folder, centre, lsb):
     except (convert_bench.BenchError, measure.MeasureError) as error:
         raise BenchError(str(error)) from error
     if len(found) != len(inputs):
-        raise BenchError(f"{len(found)} conversions reported DONE in the staircase, {len(inputs)} expected")
+        raise BenchError(f"{len(found)} conversions reported DONE in {folder}, {len(inputs)} expected")
     return [vin for vin, _, _ in found], [code for _, _, code in found]
+
+
+def staircase(env, folder, centre, lsb):
+    """Codes over inputs STAIRCASE_STEP_LSB apart around centre, ascending.
+
+    The inputs are split into STAIRCASE_PARTS consecutive runs side by side, each with its own
+    warm-up conversion at VCMP, so that every input near mid-scale follows one near mid-scale.
+    """
+    inputs = [centre + (i - (STAIRCASE_POINTS - 1) / 2) * STAIRCASE_STEP_LSB * lsb for i in range(STAIRCASE_POINTS)]
+    size = -(-len(inputs) // STAIRCASE_PARTS)
+    parts = [inputs[first:first + size] for first in range(0, len(inputs), size)]
+    with ThreadPoolExecutor(max_workers=len(parts)) as pool:
+        started = [pool.submit(staircase_part, env, folder / f"part{number}", part) for number, part in enumerate(parts, start=1)]
+    volts, codes = [], []
+    for future in started:
+        part_volts, part_codes = future.result()
+        volts += part_volts
+        codes += part_codes
+    return volts, codes
 
 
 def transition(volts, codes):

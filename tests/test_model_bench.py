@@ -176,3 +176,30 @@ def test_least_distance_inside_is_zero_and_crossed_staircase_fails():
     assert bench.least_distance(volts, [127, 128], 0.65) == 0.0
     with pytest.raises(bench.BenchError):
         bench.least_distance(volts, [128, 127], 0.65)
+
+
+def test_staircase_runs_in_parts_and_keeps_the_order(monkeypatch, tmp_path):
+    seen = {}
+
+    def part(env, folder, inputs):
+        seen[folder.name] = list(inputs)
+        return list(inputs), [127 if vin < 0.65 else 128 for vin in inputs]
+
+    monkeypatch.setattr(bench, "staircase_part", part)
+    volts, codes = bench.staircase({}, tmp_path, 0.65, LSB)
+    assert sorted(seen) == ["part1", "part2"]
+    assert seen["part1"] + seen["part2"] == volts
+    assert len(volts) == bench.STAIRCASE_POINTS and np.all(np.diff(volts) > 0)
+    assert np.diff(volts) == pytest.approx(bench.STAIRCASE_STEP_LSB * LSB)
+    assert bench.transition(volts, codes) == pytest.approx(0.65)
+
+
+def test_staircase_part_that_fails_fails_the_staircase(monkeypatch, tmp_path):
+    def part(env, folder, inputs):
+        if folder.name == "part2":
+            raise bench.BenchError("ngspice failed")
+        return list(inputs), [127] * len(inputs)
+
+    monkeypatch.setattr(bench, "staircase_part", part)
+    with pytest.raises(bench.BenchError):
+        bench.staircase({}, tmp_path, 0.65, LSB)

@@ -114,7 +114,7 @@ The energy ratio and the energy are given at tt, where the specification sets th
 
 model/heastep_model.py follows one conversion. The sampled value VTOP - VCS is VIN - VCMP plus the pedestal residual (a cubic in VIN - VCMP), less a tracking delay times the input's slope, plus kT/C noise. Each step compares it, less the DAC level, with the offset of its mode plus Gaussian noise of that mode's rms, after the share of the last DAC move that the DAC and the preamplifier have not settled at the strobe. The DAC moves are the half moves measured on transistors with the comparator as their load, plus one draw of the unit capacitor's mismatch from the kit's cap_cmim statistics (0.56% rms for the 1.8 um unit).
 
-The model bench (scripts/model_bench.py) runs, at its corner, the preamplifier, offset, DAC, array capacitance and a short sampler testbench for the parameters, converts the sine, and then runs one converter transient with a staircase of six inputs 0.25 LSB apart around the model's 127/128 transition to find the transistors' transition. It costs under 5 CPU-minutes a corner.
+The model bench (scripts/model_bench.py) runs, at its corner, the preamplifier, offset, DAC, array capacitance and a short sampler testbench for the parameters, converts the sine, and then converts a staircase of six inputs 0.25 LSB apart around the model's 127/128 transition on transistors to find the transistors' transition, in two converter transients of three inputs each, side by side. The block runs also run side by side. It costs under 5 CPU-minutes a corner.
 
 ![Model output spectrum at the worst corner](heastep_model_spectrum.png)
 
