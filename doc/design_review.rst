@@ -1,7 +1,7 @@
 Design review
 =============
 
-Each finding against the plan is listed with the case that fails without its fix, its severity, the fix or the reason for none, and the run or test that covers it. R1 to R10 come from the first review of the architecture. S1 to S3 come from a second review of the plan and the specification, made by reading, and were checked here against the circuits as built. R11 to R15 come from the review of the first converter on transistors. Unless a row says otherwise, its runs were made in the clean-clone CI run of commit d43a4f8 on 2026-12-25, with the extracted comparator, whose figures the README's results table gives. A run marked "not made" exists as a bench or row but has not produced the figure yet.
+Each finding against the plan is listed with the case that fails without its fix, its severity, the fix or the reason for none, and the run or test that covers it. R1 to R10 come from the first review of the architecture. S1 to S3 come from a second review of the plan and the specification, made by reading, and were checked here against the circuits as built. R11 to R15 come from the review of the first converter on transistors. Unless a row says otherwise, its runs were made in the clean-clone CI run of commit a2884b5 on 2026-12-25, with the extracted comparator, whose figures the README's results table gives. A run marked "not made" exists as a bench or row but has not produced the figure yet.
 
 .. list-table::
    :header-rows: 1
@@ -21,11 +21,11 @@ Each finding against the plan is listed with the case that fails without its fix
      - VTOP floats while VCMP is held through 1 kohm, so the preamplifier's kick stays on VTOP alone and moves the mode step and the 127/128 transition by 0.1 LSB to 0.7 LSB.
      - serious
      - The floating, matched VCS of R1 makes the kick common mode. The offset and decision benches hold both inputs floating on matched capacitors and move them through a coupling capacitor.
-     - offset bench and decision bench, both inputs floating; the model bench's transistor staircase against the model's 127/128 transition (row model_agreement), 0.25 LSB at tt and ff_hot and 0 at ss_cold, at the staircase's 0.25 LSB resolution, with the transistors' transition 0.18 LSB to 0.45 LSB below VCMP.
+     - offset bench and decision bench, both inputs floating; the model bench's transistor staircase against the model's 127/128 transition (row model_agreement), 0.25 LSB at every corner, at the staircase's 0.25 LSB resolution, with the transistors' transition 0.18 LSB to 0.20 LSB below VCMP.
    * - R3
      - With I_L a quarter of the current, the latch at a quarter of a high-gain step and a 5 uA bias, the energy ratio is 0.70 instead of 0.6.
      - serious
-     - I_L about a fifth of about 100 uA, latch with its gates at most 0.12 of a high-gain step, bias branch on VDDA at most 2 uA. Target 0.63. On the extracted comparator the fixed energy of a comparison is about 0.42 pJ against the 0.12 of a 1 pJ step that was planned, and I_L is 21.5 uA of 98 uA at tt, because the offset step needs the low-gain gain; with the routed sequencer's later enables the ratio is 0.698, under its row by 0.0025 (doc/failures.md).
+     - I_L about a fifth of about 100 uA, latch with its gates at most 0.12 of a high-gain step, bias branch on VDDA at most 2 uA. Target 0.63. On the extracted comparator the fixed energy of a comparison is about 0.42 pJ against the 0.12 of a 1 pJ step that was planned, and I_L is 21.5 uA of 98 uA at tt, because the offset step needs the low-gain gain; with the routed sequencer's later enables the ratio is 0.697, under its row by 0.003 (doc/failures.md).
      - energy bench (row energy_ratio), which prints the comparator's VDDA energy per conversion in both runs. Its preamplifier, latch and bias shares came from device currents of the schematic and are not printed since the benches simulate the extracted comparator, whose devices are renumbered. The preamplifier bench prints the tail currents of both modes and the bias branch's current in their place.
    * - R4
      - A latch sigma of 5 mV, referred through gains of 2 and 6, gives a 3 sigma offset step of 1.6 LSB, and with settling and noise the sum passes the 2 LSB window.
@@ -56,12 +56,12 @@ Each finding against the plan is listed with the case that fails without its fix
      - A pedestal or offset of several LSB moves the real levels away from the boundaries, so no low-gain decision need differ from the high-gain one.
      - moderate
      - R1 cuts the shift, and the convert bench prints corrections.
-     - convert bench, corrections at each corner. It printed 0 at every corner at 10 MS/s and 2 at ff_hot at 12 MS/s. With comparator mismatch, seed 6 at ss_cold gave 5 (make mismatch, doc/mismatch.md), so the redundancy is seen acting on a real offset step. tests/test_model.py forces every pattern of decision errors within the windows into the model's search, and one just outside each window, for this J and for J = (8, 3, 2, 1, 1).
+     - convert bench, corrections at each corner. It printed 0 at tt and ss_cold and 2 at ff_hot, at both 10 MS/s and 12 MS/s. With comparator mismatch, seed 6 at ss_cold gave 5 (make mismatch, doc/mismatch.md), so the redundancy is seen acting on a real offset step. tests/test_model.py forces every pattern of decision errors within the windows into the model's search, and one just outside each window, for this J and for J = (8, 3, 2, 1, 1).
    * - R10
      - The CPU budget left out the 12 MS/s, energy, model-search and fault runs.
      - minor
-     - Recounted at about 95 core-minutes.
-     - the CPU time that .ci/run prints: 211.0 core-minutes and 41 minutes on 8 cores, with 1785 s in the rows of the models configuration and 654 s in its faults. That is over the 200 core-minutes that CI must stay under (doc/failures.md), so the count of about 95 core-minutes no longer holds. The model bench costs under 5 CPU-minutes a corner (4.5 to 4.7 minutes in signoff sim runs), and its planted fault reruns it at three corners.
+     - Recounted at about 95 core-minutes; then, with these runs built, the converter deck's truncation-error tolerance put back to ngspice's default and the model bench's runs made side by side (doc/failures.md).
+     - the CPU time that .ci/run prints: 142.8 core-minutes and 24 minutes on 8 cores, with 1052 s in the rows of the models configuration and 352 s in its faults, under the 200 core-minutes that CI must stay under and the 30 minutes that it aims at. The count of about 95 core-minutes did not hold: the run of d43a4f8 (an intermediate commit, not in the history) printed 211.0 core-minutes and 41 minutes. The model bench took 4.3 CPU-minutes and 2 min 8 s of wall time at tt in signoff sim, and its planted fault reruns it at three corners.
    * - S1
      - The boundary inputs were placed in LSB of 3.125 mV while the DAC steps in range/256 (3.24 mV at 0.83 V), so step 4's input at +110 lay about 4 LSB from its level, outside the 2 LSB window, and the row could not see the redundancy act.
      - serious
@@ -86,7 +86,7 @@ Each finding against the plan is listed with the case that fails without its fix
      - EN_LOW reaches the tail about 0.09 ns after CLK while the samplers are still opening, and a 0.4 ns delay moves VTOP - VCS at the step-1 strobe by up to 0.42 LSB.
      - moderate
      - The core gates both tail enables with TRACK in kit gates, so the tail turns on only after tracking has ended. The d_cosim output delay is the routed sequencer's clock-to-output delay at each corner, taken from the kit's OpenROAD flow.
-     - flow bench: the routed sequencer's clock-to-output delay is 0.57 ns at tt, 0.91 ns at the slow library and 0.38 ns at the fast one, which the convert, energy and model benches take at each corner (row cosim_delay holds the committed table to the flow within 20 ps). make delay-check: the convert bench at tt with the delay at 0.05 ns and 1.0 ns printed ranges of 0.82827 V and 0.82836 V and the same ten codes (6 and 249 at the ends), commit 0087757 with the schematic sampler of that commit.
+     - flow bench: the routed sequencer's clock-to-output delay is 0.57 ns at tt, 0.91 ns at the slow library and 0.38 ns at the fast one, which the convert, energy and model benches take at each corner (row cosim_delay holds the committed table to the flow within 20 ps). make delay-check: the convert bench at tt with the delay at 0.05 ns and 1.0 ns printed ranges of 0.82827 V and 0.82836 V and the same ten codes (6 and 249 at the ends), commit 0087757 (an intermediate commit, not in the history) with the schematic sampler of that commit.
    * - R13
      - The sampled bench printed a gate-source voltage of 1.349 V at ff_hot, above VDD, and nothing failed.
      - moderate

@@ -20,13 +20,13 @@ The analog blocks are hand-written SPICE on the kit's devices. The sequencer is 
 
 ## Results
 
-Every figure below comes from one run, `.ci/run` on a clean clone of commit d43a4f8 on 2026-12-25, which ran `signoff run` on both configurations. Both heastep and heastep_comparator ended with SIGNOFF PASS, and signoff/pending holds only a 'tool:' row. The comparator is simulated from its extracted layout (capacitance only) in every bench, while the sampler, the DAC and the core's gates and buffers are schematic with estimated wire loads, and the model rows come from the behavioural model with its parameters from block runs at the same corner. The worst corner is given with each figure. The run took 211.0 core-minutes and 41 minutes on 8 cores, over the CI budget of 200 core-minutes and the aim of 30 minutes (doc/failures.md). A model bench run outside CI shared the machine for its first 10 minutes, but the rows took as long in a later run alone. The datasheet (doc/datasheet.md) gives the figures of every corner.
+Every figure below comes from one run, `.ci/run` on a clean clone of commit a2884b5 on 2026-12-25, which ran `signoff run` on both configurations. Both heastep and heastep_comparator ended with SIGNOFF PASS, and signoff/pending holds only a 'tool:' row. The comparator is simulated from its extracted layout (capacitance only) in every bench, while the sampler, the DAC and the core's gates and buffers are schematic with estimated wire loads, and the model rows come from the behavioural model with its parameters from block runs at the same corner. The worst corner is given with each figure. The run printed 142.8 core-minutes of CPU time and took 24 minutes on 8 cores, alone on the machine, within the CI budget of 200 core-minutes and the aim of 30 minutes; the rows took 1052 s and the planted faults 352 s. The datasheet (doc/datasheet.md) gives the figures of every corner.
 
 | Row | Limit | Figure |
 |---|---|---|
 | function_tt | at most 1 LSB | 0 LSB at tt |
 | code_error | at most 1 LSB | 1 LSB at ff_hot, 0 LSB at tt and ss_cold |
-| code_error_12msps (stretch) | at most 1 LSB | 1 LSB at ff_hot, 0 LSB at tt and ss_cold |
+| code_error_12msps (stretch) | at most 1 LSB | 1 LSB at tt and ff_hot, 0 LSB at ss_cold |
 | decision_time, extracted comparator in its own configuration | at most 3 ns | 1.41 ns at ss_cold |
 | offset_step, 3 sigma of 30 samples | within 3 LSB | -1.05 LSB at ss_cold |
 | offset_step_budget (project) | within 1.2 LSB | -1.05 LSB at ss_cold |
@@ -38,27 +38,27 @@ Every figure below comes from one run, `.ci/run` on a clean clone of commit d43a
 | pedestal_residual (project) | at most 1.5 LSB | 0.94 LSB at ff_hot |
 | device_stress (project) | at most 0 V | -0.012 V at ss_cold |
 | dac_step_error (project), 30 samples | at most 0.25 LSB | 0.127 LSB at tt (sample 7) |
-| energy_ratio | at most 0.70 | 0.698 at tt |
-| power | at most 250 uW | 94.1 uW at tt |
+| energy_ratio | at most 0.70 | 0.697 at tt |
+| power | at most 250 uW | 94.0 uW at tt |
 | model_sndr (model) | at least 45 dB | 49.20 dB at ff_hot |
 | model_sndr_47 (stretch, model) | at least 47 dB | 49.20 dB at ff_hot |
-| model_agreement (model against transistors) | at most 0.5 LSB | 0.25 LSB at tt and ff_hot |
+| model_agreement (model against transistors) | at most 0.5 LSB | 0.25 LSB at every corner |
 | logic_bench | 0 failures | 0 of 47755 checks |
 | flow_violations | 0 | 0 |
 | flow_slack | at least 0 ns | 0.114 ns (hold, fast library) |
 | cosim_delay (project) | at most 20 ps | 0 ps |
 
-The one-code errors at ff_hot are the input 2.3 LSB above 0.25 V, at both clocks. The same run's convert bench printed a range of 0.834 V, 0.828 V and 0.822 V at ss_cold, tt and ff_hot with VREFP at 0.91 V. The drawn comparator is 5901 um2. The model bench resolves the transistors' 127/128 transition to a 0.25 LSB staircase, so its agreement figure moves in steps of 0.25 LSB. The three planted faults (a dropped DAC unit, a DAC unit typed a tenth of its length, a wrong weight in the correction adder) and the comparator's layout fault were each caught.
+The one-code errors are the input 2.3 LSB above 0.25 V at ff_hot at both clocks and at tt at 120 MHz, and the mid-range input at ff_hot at 120 MHz. The same run's convert bench printed a range of 0.834 V, 0.828 V and 0.822 V at ss_cold, tt and ff_hot with VREFP at 0.91 V. The drawn comparator is 5901 um2. The model bench resolves the transistors' 127/128 transition to a 0.25 LSB staircase, so its agreement figure moves in steps of 0.25 LSB. The three planted faults (a dropped DAC unit, a DAC unit typed a tenth of its length, a wrong weight in the correction adder) and the comparator's layout fault were each caught.
 
 ## Layout
 
-The comparator (preamplifier, latch and their gates) is drawn by scripts/draw_comparator.py, which places the kit's PCells and standard cells from a placement table and joins them with straight wires. The input pair is a common-centroid quad with a dummy at each end, and every other pair is mirrored about the cell's axis. It passes the kit's DRC deck and LVS, and every bench simulates its extracted netlist (capacitance only). scripts/check_rules.py measures LU.b and the wide-metal spacing on it in CI, where it printed an LU.b margin of 7.68 um in the clean-clone run of d43a4f8. The sampler and the DAC stay schematic with estimated wire loads.
+The comparator (preamplifier, latch and their gates) is drawn by scripts/draw_comparator.py, which places the kit's PCells and standard cells from a placement table and joins them with straight wires. The input pair is a common-centroid quad with a dummy at each end, and every other pair is mirrored about the cell's axis. It passes the kit's DRC deck and LVS, and every bench simulates its extracted netlist (capacitance only). scripts/check_rules.py measures LU.b and the wide-metal spacing on it in CI, where it printed an LU.b margin of 7.68 um in the clean-clone run of a2884b5. The sampler and the DAC stay schematic with estimated wire loads.
 
 ![Layout of heastep_comparator](doc/heastep_comparator_layout.png)
 
 ## Sequencer layout
 
-The sequencer is placed and routed by the kit's stock OpenROAD flow (ORFS, in $FLOW_HOME) from flow/heastep_sequencer/config.mk and constraint.sdc. Yosys reads the SystemVerilog with read_slang. The flow repairs timing at the slow and fast libraries with 50 ps of setup and hold margin, builds the clock tree in clusters of at most 8 sinks, and fills the rows with sg13g2_fill_1 and sg13g2_fill_2. The core is 60% utilised, and the die is 117.5 um square, most of its margin being the platform's TopMetal power ring. The figures of this section come from `signoff sim signoff/heastep.toml flow` on the branch commit 09e17d6, whose flow files d43a4f8 carries unchanged, and the clean-clone run of d43a4f8 printed the same violations, slacks and delays.
+The sequencer is placed and routed by the kit's stock OpenROAD flow (ORFS, in $FLOW_HOME) from flow/heastep_sequencer/config.mk and constraint.sdc. Yosys reads the SystemVerilog with read_slang. The flow repairs timing at the slow and fast libraries with 50 ps of setup and hold margin, builds the clock tree in clusters of at most 8 sinks, and fills the rows with sg13g2_fill_1 and sg13g2_fill_2. The core is 60% utilised, and the die is 117.5 um square, most of its margin being the platform's TopMetal power ring. The figures of this section come from `signoff sim signoff/heastep.toml flow` on commit 09e17d6, an intermediate commit that is not in the history and whose flow files a2884b5 carries unchanged, and the clean-clone run of a2884b5 printed the same violations, slacks and delays.
 
 | Port | Reference edge | Delay | Driver or load |
 |---|---|---|---|

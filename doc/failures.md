@@ -145,7 +145,9 @@ In the first CI run with the planted unit typo (the DAC's unit capacitor a tenth
 
 The clean-clone CI run of commit d43a4f8 passed (SIGNOFF PASS on both configurations) but printed 211.0 core-minutes and took 41 minutes on 8 cores, over the 200 core-minutes that CI must stay under and the 30 minutes that it aims at. The run of a4a9035, with the same benches, printed 179.2 core-minutes and 42 minutes. A model bench run outside CI shared the machine during the first 10 minutes of the later run, but a further clean-clone run of 7bedad9 (docs and plots only changed), alone on the machine, spent 1823 s in the rows against 1785 s, so the excess is the design's own. The additions of this stage are the model bench (under 5 CPU-minutes at each of three corners), its planted fault, which reruns the model bench at the three corners after the rows (about 11 minutes of wall time at the end of the run), the logic and flow benches (about 2 CPU-minutes), and slower converter transients with the routed sequencer's delay. Two changes mend it:
 
-1. ngspice lowers its truncation-error tolerance trtol from 7 to 1 whenever an XSPICE device is present (it prints "Reducing trtol to 1 for xspice 'A' devices"), and the d_cosim sequencer is one, so every converter transient took 1.7 times the time points that its transistors need. bench/convert.sp now sets xtrtol = 7, which puts the default back for this deck alone. A 245 ns run at tt took 41 s instead of 69 s, with VTOP - VCS at every strobe within 4 uV (0.001 LSB) of the trtol = 1 run and the supply charges within 0.2%. Through signoff sim at tt (commit f896499 with this change), the convert bench took 13.7 CPU-minutes for tt and tt at 120 MHz together, and the energy bench 7.2; the code error was 0 LSB at tt and 1 LSB at 120 MHz (the input 2.3 LSB above 0.25 V, which the last CI run had read 0 LSB off at that clock), the power 94.0 uW against 94.1 uW, and the energy ratio 0.6972 against 0.6975.
+1. ngspice lowers its truncation-error tolerance trtol from 7 to 1 whenever an XSPICE device is present (it prints "Reducing trtol to 1 for xspice 'A' devices"), and the d_cosim sequencer is one, so every converter transient took 1.7 times the time points that its transistors need. bench/convert.sp now sets xtrtol = 7, which puts the default back for this deck alone. A 245 ns run at tt took 41 s instead of 69 s, with VTOP - VCS at every strobe within 4 uV (0.001 LSB) of the trtol = 1 run and the supply charges within 0.2%. Through signoff sim at tt (the deck of commit a2884b5), the convert bench took 13.7 CPU-minutes for tt and tt at 120 MHz together, and the energy bench 7.2; the code error was 0 LSB at tt and 1 LSB at 120 MHz (the input 2.3 LSB above 0.25 V, which the last CI run had read 0 LSB off at that clock), the power 94.0 uW against 94.1 uW, and the energy ratio 0.6972 against 0.6975.
 2. The model bench ran its five block runs and its staircase one after another, 4 min 20 s of wall time at tt, which the planted DAC fault repeats at three corners. The block runs now run side by side, and the staircase is split into two transients of three inputs, each with its own warm-up conversion, also side by side: 2 min 8 s of wall time at tt for the same 4.3 CPU-minutes. The input 0.31 LSB below VCMP, now the first of the second half, read 127 where it had read 128 after the input 0.25 LSB below it, so the transistors' transition lies within a few hundredths of an LSB of that input, and model_agreement at tt moved from 0.0001 to 0.25 LSB, one step of the staircase, as it was in the earlier CI runs.
 
 The convert bench's separate placement transient stays: the inputs at their design levels lay 0.46 LSB to 0.82 LSB above the decision levels that the circuit draws at tt (placement runs of the same signoff sim), against the 0.3 +/- 0.12 LSB that the bench accepts, so a first measurement at the design levels would be repeated at every corner anyway.
+
+The clean-clone CI run of a2884b5, with both changes, printed 142.8 core-minutes and took 24 minutes on 8 cores, 1052 s in the rows and 352 s in the planted faults against 1785 s and 654 s in the run of d43a4f8, and signed off both configurations with every row met.
