@@ -62,7 +62,7 @@ The characterisation drives VIN and CLK through 50 ohm with 100 ps edges, VREFP 
 | 0 | track | both switches on, DAC halves in their tracking state, preamplifier off |
 | 1 to 9 | step k | rising edge: the half of capacitor k-1 moves (k of 2 or more) and the preamplifier turns on in its mode; falling edge: latch strobe |
 
-The sampling instant is the rising edge that ends phase 0. The preamplifier's tails turn on only after TRACK has fallen. The decision of step k is registered at the rising edge that ends phase k. D, B and DONE are registered at the edge that ends phase 9, nine cycles (90 ns at 100 MHz) after the sampling instant, and a new conversion starts tracking in the same cycle, so the converter delivers one code every ten cycles. The first conversion after EN rises gives no DONE, although it updates D and B. The routed sequencer's outputs follow the CLK pin by 0.57 ns at tt, 0.91 ns at the slow library and 0.38 ns at the fast library (flow/heastep_sequencer/clock_to_output.txt, routed layout, equal to the flow bench's figures in the clean-clone CI run of d43a4f8), and the transistor benches model its outputs with that delay at each corner.
+The sampling instant is the rising edge that ends phase 0. The preamplifier's tails turn on only after TRACK has fallen. The decision of step k is registered at the rising edge that ends phase k. D, B and DONE are registered at the edge that ends phase 9, nine cycles (90 ns at 100 MHz) after the sampling instant, and a new conversion starts tracking in the same cycle, so the converter delivers one code every ten cycles. The first conversion after EN rises gives no DONE, although it updates D and B. The routed sequencer's outputs follow the CLK pin by 0.57 ns at tt, 0.91 ns at the slow library and 0.38 ns at the fast library (flow/heastep_sequencer/clock_to_output.txt, routed layout, equal to the flow bench's figures in the clean-clone CI run of a2884b5), and the transistor benches model its outputs with that delay at each corner.
 
 ## Electrical characteristics
 
