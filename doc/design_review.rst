@@ -1,7 +1,7 @@
 Design review
 =============
 
-Each finding against the plan is listed with the case that fails without its fix, its severity, the fix or the reason for none, and the run or test that covers it. R1 to R10 come from the first review of the architecture. S1 to S3 come from a second review of the plan and the specification, made by reading, and were checked here against the circuits as built. R11 to R15 come from the review of the first converter on transistors. Unless a row says otherwise, its runs were made in the clean-clone CI run of commit a2884b5 on 2026-12-25, with the extracted comparator, whose figures the README's results table gives. A run marked "not made" exists as a bench or row but has not produced the figure yet.
+Each finding against the plan is listed with the case that fails without its fix, its severity, the fix or the reason for none, and the run or test that covers it. R1 to R10 come from the first review of the architecture. S1 to S3 come from a second review of the plan and the specification, made by reading, and were checked here against the circuits as built. R11 to R15 come from the review of the first converter on transistors. R16 comes from a review, by reading, of the changes that added the model, the correction adder and its flow. Unless a row says otherwise, its runs were made in the clean-clone CI run of commit a2884b5 on 2026-12-25, with the extracted comparator, whose figures the README's results table gives. A run marked "not made" exists as a bench or row but has not produced the figure yet.
 
 .. list-table::
    :header-rows: 1
@@ -102,3 +102,8 @@ Each finding against the plan is listed with the case that fails without its fix
      - moderate
      - Estimated wire loads on the comparator's internal nets until it was drawn. The drawn comparator's extracted netlist replaces them, and the schematic that LVS compares has none.
      - the memory, offset, decision and preamplifier benches on the schematic with the estimates (commits 1e7b462 to 634f751), then every bench of both configurations on the extracted comparator. The extracted wiring came out two to five times the estimates (doc/failures.md).
+   * - R16
+     - The convert bench printed code_mismatches, the conversions whose D from the sequencer differs from the sum of their decisions, but no row or check judged it, so a wrong adder or a miswired d_cosim port could pass as long as the codes still fitted a line.
+     - minor
+     - The convert bench fails when any D differs from the sum of its conversion's decisions B_k J_k. The benches' decoding and the model's were also two copies of the same weights; scripts/heastep_measure.py now takes the weights, windows, decoding and search from model/heastep_model.py.
+     - tests/test_convert_bench.py (a converter whose D has its lowest bit flipped fails the bench); the convert bench at every corner and clock, where no D has differed (0 of 10 conversions at each, clean-clone CI run of a2884b5). The planted wrong adder weight is caught by the logic bench (row logic_bench).

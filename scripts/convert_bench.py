@@ -140,14 +140,20 @@ def run(folder, env, inputs):
     includes = [env["header"], env["netlist"], *(str(ROOT / "spice" / name) for name in CELLS), "inputs.spice"]
     deck = DECK.read_text().split("\n", 1)[0] + "\n" + "".join(f'.include "{path}"\n' for path in includes) + body
     (folder / "run.sp").write_text(deck)
+    ngspice(folder)
+    return measure.read_table(folder / "convert.dat", COLUMNS)
+
+
+def ngspice(folder):
+    """ngspice in batch mode on folder/run.sp; returns its log, and fails on any error it printed."""
     done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True)
     log = done.stdout + done.stderr
     (folder / "run.log").write_text(log)
     bad = [line for line in log.split("\n") if re.search(
-        r"^\s*(error|fatal)\b|timestep too small|mismatched|interrupted due to error|aborted", line, re.I)]
+        r"^\s*(error|fatal)\b|timestep too small|mismatched|interrupted due to error|aborted|failed", line, re.I)]
     if done.returncode != 0 or bad:
         raise BenchError(f"ngspice in {folder}: " + "; ".join(bad[:3] or [f"exit {done.returncode}"]))
-    return measure.read_table(folder / "convert.dat", COLUMNS)
+    return log
 
 
 def step_margin(table, period, conversion, step):
@@ -249,8 +255,12 @@ def convert(env, folder):
         report[f"error_{name}"] = int(error)
     report["code_error_lsb"] = int(errors.max())
     report["corrections"] = measure.corrections([bits for _, bits, _ in results])
-    # the sequencer's D against the sum of its own decisions, as a cross-check of the d_cosim wiring
+    # the sequencer's D against the sum of its own decisions: any difference is a fault of the
+    # adder or of the d_cosim wiring, and no code of this run can then be trusted
     report["code_mismatches"] = sum(code != measure.decode(bits) for _, bits, code in results)
+    if report["code_mismatches"]:
+        raise BenchError(f"the sequencer's code differs from the sum of its decisions in "
+                         f"{report['code_mismatches']} of {count} conversions")
     report["range_v"] = 256 / gain
 
     power = charge_power(table, edge(FIRST_EDGE + 10, period), edge(FIRST_EDGE + 10 * (count + 1), period))

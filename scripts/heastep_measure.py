@@ -1,46 +1,22 @@
-"""Decoding and code-error measurement for the redundant SAR conversion."""
+"""Code-error and record measurement for the redundant SAR conversion.
 
-import math
+The weights, the windows, the decoding and the search are the behavioural model's own, so that
+the benches and the model decode with one table of weights.
+"""
+
+import sys
+from pathlib import Path
 
 import numpy as np
 
-WEIGHTS = (124, 64, 32, 16, 8, 4, 4, 2, 1)
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "model"))
+from heastep_model import WEIGHTS, decode, ideal_code, search, windows  # noqa: E402,F401
+
 REDUNDANT_STEPS = 5
 
 
 class MeasureError(Exception):
     pass
-
-
-def windows(weights=WEIGHTS):
-    """Decision error each step tolerates, in LSB: the later weights' sum minus J_k plus one."""
-    return tuple(sum(weights[k + 1:]) - weights[k] + 1 for k in range(len(weights)))
-
-
-def decode(bits, weights=WEIGHTS):
-    if len(bits) != len(weights) or any(bit not in (0, 1) for bit in bits):
-        raise MeasureError(f"decisions {bits!r} are not {len(weights)} bits")
-    return sum(bit * weight for bit, weight in zip(bits, weights))
-
-
-def search(x, weights=WEIGHTS, errors=None):
-    """Decisions of the split-array search for an input x in LSB above VCMP.
-
-    errors, where given, adds a decision error (in LSB) to the level of each step.
-    """
-    level = 0.0
-    bits = []
-    for k, weight in enumerate(weights):
-        shift = errors[k] if errors else 0.0
-        bit = 1 if x > level + shift else 0
-        bits.append(bit)
-        if k < len(weights) - 1:
-            level += (1 if bit else -1) * weight / 2
-    return bits
-
-
-def ideal_code(x):
-    return min(255, max(0, math.floor(x) + 128))
 
 
 def corrections(bits_list, weights=WEIGHTS):

@@ -11,7 +11,6 @@ import json
 import math
 import os
 import re
-import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -83,13 +82,10 @@ def run_deck(deck, folder, env, *, edit=None):
         body = edit(body)
     includes = "".join(f'.include "{path}"\n' for path in (env["header"], env["netlist"]))
     (folder / "run.sp").write_text(title + "\n" + includes + body)
-    done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True)
-    log = done.stdout + done.stderr
-    (folder / "run.log").write_text(log)
-    bad = [line for line in log.split("\n") if re.search(
-        r"^\s*(error|fatal)\b|timestep too small|mismatched|interrupted due to error|aborted|failed", line, re.I)]
-    if done.returncode != 0 or bad:
-        raise BenchError(f"ngspice on {deck} in {folder}: " + "; ".join(bad[:3] or [f"exit {done.returncode}"]))
+    try:
+        log = convert_bench.ngspice(folder)
+    except convert_bench.BenchError as error:
+        raise BenchError(f"{deck}: {error}") from None
     figures = {}
     for line in log.split("\n"):
         found = re.match(r"^\s*([a-z_][a-z0-9_]*)\s*=\s*([-+0-9.eE]+)\s*$", line)

@@ -207,3 +207,18 @@ def test_sequencer_delay_missing_or_garbled_fails(tmp_path, text):
 def test_sequencer_delay_without_a_table_fails(tmp_path):
     with pytest.raises(bench.BenchError):
         bench.sequencer_delay("tt", tmp_path / "absent.txt")
+
+
+class WrongAdderConverter(FakeConverter):
+    """The same converter, whose sequencer reports its code with the lowest bit flipped."""
+
+    def table(self, levels):
+        table = super().table(levels)
+        table["v(d0)"] = VDD - table["v(d0)"]
+        return table
+
+
+def test_convert_fails_when_the_sequencer_code_differs_from_its_decisions(monkeypatch, tmp_path):
+    converter = WrongAdderConverter(3.3e-3, lambda step: 0.85)
+    with pytest.raises(bench.BenchError, match="differs from the sum of its decisions"):
+        run_convert(monkeypatch, tmp_path, converter)

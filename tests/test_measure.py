@@ -1,4 +1,3 @@
-import math
 import sys
 from pathlib import Path
 
@@ -7,6 +6,7 @@ import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "scripts"))
 import heastep_measure as measure  # noqa: E402
+import heastep_model as measure_model  # noqa: E402
 
 CASES = Path(__file__).resolve().parent / "cases" / "convert"
 LSB = 3.24e-3
@@ -16,42 +16,12 @@ def quantize(volts, vcmp=0.65, lsb=LSB):
     return [measure.ideal_code((v - vcmp) / lsb) for v in volts]
 
 
-def test_windows_from_weights():
-    assert measure.windows() == (8, 4, 4, 4, 4, 4, 0, 0, 0)
-    assert measure.windows((8, 3, 2, 1, 1)) == (0, 2, 1, 1, 0)
+# the weights, windows, decoding and search are the model's, tested in tests/test_model.py
 
-
-def test_decode_known_codes():
-    assert measure.decode([1, 0, 0, 0, 0, 0, 0, 0, 0]) == 124
-    assert measure.decode([0, 0, 0, 0, 0, 0, 0, 0, 1]) == 1
-    assert measure.decode([1] * 9) == 255
-    assert measure.decode([0, 1, 1, 1, 1, 1, 1, 1, 1]) == 131
-
-
-def test_decode_rejects_bad_bits():
-    with pytest.raises(measure.MeasureError):
-        measure.decode([1, 0, 1])
-    with pytest.raises(measure.MeasureError):
-        measure.decode([1, 0, 0, 0, 0, 0, 0, 0, 2])
-
-
-def test_search_matches_ideal_quantizer():
-    for x in np.arange(-128, 128, 0.0371):
-        assert measure.decode(measure.search(x)) == math.floor(x) + 128
-
-
-def test_search_recovers_step_errors_inside_windows():
-    rng = np.random.default_rng(7)
-    half = [w / 2 for w in measure.windows()]
-    for _ in range(3000):
-        x = rng.uniform(-127.5, 127.5)
-        errors = [rng.uniform(-0.98, 0.98) * h for h in half]
-        assert measure.decode(measure.search(x, errors=errors)) == math.floor(x) + 128
-
-
-def test_search_fails_outside_the_window():
-    assert measure.decode(measure.search(5.5, errors=[6.0, 0, 0, 0, 0, 0, 0, 0, 0])) == 131
-    assert measure.decode(measure.search(3.5, errors=[3.9, 0, 0, 0, 0, 0, 0, 0, 0])) == 131
+def test_measure_decodes_with_the_model():
+    assert measure.decode is measure_model.decode
+    assert measure.search is measure_model.search
+    assert measure.WEIGHTS is measure_model.WEIGHTS
 
 
 def test_corrections_count_left_paths():

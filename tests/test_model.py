@@ -73,6 +73,20 @@ def test_windows_follow_from_the_weights():
     assert model.windows((8, 3, 2, 1, 1)) == (0, 2, 1, 1, 0)
 
 
+def test_decode_known_codes():
+    assert model.decode([1, 0, 0, 0, 0, 0, 0, 0, 0]) == 124
+    assert model.decode([0, 0, 0, 0, 0, 0, 0, 0, 1]) == 1
+    assert model.decode([1] * 9) == 255
+    assert model.decode([0, 1, 1, 1, 1, 1, 1, 1, 1]) == 131
+
+
+def test_decode_rejects_bad_bits():
+    with pytest.raises(model.ModelError):
+        model.decode([1, 0, 1])
+    with pytest.raises(model.ModelError):
+        model.decode([1, 0, 0, 0, 0, 0, 0, 0, 2])
+
+
 @pytest.mark.parametrize("weights", [model.WEIGHTS, (8, 3, 2, 1, 1)])
 def test_decoding_recovers_every_error_within_the_windows(weights):
     full = sum(weights)
