@@ -1,7 +1,7 @@
 Design review
 =============
 
-Each finding against the plan is listed with the case that fails without its fix, its severity, the fix or the reason for none, and the run or test that covers it. R1 to R10 come from the first review of the architecture. S1 to S3 come from a second review of the plan and the specification, made by reading, and were checked here against the circuits as built. R11 to R15 come from the review of the first converter on transistors. R16 comes from a review, by reading, of the changes that added the model, the correction adder and its flow. Unless a row says otherwise, its runs were made in the clean-clone CI run of commit a2884b5 on 2026-12-25, with the extracted comparator, whose figures the README's results table gives. A run marked "not made" exists as a bench or row but has not produced the figure yet.
+Each finding against the plan is listed with the case that fails without its fix, its severity, the fix or the reason for none, and the run or test that covers it. R1 to R10 come from the first review of the architecture. S1 to S3 come from a second review of the plan and the specification, made by reading, and were checked here against the circuits as built. R11 to R15 come from the review of the first converter on transistors. R16 comes from a review, by reading, of the changes that added the model, the correction adder and its flow. Unless a row says otherwise, its runs were made in the clean-clone CI run of commit 4744991 on 2026-12-25, with the extracted comparator, whose figures the README's results table gives. A run marked "not made" exists as a bench or row but has not produced the figure yet.
 
 .. list-table::
    :header-rows: 1
@@ -61,7 +61,7 @@ Each finding against the plan is listed with the case that fails without its fix
      - The CPU budget left out the 12 MS/s, energy, model-search and fault runs.
      - minor
      - Recounted at about 95 core-minutes; then, with these runs built, the converter deck's truncation-error tolerance put back to ngspice's default and the model bench's runs made side by side (doc/failures.md).
-     - the CPU time that .ci/run prints: 142.8 core-minutes and 24 minutes on 8 cores, with 1052 s in the rows of the models configuration and 352 s in its faults, under the 200 core-minutes that CI must stay under and the 30 minutes that it aims at. The count of about 95 core-minutes did not hold: the run of d43a4f8 (an intermediate commit, not in the history) printed 211.0 core-minutes and 41 minutes. The model bench took 4.3 CPU-minutes and 2 min 8 s of wall time at tt in signoff sim, and its planted fault reruns it at three corners.
+     - the CPU time that .ci/run prints: 126.5 core-minutes and 21 minutes on 8 cores, with 959 s in the rows of the models configuration and 249 s in its faults, under the 200 core-minutes that CI must stay under and the 30 minutes that it aims at. The count of about 95 core-minutes did not hold: the run of d43a4f8 (an intermediate commit, not in the history) printed 211.0 core-minutes and 41 minutes. The model bench took 4.0 CPU-minutes and 2 min 4 s of wall time at tt in signoff sim (commit 4744991's bench), and its planted fault reruns it at three corners.
    * - S1
      - The boundary inputs were placed in LSB of 3.125 mV while the DAC steps in range/256 (3.24 mV at 0.83 V), so step 4's input at +110 lay about 4 LSB from its level, outside the 2 LSB window, and the row could not see the redundancy act.
      - serious
@@ -106,4 +106,4 @@ Each finding against the plan is listed with the case that fails without its fix
      - The convert bench printed code_mismatches, the conversions whose D from the sequencer differs from the sum of their decisions, but no row or check judged it, so a wrong adder or a miswired d_cosim port could pass as long as the codes still fitted a line.
      - minor
      - The convert bench fails when any D differs from the sum of its conversion's decisions B_k J_k. The benches' decoding and the model's were also two copies of the same weights; scripts/heastep_measure.py now takes the weights, windows, decoding and search from model/heastep_model.py.
-     - tests/test_convert_bench.py (a converter whose D has its lowest bit flipped fails the bench); the convert bench at every corner and clock, where no D has differed (0 of 10 conversions at each, clean-clone CI run of a2884b5). The planted wrong adder weight is caught by the logic bench (row logic_bench).
+     - tests/test_convert_bench.py (a converter whose D has its lowest bit flipped fails the bench); the convert bench at every corner and clock, where no D has differed (0 of 10 conversions at each, clean-clone CI run of 4744991, whose convert bench fails on any difference). The planted wrong adder weight is caught by the logic bench (row logic_bench).

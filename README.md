@@ -20,7 +20,7 @@ The analog blocks are hand-written SPICE on the kit's devices. The sequencer is 
 
 ## Results
 
-Every figure below comes from one run, `.ci/run` on a clean clone of commit a2884b5 on 2026-12-25, which ran `signoff run` on both configurations. Both heastep and heastep_comparator ended with SIGNOFF PASS, and signoff/pending holds only a 'tool:' row. The comparator is simulated from its extracted layout (capacitance only) in every bench, while the sampler, the DAC and the core's gates and buffers are schematic with estimated wire loads, and the model rows come from the behavioural model with its parameters from block runs at the same corner. The worst corner is given with each figure. The run printed 142.8 core-minutes of CPU time and took 24 minutes on 8 cores, alone on the machine, within the CI budget of 200 core-minutes and the aim of 30 minutes; the rows took 1052 s and the planted faults 352 s. The datasheet (doc/datasheet.md) gives the figures of every corner.
+Every figure below comes from one run, `.ci/run` on a clean clone of commit 4744991 on 2026-12-25, which ran `signoff run` on both configurations. Both heastep and heastep_comparator ended with SIGNOFF PASS, and signoff/pending holds only a 'tool:' row. The comparator is simulated from its extracted layout (capacitance only) in every bench, while the sampler, the DAC and the core's gates and buffers are schematic with estimated wire loads, and the model rows come from the behavioural model with its parameters from block runs at the same corner. The worst corner is given with each figure. The run printed 126.5 core-minutes of CPU time and took 21 minutes on 8 cores, alone on the machine, within the CI budget of 200 core-minutes and the aim of 30 minutes; the rows took 959 s and the planted faults 249 s. The datasheet (doc/datasheet.md) gives the figures of every corner.
 
 | Row | Limit | Figure |
 |---|---|---|
@@ -52,13 +52,13 @@ The one-code errors are the input 2.3 LSB above 0.25 V at ff_hot at both clocks 
 
 ## Layout
 
-The comparator (preamplifier, latch and their gates) is drawn by scripts/draw_comparator.py, which places the kit's PCells and standard cells from a placement table and joins them with straight wires. The input pair is a common-centroid quad with a dummy at each end, and every other pair is mirrored about the cell's axis. It passes the kit's DRC deck and LVS, and every bench simulates its extracted netlist (capacitance only). scripts/check_rules.py measures LU.b and the wide-metal spacing on it in CI, where it printed an LU.b margin of 7.68 um in the clean-clone run of a2884b5. The sampler and the DAC stay schematic with estimated wire loads.
+The comparator (preamplifier, latch and their gates) is drawn by scripts/draw_comparator.py, which places the kit's PCells and standard cells from a placement table and joins them with straight wires. The input pair is a common-centroid quad with a dummy at each end, and every other pair is mirrored about the cell's axis. It passes the kit's DRC deck and LVS, and every bench simulates its extracted netlist (capacitance only). scripts/check_rules.py measures LU.b and the wide-metal spacing on it in CI, where it printed an LU.b margin of 7.68 um in the clean-clone run of 4744991. The sampler and the DAC stay schematic with estimated wire loads.
 
 ![Layout of heastep_comparator](doc/heastep_comparator_layout.png)
 
 ## Sequencer layout
 
-The sequencer is placed and routed by the kit's stock OpenROAD flow (ORFS, in $FLOW_HOME) from flow/heastep_sequencer/config.mk and constraint.sdc. Yosys reads the SystemVerilog with read_slang. The flow repairs timing at the slow and fast libraries with 50 ps of setup and hold margin, builds the clock tree in clusters of at most 8 sinks, and fills the rows with sg13g2_fill_1 and sg13g2_fill_2. The core is 60% utilised, and the die is 117.5 um square, most of its margin being the platform's TopMetal power ring. The figures of this section come from `signoff sim signoff/heastep.toml flow` on commit 09e17d6, an intermediate commit that is not in the history and whose flow files a2884b5 carries unchanged, and the clean-clone run of a2884b5 printed the same violations, slacks and delays.
+The sequencer is placed and routed by the kit's stock OpenROAD flow (ORFS, in $FLOW_HOME) from flow/heastep_sequencer/config.mk and constraint.sdc. Yosys reads the SystemVerilog with read_slang. The flow repairs timing at the slow and fast libraries with 50 ps of setup and hold margin, builds the clock tree in clusters of at most 8 sinks, and fills the rows with sg13g2_fill_1 and sg13g2_fill_2. The core is 60% utilised, and the die is 117.5 um square, most of its margin being the platform's TopMetal power ring. The figures of this section come from `signoff sim signoff/heastep.toml flow` on commit 09e17d6, an intermediate commit that is not in the history and whose flow files 4744991 carries unchanged, and the clean-clone run of 4744991 printed the same violations, slacks and delays.
 
 | Port | Reference edge | Delay | Driver or load |
 |---|---|---|---|

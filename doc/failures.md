@@ -150,4 +150,4 @@ The clean-clone CI run of commit d43a4f8 passed (SIGNOFF PASS on both configurat
 
 The convert bench's separate placement transient stays: the inputs at their design levels lay 0.46 LSB to 0.82 LSB above the decision levels that the circuit draws at tt (placement runs of the same signoff sim), against the 0.3 +/- 0.12 LSB that the bench accepts, so a first measurement at the design levels would be repeated at every corner anyway.
 
-The clean-clone CI run of a2884b5, with both changes, printed 142.8 core-minutes and took 24 minutes on 8 cores, 1052 s in the rows and 352 s in the planted faults against 1785 s and 654 s in the run of d43a4f8, and signed off both configurations with every row met.
+The clean-clone CI run of a2884b5, with both changes, printed 142.8 core-minutes and took 24 minutes on 8 cores, 1052 s in the rows and 352 s in the planted faults against 1785 s and 654 s in the run of d43a4f8, and signed off both configurations with every row met. The clean-clone CI run of 4744991 printed 126.5 core-minutes and took 21 minutes, 959 s in the rows and 249 s in the planted faults.
