@@ -16,6 +16,9 @@ FIGURES = {
     "memory": ("memory_lsb", "memory_120_lsb"),
     "sampled": ("sfdr_db", "pedestal_worst_lsb", "vgs_max_v", "vgd_max_v", "stress_over_vdd_v"),
 }
+# benches that judge no row at the crossings, and why
+NO_ROWS = {"offset": "No row judges the offset bench here: its rows take three sigma of mismatch samples, "
+                     "and the crossings run without mismatch."}
 LINE = re.compile(r"^\s*([a-z0-9_]+)\s*=\s*(\S+)\s*$")
 
 
@@ -37,6 +40,21 @@ def figures(bench, corner):
     if missing:
         raise TableError(f"{folder}: no {', '.join(missing)}")
     return found
+
+
+def verdicts(bench):
+    """The row table that signoff sim wrote for a bench, or why it has none."""
+    path = RUNS / f"heastep_crossings.sim.{bench}" / "spec" / "table.md"
+    if not path.exists():
+        raise TableError(f"{path}: no row table")
+    lines = path.read_text().strip().splitlines()
+    if bench in NO_ROWS:
+        if len(lines) != 2:
+            raise TableError(f"{path}: rows where none were expected")
+        return [NO_ROWS[bench]]
+    if len(lines) < 3:
+        raise TableError(f"{path}: no rows")
+    return ["Rows judged by signoff sim at these corners:", ""] + lines
 
 
 def table(run):
@@ -62,9 +80,7 @@ def table(run):
                   "|---" * (len(CORNERS) + 1) + "|"]
         for name in names:
             lines.append(f"| {name} | " + " | ".join(rows[corner][name] for corner in CORNERS) + " |")
-        verdicts = RUNS / f"heastep_crossings.sim.{bench}" / "spec" / "table.md"
-        if verdicts.exists():
-            lines += ["", "Rows judged by signoff sim at these corners:", ""] + verdicts.read_text().strip().splitlines()
+        lines += [""] + verdicts(bench)
     return "\n".join(lines) + "\n"
 
 

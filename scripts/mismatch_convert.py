@@ -3,15 +3,16 @@
 
 The offset bench and the converter's core both instantiate the comparator first, so a
 seed draws the same comparator in both. For each seed this reads the header that signoff
-wrote for that offset sample the cells and the ngspice start-up file of a nominal convert run at the same corner,
-and runs scripts/convert_bench.py with them.
+wrote for that offset sample, and the cells and the ngspice start-up file of a nominal
+convert run at the same corner, and runs scripts/convert_bench.py with them.
 """
 
-import csv
 import os
 import subprocess
 import sys
 from pathlib import Path
+
+from convert_bench import INPUTS
 
 ROOT = Path(__file__).resolve().parent.parent
 
@@ -62,6 +63,14 @@ def header(run_deck):
     return "* mismatch sample\n" + "\n".join(lines) + "\n"
 
 
+def codes(figures):
+    """The codes of the convert bench's ten inputs, in its order."""
+    missing = [name for name, _, _, _ in INPUTS if f"code_{name}" not in figures]
+    if missing:
+        raise SweepError(f"no code of {', '.join(missing)}")
+    return " ".join(figures[f"code_{name}"] for name, _, _, _ in INPUTS)
+
+
 def main(argv):
     if len(argv) != 6:
         print("usage: mismatch_convert.py OFFSET_RUNS CONVERT_RUN CORNER NAMED_SEEDS LARGEST", file=sys.stderr)
@@ -104,10 +113,9 @@ def main(argv):
                 failed += 1
                 print(f"  convert failed: {stderr.strip()}")
                 continue
-            codes = " ".join(value for name, value in figures.items() if name.startswith("code_") and name != "code_error_lsb")
             print(f"  code_error_lsb = {figures['code_error_lsb']}, corrections = {figures['corrections']}, "
                   f"range_v = {figures['range_v']}")
-            print(f"  codes {codes}")
+            print(f"  codes {codes(figures)}")
     except (SweepError, OSError, KeyError, ValueError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1

@@ -73,3 +73,36 @@ def test_crossing_figures_missing_fail(tmp_path, monkeypatch):
         crossings.figures("memory", "ss_hot_low")
     (folder / "run.log").write_text("memory_lsb = -0.08\nmemory_120_lsb = -0.16\n")
     assert crossings.figures("memory", "ss_hot_low")["memory_120_lsb"] == "-0.16"
+
+
+def test_crossing_row_table_missing_fails(tmp_path, monkeypatch):
+    monkeypatch.setattr(crossings, "RUNS", tmp_path)
+    with pytest.raises(crossings.TableError, match="no row table"):
+        crossings.verdicts("memory")
+    folder = tmp_path / "heastep_crossings.sim.memory" / "spec"
+    folder.mkdir(parents=True)
+    (folder / "table.md").write_text("| Row | Limit |\n|---|---|\n")
+    with pytest.raises(crossings.TableError, match="no rows"):
+        crossings.verdicts("memory")
+    (folder / "table.md").write_text("| Row | Limit |\n|---|---|\n| memory | at most 0.25 |\n")
+    assert crossings.verdicts("memory")[-1] == "| memory | at most 0.25 |"
+
+
+def test_offset_crossings_judge_no_row(tmp_path, monkeypatch):
+    monkeypatch.setattr(crossings, "RUNS", tmp_path)
+    folder = tmp_path / "heastep_crossings.sim.offset" / "spec"
+    folder.mkdir(parents=True)
+    (folder / "table.md").write_text("| Row | Limit |\n|---|---|\n")
+    assert crossings.verdicts("offset") == [crossings.NO_ROWS["offset"]]
+    (folder / "table.md").write_text("| Row | Limit |\n|---|---|\n| offset_step | within 3 |\n")
+    with pytest.raises(crossings.TableError, match="rows where none"):
+        crossings.verdicts("offset")
+
+
+def test_codes_are_the_ten_inputs_in_bench_order():
+    figures = {f"code_{name}": str(index) for index, (name, _, _, _) in enumerate(mismatch.INPUTS)}
+    figures.update(code_error_lsb="1", code_mismatches="0")
+    assert mismatch.codes(figures) == " ".join(str(index) for index in range(10))
+    del figures["code_mid"]
+    with pytest.raises(mismatch.SweepError, match="mid"):
+        mismatch.codes(figures)

@@ -88,7 +88,7 @@ The sampled bench printed a worst gate-source voltage of 1.349 V at ff_hot (VDDS
 6. As 5, with the trkb1 pull-down at 1 um long, gdly driven by a discrete inverter with a 0.74 um by 0.5 um NMOS, and a 20 fF MIM capacitor on trk. Runs signoff sim signoff/heastep.toml sampled --corner X on the schematic sampler, at ss_cold, tt and ff_hot: stress -11.8, -16.2 and -15.7 mV, SFDR 70.1, 71.3 and 71.7 dB, pedestal 0.80, 0.83 and 0.94 LSB. The bleeder's gate at VDDS, though, saw a gate-drain voltage 7 mV above VDDS whenever pgate dipped below ground at the hold edge.
 7. As 6, with the bleeder diode-connected. Same runs at ss_cold, tt and ff_hot: stress -12.4, -16.3 and -16.0 mV, SFDR 69.3, 71.4 and 71.4 dB, pedestal 0.80, 0.83 and 0.94 LSB.
 
-The seventh circuit is kept and meets the row at every corner. Two effects had set the earlier figures. A kit inverter whose output starts to rise first pulls it below ground, because at 1.08 V its input falls through a range where neither device conducts well, and an NMOS whose gate falls returns part of its channel charge to the node it held. Both reached the thin-oxide gates at the tracking edge (trk, and the switch gate through xpd and the gate connect) and pgate at the hold edge. Each of those falling edges now ramps over 150 ps to 200 ps while the opposite edge keeps its speed, trk carries more capacitance, and the resistor on pgate filters the edges out. In hold, pgate at VDDS against the bottom plate at ground had no margin at all, so the 0.5 mV of overshoot at tt and ff_hot and a 0.8 mV dip of the bottom plate, coupled from trk, each broke the row. The bleeder keeps pgate 19 mV to 23 mV below VDDS there, and the PMOS stays off up to the 1.05 V input.
+The seventh circuit is kept and meets the row at every corner. Two effects had set the earlier figures. A kit inverter whose output starts to rise first pulls it below ground, because at 1.08 V its input falls through a range where neither device conducts well, and an NMOS whose gate falls returns part of its channel charge to the node it held. Both reached the thin-oxide gates at the tracking edge (trk, and the switch gate through xpd and the gate connect) and pgate at the hold edge. Each of those falling edges now ramps over 150 ps to 200 ps while the opposite edge keeps its speed, trk carries more capacitance, and the resistor on pgate filters the edges out. In hold, pgate at VDDS against the bottom plate at ground had no margin at all, so the 0.5 mV of overshoot at tt and ff_hot and a 0.8 mV dip of the bottom plate, coupled from trk, each broke the row. The bleeder keeps pgate 19 mV to 23 mV below VDDS there, and the PMOS stays off up to the 1.05 V input. At the crossings of supply, temperature and passives (make crossings on commit ac14233) it is met too, at worst -0.007 V at ss, 1.08 V and 105 C, where the sampler of commit d59754e had printed +0.031 V.
 
 The worst figure at every corner is now the PMOS's gate-drain voltage in hold, when the bench's 0.4 V input step in 1 ns lifts pgate by about 8 mV through the PMOS's gate-source overlap. The next are trk and the switch gate, 15 mV to 18 mV below ground at the ss_cold tracking edge, against the 30 mV that the 1.05 V input leaves. The ramped edges start the boost later. In a transient of the sampled bench's first conversions at ss_cold, the gate reaches VIN + 0.9 V 1.6, 2.6 and 1.8 ns after TRACK rises at 0.25 V, 0.65 V and 1.05 V, against 1.2, 2.2 and 1.1 ns for the fourth circuit, inside the 5 ns track phase. The bleeder draws 0.87 uA to 1.2 uA per sampler in hold over the corners, about 2.7 uW for both samplers at tt. On the whole converter, signoff sim signoff/heastep.toml convert --corner tt gives a code error of 0 LSB with no corrections and a power of 95.1 uW, and 0 LSB at 12 MS/s.
 
