@@ -81,6 +81,7 @@ crossings: rtl gds
 MISMATCH_CORNER := ss_cold
 MISMATCH_NAMED_SEEDS := 1,2
 MISMATCH_LARGEST := 2
+MISMATCH_STRADDLING := 3
 
 mismatch: rtl gds
 	mkdir -p build/mismatch
@@ -88,7 +89,7 @@ mismatch: rtl gds
 	$(SIGNOFF) sim $(CONFIG) convert --corner $(MISMATCH_CORNER) --at fclk=100e6 | tee build/mismatch/nominal.log
 	$(PYTHON) scripts/mismatch_convert.py build/signoff/heastep.sim.offset/spec/offset \
 		build/signoff/heastep.sim.convert/spec/convert/$(MISMATCH_CORNER)_fclk_100000000.0 \
-		$(MISMATCH_CORNER) $(MISMATCH_NAMED_SEEDS) $(MISMATCH_LARGEST) | tee build/mismatch/convert.log
+		$(MISMATCH_CORNER) $(MISMATCH_NAMED_SEEDS) $(MISMATCH_LARGEST) $(MISMATCH_STRADDLING) | tee build/mismatch/convert.log
 
 # the convert bench at tt with the sequencer's output delay at both ends of its range, in ns;
 # the routed sequencer gives 0.38 ns to 0.91 ns over the corners

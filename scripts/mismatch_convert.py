@@ -12,7 +12,7 @@ import subprocess
 import sys
 from pathlib import Path
 
-from convert_bench import INPUTS
+from convert_bench import BOUNDARY_OFFSET, INPUTS
 
 ROOT = Path(__file__).resolve().parent.parent
 
@@ -39,15 +39,33 @@ def offset_samples(runs, corner):
     return samples
 
 
-def chosen_seeds(samples, named, largest):
-    """The named seeds, then the seeds of the largest offset steps by magnitude."""
+def straddles(sample):
+    """Whether the high-gain and low-gain thresholds lie on either side of a boundary input.
+
+    The convert bench places each boundary input BOUNDARY_OFFSET above its level, and the
+    low-gain threshold is the high-gain one plus the offset step. Only an input between the
+    two makes a low-gain decision leave the final code's path, which the later steps correct.
+    """
+    high = sample["offset_high_lsb"]
+    low = high + sample["offset_step_lsb"]
+    return min(high, low) < BOUNDARY_OFFSET < max(high, low)
+
+
+def chosen_seeds(samples, named, largest, straddling=0):
+    """The named seeds, the seeds of the largest offset steps by magnitude, then the first
+    seeds whose thresholds straddle the boundary inputs."""
+    missing = [seed for seed in named if seed not in samples]
+    if missing:
+        raise SweepError(f"no offset sample of seed {', '.join(map(str, missing))}")
     ranked = sorted(samples, key=lambda seed: -abs(samples[seed]["offset_step_lsb"]))
-    seeds = [seed for seed in named if seed in samples]
+    seeds = list(named)
     for seed in ranked:
         if len(seeds) >= len(named) + largest:
             break
         if seed not in seeds:
             seeds.append(seed)
+    if straddling:
+        seeds += [seed for seed in sorted(samples) if seed not in seeds and straddles(samples[seed])][:straddling]
     return seeds
 
 
@@ -72,12 +90,13 @@ def codes(figures):
 
 
 def main(argv):
-    if len(argv) != 6:
-        print("usage: mismatch_convert.py OFFSET_RUNS CONVERT_RUN CORNER NAMED_SEEDS LARGEST", file=sys.stderr)
+    if len(argv) != 7:
+        print("usage: mismatch_convert.py OFFSET_RUNS CONVERT_RUN CORNER NAMED_SEEDS LARGEST STRADDLING",
+              file=sys.stderr)
         return 2
     offset_runs, convert_run, corner = Path(argv[1]).resolve(), Path(argv[2]).resolve(), argv[3]
     named = [int(seed) for seed in argv[4].split(",") if seed]
-    largest = int(argv[5])
+    largest, straddling = int(argv[5]), int(argv[6])
     try:
         samples = offset_samples(offset_runs, corner)
         cells = (convert_run / "cells.spice").resolve()
@@ -88,7 +107,7 @@ def main(argv):
         params = {line.split()[1].split("=")[0]: line.split("=", 1)[1]
                   for line in nominal.read_text().splitlines() if line.startswith(".param")}
         runs = {}
-        for seed in chosen_seeds(samples, named, largest):
+        for seed in chosen_seeds(samples, named, largest, straddling):
             folder = ROOT / "build" / "mismatch" / f"{corner}_seed_{seed}"
             folder.mkdir(parents=True, exist_ok=True)
             deck = offset_runs / f"{corner}_sample_{seed}" / "run.sp"
@@ -108,7 +127,8 @@ def main(argv):
             (ROOT / "build" / "mismatch" / f"{corner}_seed_{seed}" / "convert.log").write_text(stdout + stderr)
             figures = dict(line.split(" = ", 1) for line in stdout.splitlines() if " = " in line)
             print(f"seed {seed}: offset_step_lsb = {samples[seed]['offset_step_lsb']:.4f}, "
-                  f"offset_high_lsb = {samples[seed]['offset_high_lsb']:.4f}")
+                  f"offset_high_lsb = {samples[seed]['offset_high_lsb']:.4f}"
+                  + (", straddles the boundary inputs" if straddles(samples[seed]) else ""))
             if process.returncode != 0:
                 failed += 1
                 print(f"  convert failed: {stderr.strip()}")

@@ -48,6 +48,29 @@ def test_named_seed_is_not_counted_twice():
     assert mismatch.chosen_seeds(samples, [1], 1) == [1, 3]
 
 
+def test_missing_named_seed_fails():
+    samples = {1: {"offset_step_lsb": 2.0}}
+    with pytest.raises(mismatch.SweepError, match="seed 4"):
+        mismatch.chosen_seeds(samples, [1, 4], 0)
+
+
+@pytest.mark.parametrize("high, step, expected", [(0.1, 0.4, True), (0.5, -0.4, True), (0.4, 0.2, False),
+                                                  (-0.3, -0.6, False), (0.1, 0.1, False)])
+def test_straddling_thresholds(high, step, expected):
+    assert mismatch.BOUNDARY_OFFSET == 0.3
+    assert mismatch.straddles({"offset_high_lsb": high, "offset_step_lsb": step}) is expected
+
+
+def test_straddling_seeds_follow_the_others():
+    samples = {1: {"offset_high_lsb": 0.1, "offset_step_lsb": 0.4},
+               2: {"offset_high_lsb": -0.5, "offset_step_lsb": -1.0},
+               3: {"offset_high_lsb": 0.5, "offset_step_lsb": -0.4},
+               4: {"offset_high_lsb": 0.2, "offset_step_lsb": 0.2}}
+    assert mismatch.chosen_seeds(samples, [1], 1, 0) == [1, 2]
+    assert mismatch.chosen_seeds(samples, [], 1, 2) == [2, 1, 3]
+    assert mismatch.chosen_seeds(samples, [1], 0, 5) == [1, 3, 4]
+
+
 def test_header_stops_at_the_deck_cells(tmp_path):
     deck = tmp_path / "run.sp"
     deck.write_text("* run at ss_cold\n.lib models mos_ss_mismatch\n.option seed=7 method=gear\n.param vdd=1.08\n"
