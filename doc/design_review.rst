@@ -56,7 +56,7 @@ Each finding against the plan is listed with the case that fails without its fix
      - A pedestal or offset of several LSB moves the real levels away from the boundaries, so no low-gain decision need differ from the high-gain one.
      - moderate
      - R1 cuts the shift, and the convert bench prints corrections.
-     - convert bench, corrections at each corner. It printed 0 at tt and ss_cold and 2 at ff_hot, at both 10 MS/s and 12 MS/s. With comparator mismatch, seed 6 at ss_cold gave 5 (make mismatch, doc/mismatch.md), so the redundancy is seen acting on a real offset step. tests/test_model.py forces every pattern of decision errors within the windows into the model's search, and one just outside each window, for this J and for J = (8, 3, 2, 1, 1).
+     - convert bench, corrections at each corner. It printed 0 at tt and ss_cold and 2 at ff_hot, at both 10 MS/s and 12 MS/s. With comparator mismatch at ss_cold (make mismatch on commit 4c49824, doc/mismatch.md), the three seeds whose high- and low-gain thresholds straddle the boundary inputs gave 4, 5 and 5 corrections with 0 LSB of code error, so the redundancy is seen acting on a real offset step; the four other seeds, which do not straddle, gave none. tests/test_model.py forces every pattern of decision errors within the windows into the model's search, and one just outside each window, for this J and for J = (8, 3, 2, 1, 1).
    * - R10
      - The CPU budget left out the 12 MS/s, energy, model-search and fault runs.
      - minor

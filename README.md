@@ -129,7 +129,7 @@ Three sweeps run outside CI, and their results are recorded in doc/:
 | Target | Runs | Record |
 |---|---|---|
 | make crossings | decision, offset (no mismatch), preamp, memory and sampled at the crossings of supply, temperature and passives that the locked corners leave out | doc/crossings.md |
-| make mismatch | the offset bench with 30 mismatch samples at ss_cold, then the convert bench with the comparator of two named seeds and of the two seeds with the largest offset step | doc/mismatch.md |
+| make mismatch | the offset bench with 30 mismatch samples at ss_cold, then the convert bench with the comparator of two named seeds, of the two seeds with the largest offset step, and of the first three seeds whose high- and low-gain thresholds straddle the boundary inputs | doc/mismatch.md |
 | make delay-check | the convert bench at tt with the sequencer's output delay at 0.05 ns and 1.0 ns | doc/design_review.rst |
 
 `make check-rules` measures two kit layout rules on the comparator's GDS (build/gds/heastep_comparator.gds) with scripts/check_rules.py, which takes a GDS file and optionally the cell to check. The cell is flattened, and one line is printed for each rule:
