@@ -50,6 +50,8 @@ Every figure below comes from one run, `.ci/run` on a clean clone of commit 4744
 
 The one-code errors are the input 2.3 LSB above 0.25 V at ff_hot at both clocks and at tt at 120 MHz, and the mid-range input at ff_hot at 120 MHz. The same run's convert bench printed a range of 0.834 V, 0.828 V and 0.822 V at ss_cold, tt and ff_hot with VREFP at 0.91 V. The drawn comparator is 5901 um2. The model bench resolves the transistors' 127/128 transition to a 0.25 LSB staircase, so its agreement figure moves in steps of 0.25 LSB. The three planted faults (a dropped DAC unit, a DAC unit typed a tenth of its length, a wrong weight in the correction adder) and the comparator's layout fault were each caught.
 
+The plan's block budgets that no bench measures on their own: the sampler's on-resistance (at most 120 ohm, spread at most 40 ohm, at ss_cold) and its hold droop over 90 ns (under 0.05 LSB at ff_hot). Only the convert bench, which holds each sample through the nine steps of its conversion, includes the droop, and only as part of its code error. The sweeps outside CI were last run on the current circuits: make crossings on commit ac14233 (doc/crossings.md, every row judged there met) and make mismatch on commit 4c49824 (doc/mismatch.md).
+
 ## Layout
 
 The comparator (preamplifier, latch and their gates) is drawn by scripts/draw_comparator.py, which places the kit's PCells and standard cells from a placement table and joins them with straight wires. The input pair is a common-centroid quad with a dummy at each end, and every other pair is mirrored about the cell's axis. It passes the kit's DRC deck and LVS, and every bench simulates its extracted netlist (capacitance only). scripts/check_rules.py measures LU.b and the wide-metal spacing on it in CI, where it printed an LU.b margin of 7.68 um in the clean-clone run of 4744991. The sampler and the DAC stay schematic with estimated wire loads.
