@@ -42,7 +42,7 @@ def offset_samples(runs, corner):
 def straddles(sample):
     """Whether the high-gain and low-gain thresholds lie on either side of a boundary input.
 
-    The convert bench places each boundary input BOUNDARY_OFFSET above its level, and the
+    The convert bench places each boundary input about BOUNDARY_OFFSET above its level, and the
     low-gain threshold is the high-gain one plus the offset step. Only an input between the
     two makes a low-gain decision leave the final code's path, which the later steps correct.
     """
@@ -89,6 +89,22 @@ def codes(figures):
     return " ".join(figures[f"code_{name}"] for name, _, _, _ in INPUTS)
 
 
+def seed_report(seed, sample, returncode, stdout, stderr):
+    """The lines printed for one seed's conversion, and whether it gave every figure."""
+    lines = [f"seed {seed}: offset_step_lsb = {sample['offset_step_lsb']:.4f}, "
+             f"offset_high_lsb = {sample['offset_high_lsb']:.4f}"
+             + (", straddles the boundary inputs" if straddles(sample) else "")]
+    if returncode != 0:
+        return lines + [f"  convert failed: {stderr.strip()}"], False
+    figures = dict(line.split(" = ", 1) for line in stdout.splitlines() if " = " in line)
+    try:
+        lines += [f"  code_error_lsb = {figures['code_error_lsb']}, corrections = {figures['corrections']}, "
+                  f"range_v = {figures['range_v']}", f"  codes {codes(figures)}"]
+    except (KeyError, SweepError) as error:
+        return lines + [f"  convert gave no figure: {error}"], False
+    return lines, True
+
+
 def main(argv):
     if len(argv) != 7:
         print("usage: mismatch_convert.py OFFSET_RUNS CONVERT_RUN CORNER NAMED_SEEDS LARGEST STRADDLING",
@@ -106,7 +122,9 @@ def main(argv):
             raise SweepError(f"{convert_run}: no cells.spice, header.spice or start-up file from a nominal convert run")
         params = {line.split()[1].split("=")[0]: line.split("=", 1)[1]
                   for line in nominal.read_text().splitlines() if line.startswith(".param")}
-        runs = {}
+        # every seed's header is written before any conversion starts, so that a missing
+        # offset run stops the sweep with no conversion left running
+        envs = {}
         for seed in chosen_seeds(samples, named, largest, straddling):
             folder = ROOT / "build" / "mismatch" / f"{corner}_seed_{seed}"
             folder.mkdir(parents=True, exist_ok=True)
@@ -114,28 +132,21 @@ def main(argv):
             if not deck.exists():
                 raise SweepError(f"no run of offset sample {seed} at {corner}")
             (folder / "header.spice").write_text(header(deck))
-            env = dict(os.environ, SIGNOFF_DIR=str(folder), SIGNOFF_HEADER=str(folder / "header.spice"),
-                       SIGNOFF_NETLIST=str(cells), SIGNOFF_VCMP=params["vcmp"], SIGNOFF_FCLK=params["fclk"],
-                       SIGNOFF_VDD=params["vdd"], SIGNOFF_CORNER=corner, SIGNOFF_SEED=str(seed),
-                       SPICE_USERINIT_DIR=str(startup), PDK="ihp-sg13g2")
-            runs[seed] = subprocess.Popen([sys.executable, str(ROOT / "scripts" / "convert_bench.py"), "convert"],
-                                          env=env, stdout=subprocess.PIPE, stderr=subprocess.PIPE, text=True, cwd=ROOT)
+            envs[seed] = dict(os.environ, SIGNOFF_DIR=str(folder), SIGNOFF_HEADER=str(folder / "header.spice"),
+                              SIGNOFF_NETLIST=str(cells), SIGNOFF_VCMP=params["vcmp"], SIGNOFF_FCLK=params["fclk"],
+                              SIGNOFF_VDD=params["vdd"], SIGNOFF_CORNER=corner, SIGNOFF_SEED=str(seed),
+                              SPICE_USERINIT_DIR=str(startup), PDK="ihp-sg13g2")
+        runs = {seed: subprocess.Popen([sys.executable, str(ROOT / "scripts" / "convert_bench.py"), "convert"],
+                                       env=env, stdout=subprocess.PIPE, stderr=subprocess.PIPE, text=True, cwd=ROOT)
+                for seed, env in envs.items()}
 
         failed = 0
         for seed, process in runs.items():
             stdout, stderr = process.communicate()
             (ROOT / "build" / "mismatch" / f"{corner}_seed_{seed}" / "convert.log").write_text(stdout + stderr)
-            figures = dict(line.split(" = ", 1) for line in stdout.splitlines() if " = " in line)
-            print(f"seed {seed}: offset_step_lsb = {samples[seed]['offset_step_lsb']:.4f}, "
-                  f"offset_high_lsb = {samples[seed]['offset_high_lsb']:.4f}"
-                  + (", straddles the boundary inputs" if straddles(samples[seed]) else ""))
-            if process.returncode != 0:
-                failed += 1
-                print(f"  convert failed: {stderr.strip()}")
-                continue
-            print(f"  code_error_lsb = {figures['code_error_lsb']}, corrections = {figures['corrections']}, "
-                  f"range_v = {figures['range_v']}")
-            print(f"  codes {codes(figures)}")
+            lines, ok = seed_report(seed, samples[seed], process.returncode, stdout, stderr)
+            print("\n".join(lines))
+            failed += not ok
     except (SweepError, OSError, KeyError, ValueError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1

@@ -129,3 +129,28 @@ def test_codes_are_the_ten_inputs_in_bench_order():
     del figures["code_mid"]
     with pytest.raises(mismatch.SweepError, match="mid"):
         mismatch.codes(figures)
+
+
+SAMPLE = {"offset_high_lsb": 0.1, "offset_step_lsb": 0.4}
+
+
+def bench_output(**changes):
+    figures = {f"code_{name}": str(index) for index, (name, _, _, _) in enumerate(mismatch.INPUTS)}
+    figures.update(code_error_lsb="0", corrections="5", range_v="0.834")
+    figures.update(changes)
+    return "".join(f"{name} = {value}\n" for name, value in figures.items() if value is not None)
+
+
+def test_seed_report_prints_the_figures():
+    lines, ok = mismatch.seed_report(21, SAMPLE, 0, bench_output(), "")
+    assert ok
+    assert lines[0].endswith("straddles the boundary inputs")
+    assert lines[1] == "  code_error_lsb = 0, corrections = 5, range_v = 0.834"
+    assert lines[2] == "  codes " + " ".join(str(index) for index in range(10))
+
+
+@pytest.mark.parametrize("returncode, changes", [(1, {}), (0, {"corrections": None}), (0, {"code_step3": None})])
+def test_seed_report_without_figures_fails(returncode, changes):
+    lines, ok = mismatch.seed_report(21, SAMPLE, returncode, bench_output(**changes), "bench error")
+    assert not ok
+    assert "failed" in lines[-1] or "no figure" in lines[-1]
