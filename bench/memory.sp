@@ -1,56 +1,70 @@
 heastep comparator memory of the previous low-gain decision
 
-* big is the first residue in LSB (either sign), small the bisected second one
-.param big=57
+* Steps 1 and 2 of a conversion on the array itself: VTOP starts one half of capacitor 1 plus
+* the bisected small residue away from VCS, the first comparison decides, the half moves as the
+* converter moves it, and the second comparison resolves the small residue.
+.param sign=1
 .param small=0
 .param fbench=100e6
 .param tper={1/fbench}
 .param lsb=3.125m
-* share of a coupling step that reaches the floating input, sized from the capacitors below
-.param share=0.178
+.param vrefp=0.91
+* one half of capacitor 1, 62 units of about 3.24 mV on VTOP - VCS
+.param halfmove=0.2009
+
+* the routed sequencer's clock-to-output delay of the kit library at this supply
+.include $ROOT/flow/heastep_sequencer/clock_to_output.spice
+.param seqdelay={vdd < 1.14 ? seqdelay_ss_cold : (vdd > 1.26 ? seqdelay_ff_hot : seqdelay_tt)}
 
 vsa vdda 0 {vdd}
 vsd vddd 0 {vdd}
+vref vrefp_src 0 {vrefp}
+rref vrefp_src vrefp 50
+vrefn vrefn 0 0
 
-* two comparisons: CLK edges at 1 ns and 1 ns + tper, strobes on the falling edges
+* CLK edges at 1 ns (end of tracking, step 1) and 1 ns + tper (step 2)
 vclk clk_src 0 pulse(0 {vdd} 1n 100p 100p {0.5*tper-100p} {tper})
 rclk clk_src clk 50
 xclkbuf clkb clk vddd 0 sg13g2_buf_4
-vsen sen_src 0 pwl(0 0 1.3n 0 1.4n {vdd})
-rsen sen_src sen 50
-xsenbuf senb sen vddd 0 sg13g2_buf_1
-xstrobe strobe clkb senb vddd 0 sg13g2_nor2b_1
 
-* low gain in both comparisons, as in steps 1 to 5
-ven enl_src 0 pwl(0 0 1.3n 0 1.4n {vdd})
-renl enl_src enl_in 50
-xenlbuf enl enl_in vddd 0 sg13g2_buf_1
-xenhbuf enh 0 vddd 0 sg13g2_buf_1
+* sequencer outputs at its clock-to-output delay with the bridges' 50 ps edges, through the
+* core's control buffers and gates
+vsen sen_src 0 pwl(0 0 {1n+seqdelay} 0 {1n+seqdelay+50p} {vdd})
+xsenbuf senb sen_src vddd 0 sg13g2_buf_2
+xstroben strobe_n clkb senb vddd 0 sg13g2_nor2b_1
+xstrobe strobe strobe_n vddd 0 sg13g2_buf_4
+ven enl_src 0 pwl(0 0 {1n+seqdelay} 0 {1n+seqdelay+50p} {vdd})
+xenlbuf enl enl_src vddd 0 sg13g2_buf_2
+xenhbuf enh 0 vddd 0 sg13g2_buf_2
 
-* precharge to vcmp, opened before the first edge
+* capacitor 1's half moves on the sequencer's registered decision at the second edge
+vdh dh1 0 pwl(0 0 {1n+tper+seqdelay} 0 {1n+tper+seqdelay+50p} {sign > 0 ? vdd : 0})
+vdl dl1 0 pwl(0 0 {1n+tper+seqdelay} 0 {1n+tper+seqdelay+50p} {sign > 0 ? 0 : vdd})
+
+* the array and its floating top plates, precharged and opened before the first edge
 vcm vcm_src 0 {vcmp}
 rcm vcm_src vcm 1k
+vtp vtp_src 0 {vcmp + sign*halfmove + small*lsb}
+rtp vtp_src vtp 1k
+* transmission gates, since an nmos alone barely conducts at VTOP = 0.85 V at ss_cold
 vpre pre_src 0 pwl(0 {vdd} 0.6n {vdd} 0.7n 0)
 rpre pre_src pre 50
-xprep inp pre vcm 0 sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xpren inn pre vcm 0 sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+vpreb preb_src 0 pwl(0 0 0.6n 0 0.7n {vdd})
+rpreb preb_src preb 50
+xpret vtop pre vtp 0 sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xprec vcs pre vcm 0 sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xpretp vtop preb vtp vdda sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xprecp vcs preb vcm vdda sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xdac vtop vcs dh1 0 0 0 0 0 0 0 dl1 0 0 0 0 0 0 0 vrefp vrefn vddd 0 heastep_cdac
 
-* floating inputs of about 1.4 pF each, INP moved through its coupling capacitor as the
-* dac moves VTOP: the large residue at the first edge, the small one at the second
-xctop inp 0 cap_cmim w=28u l=28u
-xcbot inn 0 cap_cmim w=28u l=28u
-vstep step_src 0 pwl(0 0 1.3n 0 1.4n {big*lsb/share}
-+ {tper+1.3n} {big*lsb/share} {tper+1.4n} {small*lsb/share})
-rstep step_src stepped 50
-rfix fixed 0 50
-xcct inp stepped cap_cmim w=14u l=14u
-xccb inn fixed cap_cmim w=14u l=14u
-
-xdut inp inn strobe enl enh cmp vdda 0 heastep_comparator
+xdut vtop vcs strobe enl enh cmp vdda 0 heastep_comparator
 xload cmp_buf cmp vddd 0 sg13g2_buf_1
-xwire cmp 0 cparasitic c=5f
+xwire cmp 0 cparasitic c=10f
 
-.save v(vdda) v(inp) v(inn) v(cmp) v(xdut.valid)
+* the operating point starts the set-reset latch off its metastable point
+.nodeset v(cmp)=0
+
+.save v(vdda) v(vtop) v(vcs) v(cmp) v(xdut.valid)
 
 * For each clock and each sign of the first residue, the second residue is bisected over
 * +-4 LSB, nine comparisons. Its threshold is the mean of the input differences, sampled
@@ -75,10 +89,8 @@ foreach run 1 2
   set tfirst = "$&tfirst"
   set tsecond = "$&tsecond"
   set tstop = "$&tstop"
-  foreach sign 1 2
-    let residue = 57*(3 - 2*$sign)
-    set residue = "$&residue"
-    alterparam big = $residue
+  foreach sign 1 -1
+    alterparam sign = $sign
     set low = -4
     set high = 4
     set seen0 = 0
@@ -91,7 +103,7 @@ foreach run 1 2
       alterparam small = $mid
       reset
       tran 50p $tstop
-      let dif = v(inp) - v(inn)
+      let dif = v(vtop) - v(vcs)
       meas tran dfirst find dif at=$tfirst
       meas tran cfirst find v(cmp) at=$tsecond
       meas tran dsecond find dif at=$tsecond
@@ -125,15 +137,20 @@ foreach run 1 2
       set failed = 1
     end
     let threshold = ($dlow + $dhigh)/2/3.125e-3
-    set threshold$sign = "$&threshold"
-    set residue$sign = "$residue_lsb"
+    if $sign > 0
+      set tpos = "$&threshold"
+      set rpos = "$residue_lsb"
+    else
+      set tneg = "$&threshold"
+      set rneg = "$residue_lsb"
+    end
   end
-  let memory = $threshold1 - $threshold2
+  let memory = $tpos - $tneg
   set memory$run = "$&memory"
-  set first_pos$run = "$residue1"
-  set first_neg$run = "$residue2"
-  set after_pos$run = "$threshold1"
-  set after_neg$run = "$threshold2"
+  set after_pos$run = "$tpos"
+  set after_neg$run = "$tneg"
+  set first_pos$run = "$rpos"
+  set first_neg$run = "$rneg"
 end
 
 if $failed = 0
