@@ -1,6 +1,7 @@
 convert: whole converter on transistors, sequencer in d_cosim
 * scripts/convert_bench.py runs this deck with the corner's header, the cells,
-* spice/heastep_core.spice, spice/heastep_sequencer_cosim.spice and each run's
+* spice/heastep_core.spice, spice/heastep_steering.spice,
+* spice/heastep_sequencer_cosim.spice and each run's
 * inputs.spice (VIN, FORCE_HIGH and tstop) included ahead of it
 
 * rising CLK edge n at (n + 0.5)/fclk
@@ -28,11 +29,11 @@ rvin vin_src vin 50
 .ic v(xcore.vtop)={vcmp} v(xcore.vcs)={vcmp}
 
 xseq clk rst_n en force cmp sample en_low en_high strobe_en
-+ dh1 dh2 dh3 dh4 dh5 dh6 dh7 dh8 dl1 dl2 dl3 dl4 dl5 dl6 dl7 dl8
++ step1 step2 step3 step4 step5 step6 step7 step8
 + b1 b2 b3 b4 b5 b6 b7 b8 b9 d7 d6 d5 d4 d3 d2 d1 d0 done heastep_sequencer_cosim
 
 xcore vin vcmp vrefp vrefn clk sample en_low en_high strobe_en
-+ dh1 dh2 dh3 dh4 dh5 dh6 dh7 dh8 dl1 dl2 dl3 dl4 dl5 dl6 dl7 dl8 cmp vdda vdds vddd 0 heastep_core
++ step1 step2 step3 step4 step5 step6 step7 step8 cmp vdda vdds vddd 0 heastep_core
 
 .control
 set wr_singlescale

@@ -1,67 +1,93 @@
 heastep comparator decision time, high gain, 0.5 LSB overdrive
 
+* Steps 8 and 9 of a conversion: the first decision moves a half of capacitor 8 (one unit) through
+* the core's steering, and the second comparison, the one measured, sees the opposite 0.5 LSB. The
+* unit's move reaches VTOP - VCS at the strobe as about 0.85 LSB, so the inputs start 0.43 LSB apart.
+.include spice/heastep_steering.spice
+
 .param lsb=3.125m
-* coupling step for 0.5 LSB on 1.35 pF plus the preamplifier's input
-.param astep=0.5
+.param start=0.43
 .param tper={1/fclk}
+.param vrefp=0.91
+
+* the routed sequencer's clock-to-output delay of the kit library at this supply
+.include $ROOT/flow/heastep_sequencer/clock_to_output.spice
+.param seqdelay={vdd < 1.14 ? seqdelay_ss_cold : (vdd > 1.26 ? seqdelay_ff_hot : seqdelay_tt)}
 
 * supplies, one VDDA source for each polarity
 vsap vddap 0 {vdd}
 vsan vddan 0 {vdd}
 vsd vddd 0 {vdd}
+vref vrefp_src 0 {vrefp}
+rref vrefp_src vrefp 50
+vrefn vrefn 0 0
 
 * clock period as a node, for the measures below
 vper per 0 {tper*1e9}
 rper per 0 1meg
 
-* clock and strobe as in the core
+* CLK edges at 1.5 tper (step 8) and 2.5 tper (step 9), the strobe as in the core
 vclk clk_src 0 pulse(0 {vdd} {0.5*tper} 100p 100p {0.5*tper-100p} {tper})
 rclk clk_src clk 50
 xclkbuf clkb clk vddd 0 sg13g2_buf_4
-vsen sen_src 0 pwl(0 0 {1.5*tper+0.3n} 0 {1.5*tper+0.4n} {vdd} {3.5*tper+0.3n} {vdd} {3.5*tper+0.4n} 0)
-rsen sen_src sen 50
-xsenbuf senb sen vddd 0 sg13g2_buf_1
-xstrobep strobep clkb senb vddd 0 sg13g2_nor2b_1
-xstroben stroben clkb senb vddd 0 sg13g2_nor2b_1
+xclkwin clk_win clk vddd 0 sg13g2_buf_2
 
-* preamplifier enables, both on for high gain
-ven en_src 0 pwl(0 0 {1.5*tper+0.3n} 0 {1.5*tper+0.4n} {vdd} {3.5*tper+0.3n} {vdd} {3.5*tper+0.4n} 0)
-ren en_src en 50
-xenlbuf enl en vddd 0 sg13g2_buf_1
-xenhbuf enh en vddd 0 sg13g2_buf_1
+* sequencer outputs at its clock-to-output delay with the bridges' 50 ps edges, through the
+* core's control buffers; both preamplifier enables on for high gain
+vsen sen_src 0 pwl(0 0 {1.5*tper+seqdelay} 0 {1.5*tper+seqdelay+50p} {vdd} {3.5*tper+seqdelay} {vdd} {3.5*tper+seqdelay+50p} 0)
+xsenbuf senb sen_src vddd 0 sg13g2_buf_2
+xstrobenp strobenp clkb senb vddd 0 sg13g2_nor2b_1
+xstrobep strobep strobenp vddd 0 sg13g2_buf_4
+xstrobenn strobenn clkb senb vddd 0 sg13g2_nor2b_1
+xstroben stroben strobenn vddd 0 sg13g2_buf_4
+xenlbuf enl sen_src vddd 0 sg13g2_buf_2
+xenhbuf enh sen_src vddd 0 sg13g2_buf_2
+vstep8 step8 0 pwl(0 0 {1.5*tper+seqdelay} 0 {1.5*tper+seqdelay+50p} {vdd} {2.5*tper+seqdelay} {vdd} {2.5*tper+seqdelay+50p} 0)
 
-* precharge of both inputs to vcmp, opened before the first edge
+* precharge of the inputs, opened before the first edge
 vcm vcm_src 0 {vcmp}
 rcm vcm_src vcm 1k
+vlo lo_src 0 {vcmp-start*lsb}
+rlo lo_src lo 1k
+vhi hi_src 0 {vcmp+start*lsb}
+rhi hi_src hi 1k
 vpre pre_src 0 pwl(0 {vdd} {1.3*tper} {vdd} {1.3*tper+0.1n} 0)
 rpre pre_src pre 50
-
-* the dac moves the tested input by -0.5 LSB in the first comparison and +1 LSB in the second
-vstep step_src 0 pwl(0 0 {1.5*tper+0.3n} 0 {1.5*tper+0.4n} {-astep} {2.5*tper+0.3n} {-astep} {2.5*tper+0.4n} {astep})
-rstep step_src step 50
 rfix fix 0 50
 
-* positive overdrive on INP
-xprep inpp pre vcm 0 sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* positive overdrive in step 9: INP starts low, decision 0 raises its L half to VREFP
+xprep inpp pre lo 0 sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xpren innp pre vcm 0 sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xctp inpp 0 cap_cmim w=30u l=30u
 xcbp innp 0 cap_cmim w=30u l=30u
-xcctp inpp step cap_cmim w=1.8u l=1.8u
 xccbp innp fix cap_cmim w=1.8u l=1.8u
-xdutp inpp innp strobep enl enh cmpp vddap 0 heastep_comparator
+xsteerp onep zerop clk_win senb 0 0 0 0 0 0 0 step8
++ dhp1 dhp2 dhp3 dhp4 dhp5 dhp6 dhp7 dhp8 dlp1 dlp2 dlp3 dlp4 dlp5 dlp6 dlp7 dlp8 vddd 0 heastep_steering
+* capacitor 8's L half as the array builds it: driver, switches and unit
+xdrlp glp dlp8 vddd 0 sg13g2_inv_2
+xplp blp glp vrefp vrefp sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+xnlp blp glp vrefn 0 sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xcclp inpp blp cap_cmim w=1.8u l=1.8u
+xdutp inpp innp strobep enl enh cmpp onep zerop vddap 0 heastep_comparator
 xloadp cmpp_buf cmpp vddd 0 sg13g2_buf_1
-xwirep cmpp 0 cparasitic c=5f
+xwirep cmpp 0 cparasitic c=10f
 
-* negative overdrive, INN moved up
-xpren2 inpn pre vcm 0 sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* negative overdrive in step 9: INP starts high, decision 1 drops its H half to VREFN
+xpren2 inpn pre hi 0 sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xprep2 innn pre vcm 0 sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xctn inpn 0 cap_cmim w=30u l=30u
 xcbn innn 0 cap_cmim w=30u l=30u
-xcctn inpn fix cap_cmim w=1.8u l=1.8u
-xccbn innn step cap_cmim w=1.8u l=1.8u
-xdutn inpn innn stroben enl enh cmpn vddan 0 heastep_comparator
+xccbn innn fix cap_cmim w=1.8u l=1.8u
+xsteern onen zeron clk_win senb 0 0 0 0 0 0 0 step8
++ dhn1 dhn2 dhn3 dhn4 dhn5 dhn6 dhn7 dhn8 dln1 dln2 dln3 dln4 dln5 dln6 dln7 dln8 vddd 0 heastep_steering
+* capacitor 8's H half
+xdrhn ghn dhn8 vddd 0 sg13g2_buf_2
+xphn bhn ghn vrefp vrefp sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+xnhn bhn ghn vrefn 0 sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xcchn inpn bhn cap_cmim w=1.8u l=1.8u
+xdutn inpn innn stroben enl enh cmpn onen zeron vddan 0 heastep_comparator
 xloadn cmpn_buf cmpn vddd 0 sg13g2_buf_1
-xwiren cmpn 0 cparasitic c=5f
+xwiren cmpn 0 cparasitic c=10f
 
 .tran 20p {3.5*tper+1n}
 .save v(per) v(vddd) v(clk) v(strobep) v(stroben) v(cmpp) v(cmpn) v(inpp) v(innp) v(inpn) v(innn)

@@ -1,8 +1,10 @@
 heastep comparator memory of the previous low-gain decision
 
 * Steps 1 and 2 of a conversion on the array itself: VTOP starts one half of capacitor 1 plus
-* the bisected small residue away from VCS, the first comparison decides, the half moves as the
-* converter moves it, and the second comparison resolves the small residue.
+* the bisected small residue away from VCS, the first comparison decides, the core's steering
+* moves the half, and the second comparison resolves the small residue.
+.include spice/heastep_steering.spice
+
 .param sign=1
 .param small=0
 .param fbench=100e6
@@ -37,9 +39,11 @@ ven enl_src 0 pwl(0 0 {1n+seqdelay} 0 {1n+seqdelay+50p} {vdd})
 xenlbuf enl enl_src vddd 0 sg13g2_buf_2
 xenhbuf enh 0 vddd 0 sg13g2_buf_2
 
-* capacitor 1's half moves on the sequencer's registered decision at the second edge
-vdh dh1 0 pwl(0 0 {1n+tper+seqdelay} 0 {1n+tper+seqdelay+50p} {sign > 0 ? vdd : 0})
-vdl dl1 0 pwl(0 0 {1n+tper+seqdelay} 0 {1n+tper+seqdelay+50p} {sign > 0 ? 0 : vdd})
+* step 1 announced from the first edge to the second
+vstep1 step1 0 pwl(0 0 {1n+seqdelay} 0 {1n+seqdelay+50p} {vdd} {1n+tper+seqdelay} {vdd} {1n+tper+seqdelay+50p} 0)
+xclkwin clk_win clk vddd 0 sg13g2_buf_2
+xsteer one zero clk_win senb step1 0 0 0 0 0 0 0
++ dh1 dh2 dh3 dh4 dh5 dh6 dh7 dh8 dl1 dl2 dl3 dl4 dl5 dl6 dl7 dl8 vddd 0 heastep_steering
 
 * the array and its floating top plates, precharged and opened before the first edge
 vcm vcm_src 0 {vcmp}
@@ -55,9 +59,9 @@ xpret vtop pre vtp 0 sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.6
 xprec vcs pre vcm 0 sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xpretp vtop preb vtp vdda sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xprecp vcs preb vcm vdda sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xdac vtop vcs dh1 0 0 0 0 0 0 0 dl1 0 0 0 0 0 0 0 vrefp vrefn vddd 0 heastep_cdac
+xdac vtop vcs dh1 dh2 dh3 dh4 dh5 dh6 dh7 dh8 dl1 dl2 dl3 dl4 dl5 dl6 dl7 dl8 vrefp vrefn vddd 0 heastep_cdac
 
-xdut vtop vcs strobe enl enh cmp vdda 0 heastep_comparator
+xdut vtop vcs strobe enl enh cmp one zero vdda 0 heastep_comparator
 xload cmp_buf cmp vddd 0 sg13g2_buf_1
 xwire cmp 0 cparasitic c=10f
 

@@ -1,6 +1,7 @@
 model_sampler: both samplers into the DAC and comparator, three DC pedestals then 16 samples of a full-scale sine
 
 .include spice/heastep_core.spice
+.include spice/heastep_steering.spice
 
 .param tclk={1/fclk}
 .param tconv={10*tclk}
@@ -37,7 +38,7 @@ rvin vin_src vin 50
 vvcmp vcmp_src 0 {vcmp}
 rvcmp vcmp_src vcmp 1k
 
-xcore vin vcmp vrefp vrefn clk sample 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 cmp vdda vdds vddd 0 heastep_core
+xcore vin vcmp vrefp vrefn clk sample 0 0 0 0 0 0 0 0 0 0 0 cmp vdda vdds vddd 0 heastep_core
 
 .save v(xcore.track) v(xcore.vtop) v(xcore.vcs) v(vin_src) v(vcmp_src)
 .ic v(xcore.vtop)=0.25 v(xcore.vcs)=0.65

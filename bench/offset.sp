@@ -7,7 +7,12 @@ heastep comparator input-referred offset in low and high gain
 
 * The comparator is the first instance, as in the converter's core, so a mismatch seed
 * draws the same comparator in both.
-xdut inp inn strobe enl enh cmp vdda 0 heastep_comparator
+xdut inp inn strobe enl enh cmp one zero vdda 0 heastep_comparator
+* the array steering's input buffers on the decision pulses
+xlone one_buf one vddd 0 sg13g2_buf_1
+xlzero zero_buf zero vddd 0 sg13g2_buf_1
+xwone one 0 cparasitic c=5f
+xwzero zero 0 cparasitic c=5f
 
 vsa vdda 0 {vdd}
 vsd vddd 0 {vdd}

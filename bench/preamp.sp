@@ -17,7 +17,12 @@ venl enl_src 0 {vdd*on}
 venh enh_src 0 {vdd*on*hi}
 renl enl_src enl 50
 renh enh_src enh 50
-xac inp inn 0 enl enh cmp vdda 0 heastep_comparator
+xac inp inn 0 enl enh cmp one zero vdda 0 heastep_comparator
+* the array steering's input buffers on the decision pulses
+xlone one_buf one vddd 0 sg13g2_buf_1
+xlzero zero_buf zero vddd 0 sg13g2_buf_1
+xwone one 0 cparasitic c=5f
+xwzero zero 0 cparasitic c=5f
 xacload cmp_buf cmp vddd 0 sg13g2_buf_1
 xacwire cmp 0 cparasitic c=5f
 
@@ -55,7 +60,12 @@ rstep step_src stepped 50
 rfix fixed 0 50
 xcct tinp stepped cap_cmim w=5.7u l=5.7u
 xccb tinn fixed cap_cmim w=5.7u l=5.7u
-xtr tinp tinn strobe tenl tenh tcmp vddat 0 heastep_comparator
+xtr tinp tinn strobe tenl tenh tcmp tone tzero vddat 0 heastep_comparator
+* the array steering's input buffers on the decision pulses
+xlonet tone_buf tone vddd 0 sg13g2_buf_1
+xlzerot tzero_buf tzero vddd 0 sg13g2_buf_1
+xwonet tone 0 cparasitic c=5f
+xwzerot tzero 0 cparasitic c=5f
 xtrload tcmp_buf tcmp vddd 0 sg13g2_buf_1
 xtrwire tcmp 0 cparasitic c=5f
 

@@ -1,6 +1,7 @@
 sampled: both samplers into the DAC and comparator, DC pedestal then 64 coherent samples of a full-scale sine
 
 .include spice/heastep_core.spice
+.include spice/heastep_steering.spice
 
 .param tclk={1/fclk}
 .param tconv={10*tclk}
@@ -42,7 +43,7 @@ vvcmp vcmp_src 0 {vcmp}
 rvcmp vcmp_src vcmp 1k
 
 * the core with its DAC in the tracking state and the comparator idle (strobe and enables low)
-xcore vin vcmp vrefp vrefn clk sample 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 cmp vdda vdds vddd 0 heastep_core
+xcore vin vcmp vrefp vrefn clk sample 0 0 0 0 0 0 0 0 0 0 0 cmp vdda vdds vddd 0 heastep_core
 
 .save v(xcore.track) v(xcore.vtop) v(xcore.vcs) v(vin_src) v(vcmp_src)
 + v(vin) v(vcmp) v(xcore.xsin.gate) v(xcore.xsin.bot) v(xcore.xsin.trk) v(xcore.xsin.pgate)

@@ -8,8 +8,7 @@ module heastep_sequencer (
     output logic       EN_LOW,
     output logic       EN_HIGH,
     output logic       STROBE_EN,
-    output logic [8:1] DH,
-    output logic [8:1] DL,
+    output logic [8:1] STEP,
     output logic [9:1] B,
     output logic [7:0] D,
     output logic       DONE
@@ -64,8 +63,7 @@ module heastep_sequencer (
             EN_LOW    <= 1'b0;
             EN_HIGH   <= 1'b0;
             STROBE_EN <= 1'b0;
-            DH        <= '0;
-            DL        <= '0;
+            STEP      <= '0;
             B         <= '0;
             D         <= '0;
             DONE      <= 1'b0;
@@ -76,29 +74,25 @@ module heastep_sequencer (
             EN_LOW    <= 1'b0;
             EN_HIGH   <= 1'b0;
             STROBE_EN <= 1'b0;
-            DH        <= '0;
-            DL        <= '0;
+            STEP      <= '0;
             DONE      <= 1'b0;
         end else begin
             phase <= next_phase;
             DONE  <= 1'b0;
 
-            // decision of the step that just ended
-            if (phase >= 4'd1 && phase <= 4'(LAST_PHASE)) begin
+            // decision of the step that just ended; the core has already moved its half
+            if (phase >= 4'd1 && phase <= 4'(LAST_PHASE))
                 decisions[phase] <= CMP;
-                if (phase <= 4'd8) begin
-                    DH[phase] <= CMP;
-                    DL[phase] <= !CMP;
-                end
-            end
+
+            // the step now starting, whose decision the core steers to capacitor k
+            for (int k = 1; k <= 8; k++)
+                STEP[k] <= next_phase == 4'(k);
 
             if (next_phase == 4'd0) begin
                 SAMPLE    <= 1'b1;
                 STROBE_EN <= 1'b0;
                 EN_LOW    <= 1'b0;
                 EN_HIGH   <= 1'b0;
-                DH        <= '0;
-                DL        <= '0;
                 if (phase == 4'(LAST_PHASE)) begin
                     B    <= {CMP, decisions[8:1]};
                     D    <= CMP ? partial_sum + 8'd1 : partial_sum;

@@ -5,12 +5,12 @@
 // No port is wider than 32 bits: the Icarus shim reads one 32-bit word of each port's value.
 module heastep_sequencer_cosim (
     input  logic [4:0]  inputs,
-    output logic [29:0] outputs,
+    output logic [21:0] outputs,
     output logic [7:0]  code
 );
 
     logic       sample, en_low, en_high, strobe_en, done;
-    logic [8:1] dh, dl;
+    logic [8:1] step;
     logic [9:1] b;
     logic [7:0] d;
 
@@ -24,16 +24,14 @@ module heastep_sequencer_cosim (
         .EN_LOW    (en_low),
         .EN_HIGH   (en_high),
         .STROBE_EN (strobe_en),
-        .DH        (dh),
-        .DL        (dl),
+        .STEP      (step),
         .B         (b),
         .D         (d),
         .DONE      (done)
     );
 
     assign outputs = {sample, en_low, en_high, strobe_en,
-                      dh[1], dh[2], dh[3], dh[4], dh[5], dh[6], dh[7], dh[8],
-                      dl[1], dl[2], dl[3], dl[4], dl[5], dl[6], dl[7], dl[8],
+                      step[1], step[2], step[3], step[4], step[5], step[6], step[7], step[8],
                       b[1], b[2], b[3], b[4], b[5], b[6], b[7], b[8], b[9], done};
     assign code = d;
 

@@ -19,7 +19,7 @@ import heastep_measure as measure  # noqa: E402
 ROOT = Path(__file__).resolve().parent.parent
 VVP = ROOT / "build" / "rtl" / "heastep_sequencer_cosim.vvp"
 DECK = ROOT / "bench" / "convert.sp"
-CELLS = ("heastep_core.spice", "heastep_sequencer_cosim.spice")
+CELLS = ("heastep_core.spice", "heastep_steering.spice", "heastep_sequencer_cosim.spice")
 DELAY_TABLE = ROOT / "flow" / "heastep_sequencer" / "clock_to_output.txt"
 
 LSB_SPEC = 0.8 / 256

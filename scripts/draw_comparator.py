@@ -105,7 +105,7 @@ ROWS = [
         ("xrsp", "pmos", 0.6, 0.13, 1, "VDDA", "enl", "outp", True)], "left": [
         ("xrep", "pmos", 0.5, 10, 1, "VDDA", "VSS", "bias", False)]},
     {"name": "latch", "tap": "VSS", "sd": ["VSS.a", "rstb|setb", "dinn|dinp", "ltail", "VSS.b"],
-     "gates": ["VSS.a", "outn|outp", "VSS.b", "setb", "rstb", "VSS.c", "STROBE", "enh", "valid", "rst|set",
+     "gates": ["VSS.a", "outn|outp", "VSS.b", "setb", "rstb", "VSS.c", "STROBE", "enh", "valid", "ZERO|ONE",
                "CMP", "VSS.d", "cmpb"], "core": [
         ("xcnn", "nmos", 1.5, 0.2, 1, "dinn", "setb", "rstb", False),
         ("xinn", "nmos", 2, 1, 1, "ltail", "outn", "dinn", False),
@@ -116,16 +116,16 @@ ROWS = [
 
 # standard cells, mirrored about the axis through the valid gate: instance, cell, mirrored, pins as (x, y, net, side)
 LOGIC_LEFT = [
-    ("xnors", "sg13g2_nor2_1", True, [(0.515, 1.685, "rst", "down"), (1.41, 1.685, "cmpb", "down", 1.8), (1.02, 0.9, "CMP", "down")]),
-    ("xinvr", "sg13g2_inv_1", True, [(0.465, 1.685, "rstb", "down"), (0.97, 2.9, "rst", "down")]),
+    ("xnors", "sg13g2_nor2_1", True, [(0.515, 1.685, "ZERO", "down"), (1.41, 1.685, "cmpb", "down", 1.8), (1.02, 0.9, "CMP", "down")]),
+    ("xinvr", "sg13g2_inv_1", True, [(0.465, 1.685, "rstb", "down"), (0.97, 2.9, "ZERO", "down")]),
     ("xgateh", "sg13g2_nor2b_1", False, [(0.445, 1.685, "EN_HIGH", "up"), (1.895, 1.685, "valid", "down"), (1.895, 2.9, "enh", "up")]),
     ("xgatelh", "sg13g2_nor2b_1", False, [(0.445, 1.685, "EN_LOW", "up"), (1.895, 1.685, "EN_HIGH", "up", 1.3), (1.895, 2.9, "loadh", "up")]),
     ("xgatel", "sg13g2_nor2b_1", False, [(0.445, 1.685, "EN_LOW", "up"), (1.895, 1.685, "valid", "down"), (1.895, 2.9, "enl", "up")]),
 ]
 LOGIC_CENTRE = ("xvalid", "sg13g2_nand2_1", False, [(0.475, 1.685, "rstb", "down"), (1.435, 1.685, "setb", "down"), (0.96, 2.9, "valid", "down")])
 LOGIC_RIGHT = [
-    ("xnorr", "sg13g2_nor2_1", False, [(0.515, 1.685, "set", "down"), (1.41, 1.685, "CMP", "down", 1.8), (1.02, 0.9, "cmpb", "down")]),
-    ("xinvs", "sg13g2_inv_1", False, [(0.465, 1.685, "setb", "down"), (0.97, 2.9, "set", "down")]),
+    ("xnorr", "sg13g2_nor2_1", False, [(0.515, 1.685, "ONE", "down"), (1.41, 1.685, "CMP", "down", 1.8), (1.02, 0.9, "cmpb", "down")]),
+    ("xinvs", "sg13g2_inv_1", False, [(0.465, 1.685, "setb", "down"), (0.97, 2.9, "ONE", "down")]),
 ]
 LOGIC_TRACKS = ["EN_LOW", "enl", "loadh", "EN_HIGH", "enh"]
 
@@ -357,7 +357,7 @@ for net, points in attach.items():
     if net in LABELS:
         label("Metal3", net, sx, (min(ys) + max(ys)) / 2)
 for net, (ty, xs) in tracks:
-    if net in ("valid", "CMP", "EN_LOW", "EN_HIGH") and xs:
+    if net in ("valid", "CMP", "ONE", "ZERO", "EN_LOW", "EN_HIGH") and xs:
         label("Metal2", net, (min(xs) + max(xs)) / 2, ty)
 
 os.makedirs(os.path.dirname(OUTPUT), exist_ok=True)

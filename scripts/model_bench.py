@@ -49,8 +49,10 @@ STAIRCASE_RETRY_LSB = 1.75
 
 DAC_LOAD_ESTIMATE = ("xint vtop 0 cparasitic c=200f\n", "xinc vcs 0 cparasitic c=200f\n")
 DAC_REAL_LOAD = """vsa vdda 0 {vdd}
-xcmp vtop vcs 0 0 0 cmp vdda 0 heastep_comparator
+xcmp vtop vcs 0 0 0 cmp one zero vdda 0 heastep_comparator
 xcmpload cmp_buf cmp vddd 0 sg13g2_buf_1
+xoneload one_buf one vddd 0 sg13g2_buf_1
+xzeroload zero_buf zero vddd 0 sg13g2_buf_1
 """
 
 

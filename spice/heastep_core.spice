@@ -1,9 +1,9 @@
 .subckt heastep_core VIN VCMP VREFP VREFN CLK SAMPLE EN_LOW EN_HIGH STROBE_EN
-+ DH1 DH2 DH3 DH4 DH5 DH6 DH7 DH8 DL1 DL2 DL3 DL4 DL5 DL6 DL7 DL8 CMP VDDA VDDS VDDD VSS
++ STEP1 STEP2 STEP3 STEP4 STEP5 STEP6 STEP7 STEP8 CMP VDDA VDDS VDDD VSS
 
 * The comparator is the first instance, as in the offset bench, so a mismatch seed
 * draws the same comparator in both.
-xcmp VTOP VCS strobe en_low_cmp en_high_cmp CMP VDDA VSS heastep_comparator
+xcmp VTOP VCS strobe en_low_cmp en_high_cmp CMP one zero VDDA VSS heastep_comparator
 
 * control buffers
 xbclk clk_buf CLK VDDD VSS sg13g2_buf_4
@@ -22,7 +22,12 @@ xbstrobe_out strobe strobe_n VDDD VSS sg13g2_buf_4
 xsin VIN VTOP track VDDS VSS heastep_sampler
 xscs VCMP VCS track VDDS VSS heastep_sampler
 
-xdac VTOP VCS DH1 DH2 DH3 DH4 DH5 DH6 DH7 DH8 DL1 DL2 DL3 DL4 DL5 DL6 DL7 DL8 VREFP VREFN VDDD VSS heastep_cdac
+* The array moves straight from the latch's decision, in the same half cycle, so the
+* preamplifier sees only the new residue when its tail turns on at the next rising edge.
+xclkwin clk_win CLK VDDD VSS sg13g2_buf_2
+xsteer one zero clk_win strobe_en_buf STEP1 STEP2 STEP3 STEP4 STEP5 STEP6 STEP7 STEP8
++ dh1 dh2 dh3 dh4 dh5 dh6 dh7 dh8 dl1 dl2 dl3 dl4 dl5 dl6 dl7 dl8 VDDD VSS heastep_steering
+xdac VTOP VCS dh1 dh2 dh3 dh4 dh5 dh6 dh7 dh8 dl1 dl2 dl3 dl4 dl5 dl6 dl7 dl8 VREFP VREFN VDDD VSS heastep_cdac
 
 * preamplifier tails held off until TRACK has fallen, so the tail's kick never lands
 * while the samplers open, whatever the sequencer's clock-to-output delay
@@ -51,6 +56,7 @@ xcmpmos4 VSS VCMP VSS VSS sg13_lv_nmos w=100u l=10u ng=10 as=18.7p ad=18.7p ps=1
 
 * estimated wire loads
 xwclk clk_buf VSS cparasitic c=30f
+xwclkwin clk_win VSS cparasitic c=30f
 xwtrack track VSS cparasitic c=20f
 xwstrobe strobe VSS cparasitic c=20f
 xwenl en_low_buf VSS cparasitic c=5f

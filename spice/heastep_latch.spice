@@ -1,4 +1,4 @@
-.subckt heastep_latch INP INN CLK CMP VALID VDDA VSS
+.subckt heastep_latch INP INN CLK CMP VALID ONE ZERO VDDA VSS
 
 * strongarm core
 * The latch's offset reaches the input divided by the preamplifier's gain of about 7, and it
@@ -21,11 +21,12 @@ xron rstb CLK VDDA VDDA sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u p
 xrdp dinp CLK VDDA VDDA sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xrdn dinn CLK VDDA VDDA sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
-* set-reset latch and valid
-* inverters give both outputs the same load whatever the held state, so the held decision cannot bias the next one
-xinvs set setb VDDA VSS sg13g2_inv_1
-xinvr rst rstb VDDA VSS sg13g2_inv_1
-xnors CMP rst cmpb VDDA VSS sg13g2_nor2_1
-xnorr cmpb set CMP VDDA VSS sg13g2_nor2_1
+* set-reset latch, decision pulses and valid
+* inverters give both outputs the same load whatever the held state, so the held decision cannot bias the next one.
+* ONE and ZERO carry the inverters' outputs to the array's steering, one equal load each
+xinvs ONE setb VDDA VSS sg13g2_inv_1
+xinvr ZERO rstb VDDA VSS sg13g2_inv_1
+xnors CMP ZERO cmpb VDDA VSS sg13g2_nor2_1
+xnorr cmpb ONE CMP VDDA VSS sg13g2_nor2_1
 xvalid VALID setb rstb VDDA VSS sg13g2_nand2_1
 .ends heastep_latch

@@ -14,14 +14,14 @@ module tb_heastep_model;
     logic       force_high;
     logic       cmp;
     logic       sample, en_low, en_high, strobe_en, done;
-    logic [8:1] dh, dl;
+    logic [8:1] step;
     logic [9:1] b;
     logic [7:0] d;
 
     heastep_sequencer dut (
         .CLK(clk), .RST_N(rst_n), .EN(en), .FORCE_HIGH(force_high), .CMP(cmp),
         .SAMPLE(sample), .EN_LOW(en_low), .EN_HIGH(en_high), .STROBE_EN(strobe_en),
-        .DH(dh), .DL(dl), .B(b), .D(d), .DONE(done)
+        .STEP(step), .B(b), .D(d), .DONE(done)
     );
 
     always #5 clk = ~clk;
@@ -119,7 +119,7 @@ module tb_heastep_model;
 
     logic       expected_sample = 1'b0, expected_strobe = 1'b0, expected_low = 1'b0, expected_high = 1'b0;
     logic       expected_done = 1'b0;
-    logic [8:1] expected_dh = '0, expected_dl = '0;
+    logic [8:1] expected_step = '0;
     logic [9:1] expected_b = '0;
     logic [7:0] expected_d = '0;
     bit         compare_code = 1'b0;
@@ -142,8 +142,7 @@ module tb_heastep_model;
         phase = PARK;
         warm = 1'b0;
         {expected_sample, expected_strobe, expected_low, expected_high, expected_done} = '0;
-        expected_dh = '0;
-        expected_dl = '0;
+        expected_step = '0;
         compare_code = by_reset;
         if (by_reset) begin
             expected_b = '0;
@@ -170,10 +169,6 @@ module tb_heastep_model;
     task automatic advance();
         expected_done = 1'b0;
         compare_code = 1'b0;
-        if (phase >= 1 && phase <= 8) begin
-            expected_dh[phase] = bits_now[phase];
-            expected_dl[phase] = !bits_now[phase];
-        end
         if (phase == PARK || phase == 9) begin
             if (phase == 9) begin
                 expected_done = warm;
@@ -189,13 +184,14 @@ module tb_heastep_model;
             end
             phase = 0;
             {expected_sample, expected_strobe, expected_low, expected_high} = 4'b1000;
-            expected_dh = '0;
-            expected_dl = '0;
+            expected_step = '0;
             next_record();
         end else begin
             phase++;
             {expected_sample, expected_strobe, expected_low} = 3'b011;
             expected_high = force_high === 1'b1 || phase >= 6;
+            expected_step = '0;
+            if (phase <= 8) expected_step[phase] = 1'b1;
             if (force_high === 1'b1) forced_steps++;
         end
     endtask
@@ -254,14 +250,14 @@ module tb_heastep_model;
     always @(posedge clk) begin
         #1;
         cycles++;
-        check(!unknown({sample, en_low, en_high, strobe_en, dh, dl, b, d, done}),
-              $sformatf("unknown output after the rising edge: SAMPLE %b EN_LOW %b EN_HIGH %b STROBE_EN %b DH %b DL %b B %b D %b DONE %b",
-                        sample, en_low, en_high, strobe_en, dh, dl, b, d, done));
+        check(!unknown({sample, en_low, en_high, strobe_en, step, b, d, done}),
+              $sformatf("unknown output after the rising edge: SAMPLE %b EN_LOW %b EN_HIGH %b STROBE_EN %b STEP %b B %b D %b DONE %b",
+                        sample, en_low, en_high, strobe_en, step, b, d, done));
         check({sample, strobe_en, en_low, en_high} === {expected_sample, expected_strobe, expected_low, expected_high},
               $sformatf("record %0d phase %0d: SAMPLE STROBE_EN EN_LOW EN_HIGH %b%b%b%b, expected %b%b%b%b", record, phase,
                         sample, strobe_en, en_low, en_high, expected_sample, expected_strobe, expected_low, expected_high));
-        check(dh === expected_dh && dl === expected_dl,
-              $sformatf("record %0d phase %0d: DH %b DL %b, expected %b %b", record, phase, dh, dl, expected_dh, expected_dl));
+        check(step === expected_step,
+              $sformatf("record %0d phase %0d: STEP %b, expected %b", record, phase, step, expected_step));
         check(done === expected_done,
               $sformatf("record %0d phase %0d: DONE %b, expected %b", record, phase, done, expected_done));
         if (compare_code) begin
@@ -279,16 +275,16 @@ module tb_heastep_model;
 
     always @(negedge clk) begin
         #2;
-        check(!unknown({sample, en_low, en_high, strobe_en, dh, dl, b, d, done}),
-              $sformatf("unknown output after the falling edge: SAMPLE %b EN_LOW %b EN_HIGH %b STROBE_EN %b DH %b DL %b B %b D %b DONE %b",
-                        sample, en_low, en_high, strobe_en, dh, dl, b, d, done));
+        check(!unknown({sample, en_low, en_high, strobe_en, step, b, d, done}),
+              $sformatf("unknown output after the falling edge: SAMPLE %b EN_LOW %b EN_HIGH %b STROBE_EN %b STEP %b B %b D %b DONE %b",
+                        sample, en_low, en_high, strobe_en, step, b, d, done));
     end
 
     always @(negedge rst_n) begin
         #0.5;
-        check({sample, en_low, en_high, strobe_en, dh, dl, b, d, done} === '0,
-              $sformatf("outputs after RST_N fell: SAMPLE %b EN_LOW %b EN_HIGH %b STROBE_EN %b DH %b DL %b B %b D %b DONE %b",
-                        sample, en_low, en_high, strobe_en, dh, dl, b, d, done));
+        check({sample, en_low, en_high, strobe_en, step, b, d, done} === '0,
+              $sformatf("outputs after RST_N fell: SAMPLE %b EN_LOW %b EN_HIGH %b STROBE_EN %b STEP %b B %b D %b DONE %b",
+                        sample, en_low, en_high, strobe_en, step, b, d, done));
     end
 
     initial begin

@@ -9,8 +9,12 @@ module tb_heastep_sequencer;
     logic       force_high = 1'b0;
     logic       cmp = 1'b0;
     logic       sample, en_low, en_high, strobe_en, done;
-    logic [8:1] dh, dl;
+    logic [8:1] step;
     logic [9:1] b;
+    logic [7:0] d;
+
+    // the core's halves, moved by the decision of the step that the sequencer announces
+    logic [8:1] dh = '0, dl = '0;
 
     int passed = 0;
     int failed = 0;
@@ -19,7 +23,7 @@ module tb_heastep_sequencer;
     heastep_sequencer dut (
         .CLK(clk), .RST_N(rst_n), .EN(en), .FORCE_HIGH(force_high), .CMP(cmp),
         .SAMPLE(sample), .EN_LOW(en_low), .EN_HIGH(en_high), .STROBE_EN(strobe_en),
-        .DH(dh), .DL(dl), .B(b), .DONE(done)
+        .STEP(step), .B(b), .D(d), .DONE(done)
     );
 
     always #5 clk = ~clk;
@@ -63,8 +67,25 @@ module tb_heastep_sequencer;
         return sum;
     endfunction
 
-    // model comparator: decides at the falling edge while the strobe is enabled
-    always @(negedge clk) if (strobe_en) cmp <= (x - level() > 0.0);
+    // model comparator and core: the decision at the falling edge moves the announced step's
+    // half at once, and the halves return to tracking once the strobe enable falls
+    bit decision;
+    always @(negedge clk) begin
+        if (strobe_en) begin
+            decision = x - level() > 0.0;
+            cmp <= decision;
+            for (int k = 1; k <= 8; k++)
+                if (step[k]) begin
+                    dh[k] <= decision;
+                    dl[k] <= !decision;
+                end
+        end
+    end
+
+    always @(negedge strobe_en) begin
+        dh <= '0;
+        dl <= '0;
+    end
 
     function automatic int code_of(logic [9:1] bits);
         int sum = 0;
@@ -77,9 +98,9 @@ module tb_heastep_sequencer;
         #1;
         if (rst_n !== 1'bx && $time > 2) begin
             // reduction XOR, because $isunknown of a concatenation can read 1 for known values in Icarus 13
-            if ((^{sample, en_low, en_high, strobe_en, dh, dl, b, done}) === 1'bx) begin
+            if ((^{sample, en_low, en_high, strobe_en, step, b, d, done}) === 1'bx) begin
                 failed++;
-                $display("FAIL at %0t: unknown output %b %b %b %b %b %b %b %b", $time, sample, en_low, en_high, strobe_en, dh, dl, b, done);
+                $display("FAIL at %0t: unknown output %b %b %b %b %b %b %b %b", $time, sample, en_low, en_high, strobe_en, step, b, d, done);
                 $fatal(1, "unknown output after reset");
             end
         end
@@ -91,17 +112,18 @@ module tb_heastep_sequencer;
         #1;
         if (rst_n && en) begin
             if (sample) begin
-                check(!strobe_en && !en_low && !en_high && dh == 0 && dl == 0, "phase 0 outputs");
+                check(!strobe_en && !en_low && !en_high && step == 0, "phase 0 outputs");
                 phase_count = 0;
             end else if (phase_count >= 0 && phase_count < 9) begin
                 phase_count++;
                 check(strobe_en && en_low, "compare phase enables");
                 check(en_high == (force_high || phase_count >= 6), $sformatf("gain of step %0d", phase_count));
-                check((dh & dl) == 0, "a capacitor moved both halves");
+                check(step == (phase_count <= 8 ? 8'(1 << (phase_count - 1)) : 8'd0),
+                      $sformatf("step %0d announced as %b", phase_count, step));
             end
         end
         if (!rst_n || !en) begin
-            check(!sample && !strobe_en && !en_low && !en_high && dh == 0 && dl == 0 && !done, "parked outputs");
+            check(!sample && !strobe_en && !en_low && !en_high && step == 0 && !done, "parked outputs");
             phase_count = -1;
         end
     end
@@ -120,7 +142,7 @@ module tb_heastep_sequencer;
         check(!done, "warm-up conversion reported DONE");
         repeat (9) @(posedge clk);
         #1 check(done, "first conversion after the warm-up reports DONE");
-        check(code_of(b) == 128, $sformatf("x=0.3 code %0d", code_of(b)));
+        check(code_of(b) == 128 && d == 128, $sformatf("x=0.3 code %0d, D %0d", code_of(b), d));
 
         for (real value = -127.65; value < 128.0; value += 3.7) begin
             x = value;
@@ -149,7 +171,7 @@ module tb_heastep_sequencer;
         // reset in the middle of a conversion parks as well
         repeat (4) @(posedge clk);
         #2 rst_n = 1'b0;
-        #1 check(!sample && !strobe_en && dh == 0 && dl == 0 && !done, "reset parks");
+        #1 check(!sample && !strobe_en && step == 0 && !done && d == 0, "reset parks");
         #20 rst_n = 1'b1;
         x = -3.4;
         end_of_track();
