@@ -10,9 +10,14 @@ KLAYOUT_TECH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 RTL := rtl/heastep_sequencer.sv rtl/heastep_sequencer_cosim.sv
 COMPARATOR_GDS := build/gds/heastep_comparator.gds
 
-.PHONY: all rtl cdac gds plots layout-png test test-python test-rtl logic convert-tt check-rules flow flow-table signoff crossings mismatch delay-check clean
+.PHONY: all python-packages rtl cdac gds plots layout-png test test-python test-rtl logic convert-tt check-rules flow flow-table signoff crossings mismatch delay-check clean
 
 all: rtl
+
+# the Python packages that the scripts import, pinned; installed where one is missing or another version
+python-packages:
+	@$(PYTHON) scripts/requirements_met.py requirements.txt || \
+	  $(PYTHON) -m pip install -q --disable-pip-version-check -r requirements.txt
 
 rtl: build/rtl/heastep_sequencer_cosim.vvp
 
@@ -38,7 +43,7 @@ layout-png: gds
 
 test: test-python test-rtl
 
-test-python:
+test-python: python-packages
 	$(PYTHON) -m pytest -q tests
 
 test-rtl: build/rtl/tb_heastep_sequencer.vvp build/rtl/tb_heastep_model.vvp
@@ -53,7 +58,7 @@ build/rtl/tb_%.vvp: rtl/heastep_sequencer.sv tests/rtl/tb_%.sv
 logic:
 	$(PYTHON) scripts/logic_bench.py
 
-convert-tt: rtl gds
+convert-tt: python-packages rtl gds
 	$(SIGNOFF) sim $(CONFIG) convert --corner tt
 
 check-rules: gds
@@ -66,7 +71,7 @@ flow:
 flow-table:
 	$(PYTHON) scripts/flow_bench.py --write-table
 
-signoff: rtl gds
+signoff: python-packages rtl gds
 	$(SIGNOFF) run $(CONFIG)
 
 # sweeps outside CI; their figures are recorded in doc/crossings.md and doc/failures.md

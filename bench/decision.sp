@@ -90,7 +90,7 @@ xloadn cmpn_buf cmpn vddd 0 sg13g2_buf_1
 xwiren cmpn 0 cparasitic c=10f
 
 .tran 20p {3.5*tper+1n}
-.save v(per) v(vddd) v(clk) v(strobep) v(stroben) v(cmpp) v(cmpn) v(inpp) v(innp) v(inpn) v(innn)
+.save v(blp) v(bhn) v(vrefp) v(per) v(vddd) v(clk) v(strobep) v(stroben) v(cmpp) v(cmpn) v(inpp) v(innp) v(inpn) v(innn)
 + v(xdutp.valid) v(xdutn.valid) v(xdutp.outp) v(xdutp.outn) v(xdutn.outp) v(xdutn.outn) i(vsap) i(vsan)
 
 * the second comparison is the one measured: it must flip CMP, so a wrong decision leaves a measure undefined
@@ -113,6 +113,17 @@ let vn = tvaln - tstrn
 let t_valid_ns = 1e9*(vp gt vn ? vp : vn)
 echo "t_decision_ns = $&t_decision_ns"
 echo "t_valid_ns = $&t_valid_ns"
+
+* the array's move after the first decision, from that strobe to the bottom plate's half swing
+meas tran tstr1p when v(strobep)=$&half rise=1
+meas tran tstr1n when v(stroben)=$&half rise=1
+let plate = v(vrefp)[0]/2
+meas tran tmovep when v(blp)=$&plate rise=1 from=$&tstr1p
+meas tran tmoven when v(bhn)=$&plate fall=1 from=$&tstr1n
+let mp = tmovep - tstr1p
+let mn = tmoven - tstr1n
+let t_move_ns = 1e9*(mp gt mn ? mp : mn)
+echo "t_move_ns = $&t_move_ns"
 
 * overdrive seen by each comparator just before its strobe
 let tsp = tstrp - 10e-12

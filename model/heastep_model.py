@@ -77,7 +77,8 @@ PARAMETERS = {
     "preamp_tau_low_s": "preamplifier time constant in low gain",
     "preamp_tau_high_s": "preamplifier time constant in high gain",
     "dac_tau_s": "DAC settling time constant",
-    "strobe_s": "time from the CLK edge to the strobe",
+    "strobe_s": "time from the CLK edge, where the preamplifier starts from reset, to the strobe",
+    "move_lead_s": "time from the array's move, on the previous decision, to that CLK edge",
     "pedestal_v": "pedestal residual polynomial in u = VIN - VCMP, constant term first",
     "tracking_s": "tracking delay polynomial in u, constant term first",
     "ktc_v": "rms kT/C noise of VTOP - VCS",
@@ -110,6 +111,8 @@ def check_parameters(params):
     for name in ("fclk_hz", "unit_v", "strobe_s", "preamp_tau_low_s", "preamp_tau_high_s", "dac_tau_s"):
         if params[name] <= 0:
             raise ModelError(f"parameter {name} = {params[name]} must be positive")
+    if params["move_lead_s"] < 0:
+        raise ModelError(f"parameter move_lead_s = {params['move_lead_s']} must not be negative")
     for name in ("unit_sigma", "noise_low_v", "noise_high_v", "ktc_v"):
         if params[name] < 0:
             raise ModelError(f"parameter {name} = {params[name]} must not be negative")
@@ -118,16 +121,18 @@ def check_parameters(params):
 
 # conversion
 
-def settling_share(strobe, dac_tau, preamp_tau):
+def settling_share(strobe, dac_tau, preamp_tau, lead=0.0):
     """Share of the last DAC move still missing from the preamplifier's output at the strobe, input-referred.
 
-    The preamplifier starts from reset at the CLK edge, as the DAC starts its move, so its output is the
-    single-pole response to u_f - delta exp(-t / dac_tau): G (1 - exp(-t / preamp_tau)) (u_f - s delta).
+    The array moves on the previous decision, lead before the CLK edge at which the preamplifier starts
+    from reset, so the preamplifier sees u_f - delta exp(-lead / dac_tau) exp(-t / dac_tau), and its output
+    is the single-pole response G (1 - exp(-t / preamp_tau)) (u_f - s delta).
     """
     if abs(dac_tau - preamp_tau) < 1e-6 * preamp_tau:
         dac_tau = preamp_tau * (1 + 1e-6)
     rise = 1 - math.exp(-strobe / preamp_tau)
-    return (math.exp(-strobe / dac_tau) - math.exp(-strobe / preamp_tau)) / ((1 - preamp_tau / dac_tau) * rise)
+    share = (math.exp(-strobe / dac_tau) - math.exp(-strobe / preamp_tau)) / ((1 - preamp_tau / dac_tau) * rise)
+    return math.exp(-lead / dac_tau) * share
 
 
 def polynomial(coefficients, u):
@@ -157,7 +162,7 @@ def convert(vin, slope, params, moves=None, rng=None, noise=True):
     x = x + params["ktc_v"] * draw()
 
     # the search
-    share = {mode: settling_share(params["strobe_s"], params["dac_tau_s"], params[f"preamp_tau_{mode}_s"])
+    share = {mode: settling_share(params["strobe_s"], params["dac_tau_s"], params[f"preamp_tau_{mode}_s"], params["move_lead_s"])
              for mode in ("low", "high")}
     level = np.zeros_like(x)
     move = np.zeros_like(x)

@@ -7,7 +7,8 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 RUNS = ROOT / "build" / "signoff"
-CORNERS = ("ss_hot_low", "ff_hot_low", "ff_cold_high", "tt_passives_wcs", "tt_passives_bcs")
+CORNERS = ("ss_hot_low", "ff_hot_low", "ff_cold_high", "tt_passives_wcs", "tt_passives_bcs", "ss_cold_passives_bcs",
+           "ff_hot_passives_wcs")
 FIGURES = {
     "decision": ("t_decision_ns", "t_valid_ns", "t_settle_ns", "gain_high", "e_step_high_pj"),
     "offset": ("offset_low_lsb", "offset_high_lsb", "offset_step_lsb"),

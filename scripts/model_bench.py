@@ -79,7 +79,7 @@ def run_deck(deck, folder, env, *, edit=None):
     folder.mkdir(parents=True, exist_ok=True)
     text = (ROOT / deck).read_text()
     title, body = text.split("\n", 1)
-    body = re.sub(r"^\.include\s+spice/", f".include {ROOT}/spice/", body, flags=re.M)
+    body = re.sub(r"^\.include\s+spice/", f".include {ROOT}/spice/", body, flags=re.M).replace("$ROOT", str(ROOT))
     if edit:
         body = edit(body)
     includes = "".join(f'.include "{path}"\n' for path in (env["header"], env["netlist"]))
@@ -202,6 +202,7 @@ def parameters(env, folder):
 
     runs = {
         "preamp": ("bench/preamp.sp", None),
+        "decision": ("bench/decision.sp", None),
         "offset": ("bench/offset.sp", None),
         "dac": ("bench/dac.sp", real_load),
         "capacitance": ("bench/model_capacitance.sp", None),
@@ -218,6 +219,11 @@ def parameters(env, folder):
 
     offset = figures["offset"]
     offset_low, offset_high = need(offset, ["offset_low_lsb", "offset_high_lsb"], "offset")
+
+    t_move, = need(figures["decision"], ["t_move_ns"], "decision")
+    move_lead = period / 2 - t_move * 1e-9
+    if move_lead <= 0:
+        raise BenchError(f"the array moves {t_move:.3f} ns after the strobe, past the next CLK edge")
 
     dac = figures["dac"]
     unit_mv, = need(dac, ["unit_mv"], "dac")
@@ -250,7 +256,8 @@ def parameters(env, folder):
         "preamp_tau_low_s": 1 / (2 * math.pi * bandwidth_low * 1e6),
         "preamp_tau_high_s": 1 / (2 * math.pi * bandwidth_high * 1e6),
         "dac_tau_s": dac_tau,
-        "strobe_s": period / 2 - env["delay"],
+        "strobe_s": period / 2,
+        "move_lead_s": move_lead,
         "pedestal_v": pedestal,
         "tracking_s": tracking,
         "ktc_v": math.sqrt(model.BOLTZMANN * kelvin * (1 / c_top + 1 / c_cs)),
@@ -375,6 +382,7 @@ def main():
         "ktc_lsb": params["ktc_v"] / BENCH_LSB,
         "unit_sigma_pct": params["unit_sigma"] * 100,
         "dac_tau_ns": params["dac_tau_s"] * 1e9,
+        "move_lead_ns": params["move_lead_s"] * 1e9,
         "preamp_tau_low_ns": params["preamp_tau_low_s"] * 1e9,
         "preamp_tau_high_ns": params["preamp_tau_high_s"] * 1e9,
         "pedestal_mid_lsb": params["pedestal_v"][0] / BENCH_LSB,

@@ -28,6 +28,7 @@ def ideal_parameters(**changes):
         "preamp_tau_high_s": 0.5e-9,
         "dac_tau_s": 1e-12,
         "strobe_s": 4.7e-9,
+        "move_lead_s": 0.0,
         "pedestal_v": [0.0],
         "tracking_s": [0.0],
         "ktc_v": 0.0,
@@ -205,6 +206,27 @@ def test_settling_share_limits():
     tau = 1e-9
     expected = 4.7 * math.exp(-4.7) / (1 - math.exp(-4.7))
     assert model.settling_share(t, tau, tau) == pytest.approx(expected, rel=1e-4)
+
+
+def test_settling_share_after_an_early_move():
+    t, tau = 4.7e-9, 1e-9
+    assert model.settling_share(t, tau, 0.5e-9, lead=2e-9) == pytest.approx(
+        math.exp(-2.0) * model.settling_share(t, tau, 0.5e-9), rel=1e-9)
+    assert model.settling_share(t, tau, 0.5e-9, lead=3e-9) < model.settling_share(t, tau, 0.5e-9, lead=1e-9)
+
+
+def test_negative_move_lead_fails():
+    with pytest.raises(model.ModelError, match="move_lead_s"):
+        ideal_parameters(move_lead_s=-1e-9)
+
+
+def test_early_move_recovers_slow_dac_settling():
+    amplitude = 120 * LSB
+    late = model.sine_test(ideal_parameters(dac_tau_s=3e-9, preamp_tau_high_s=0.05e-9, preamp_tau_low_s=0.05e-9),
+                           16384, 4.84375e6, amplitude, seed=2, mismatch=False)[0]
+    early = model.sine_test(ideal_parameters(dac_tau_s=3e-9, preamp_tau_high_s=0.05e-9, preamp_tau_low_s=0.05e-9,
+                                             move_lead_s=12e-9), 16384, 4.84375e6, amplitude, seed=2, mismatch=False)[0]
+    assert early > late + 1.0
 
 
 def test_slow_dac_settling_costs_sndr():
