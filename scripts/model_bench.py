@@ -103,6 +103,18 @@ def need(figures, names, deck):
     return [figures[name] for name in names]
 
 
+def preamp_noise(figures):
+    """Input-referred rms noise of the low and high gain modes in volts, the preamplifier's and the latch's parts together."""
+    totals = []
+    for mode in ("low", "high"):
+        preamp, latch, total = need(figures, [f"noise_preamp_{mode}_lsb", f"noise_latch_{mode}_lsb", f"noise_{mode}_lsb"], "preamp")
+        if not (preamp > 0 and latch > 0) or not math.isclose(total, math.hypot(preamp, latch), rel_tol=1e-3):
+            raise BenchError(f"preamp printed noise_{mode}_lsb = {total:g}, not the root-sum-square of "
+                             f"its parts {preamp:g} and {latch:g}")
+        totals.append(total * BENCH_LSB)
+    return totals
+
+
 def unit_sigma(netlist, statistics=KIT_CAPACITOR_STATISTICS):
     """Relative sigma of the DAC's unit capacitor from the kit's cap_cmim mismatch statistics."""
     try:
@@ -213,8 +225,9 @@ def parameters(env, folder):
     figures = {name: future.result() for name, future in started.items()}
 
     preamp = figures["preamp"]
-    gain_low, gain_high, bandwidth_low, bandwidth_high, noise_low, noise_high = need(preamp, [
-        "gain_dc_low", "gain_dc_high", "bandwidth_low_mhz", "bandwidth_high_mhz", "noise_low_lsb", "noise_high_lsb"], "preamp")
+    gain_low, gain_high, bandwidth_low, bandwidth_high = need(preamp, [
+        "gain_dc_low", "gain_dc_high", "bandwidth_low_mhz", "bandwidth_high_mhz"], "preamp")
+    noise_low, noise_high = preamp_noise(preamp)
 
     offset = figures["offset"]
     offset_low, offset_high = need(offset, ["offset_low_lsb", "offset_high_lsb"], "offset")
@@ -245,8 +258,8 @@ def parameters(env, folder):
         "unit_sigma": unit_sigma(env["netlist"]),
         "offset_low_v": offset_low * BENCH_LSB,
         "offset_high_v": offset_high * BENCH_LSB,
-        "noise_low_v": noise_low * BENCH_LSB,
-        "noise_high_v": noise_high * BENCH_LSB,
+        "noise_low_v": noise_low,
+        "noise_high_v": noise_high,
         "preamp_tau_low_s": 1 / (2 * math.pi * bandwidth_low * 1e6),
         "preamp_tau_high_s": 1 / (2 * math.pi * bandwidth_high * 1e6),
         "dac_tau_s": dac_tau,

@@ -77,6 +77,41 @@ def test_unit_sigma_without_files_fails(tmp_path):
         bench.unit_sigma(tmp_path / "cells.spice", tmp_path / "stat.lib")
 
 
+PREAMP_NOISE = {
+    "noise_preamp_low_lsb": 0.03, "noise_latch_low_lsb": 0.04, "noise_low_lsb": 0.05,
+    "noise_preamp_high_lsb": 0.05, "noise_latch_high_lsb": 0.12, "noise_high_lsb": 0.13,
+}
+
+
+def test_preamp_noise_takes_the_totals_of_each_mode():
+    low, high = bench.preamp_noise(PREAMP_NOISE)
+    assert low == pytest.approx(0.05 * LSB, rel=1e-9)
+    assert high == pytest.approx(0.13 * LSB, rel=1e-9)
+
+
+@pytest.mark.parametrize("name", sorted(PREAMP_NOISE))
+def test_preamp_noise_with_a_missing_figure_fails(name):
+    figures = dict(PREAMP_NOISE)
+    del figures[name]
+    with pytest.raises(bench.BenchError, match=name):
+        bench.preamp_noise(figures)
+
+
+@pytest.mark.parametrize("change", [
+    {"noise_low_lsb": 0.07},
+    {"noise_high_lsb": 0.05},
+    {"noise_low_lsb": 0.025},
+    {"noise_latch_high_lsb": 0.0, "noise_high_lsb": 0.05},
+    {"noise_preamp_low_lsb": -0.03},
+    {"noise_high_lsb": float("nan")},
+])
+def test_preamp_noise_that_is_not_the_sum_of_its_parts_fails(change):
+    figures = dict(PREAMP_NOISE)
+    figures.update(change)
+    with pytest.raises(bench.BenchError):
+        bench.preamp_noise(figures)
+
+
 def dac_record(path, tau, move=0.2, first=2e-9):
     time = np.arange(0, 14e-9, 50e-12)
     vd = np.where(time < first, 0.0, move * (1 - np.exp(-(time - first) / tau)))
