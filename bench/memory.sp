@@ -71,7 +71,7 @@ xwire cmp 0 cparasitic c=10f
 .save v(vdda) v(vtop) v(vcs) v(cmp) v(xdut.valid)
 
 * For each clock and each sign of the first residue, the second residue is bisected over
-* +-4 LSB, nine comparisons. Its threshold is the mean of the input differences, sampled
+* +-4 LSB, eight comparisons. Its threshold is the mean of the input differences, sampled
 * just before the second strobe, of the last trials that gave 1 and 0. A first decision
 * against the sign of its residue, a comparison that did not resolve, or a search that
 * never saw both decisions prints nothing.
@@ -101,7 +101,7 @@ foreach run 1 2
     set seen1 = 0
     set dlow = 0
     set dhigh = 0
-    repeat 9
+    repeat 8
       let mid = ($low + $high)/2
       set mid = "$&mid"
       alterparam small = $mid

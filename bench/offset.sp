@@ -43,10 +43,11 @@ rpre pre_src pre 50
 xprep inp pre vcm 0 sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xpren inn pre vcm 0 sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
-* floating inputs, INP moved through its coupling capacitor at the edge as the dac does
+* floating inputs, INP moved through its coupling capacitor before the edge, as the array moves
+* on the previous decision
 xctop inp 0 cap_cmim w=30u l=30u
 xcbot inn 0 cap_cmim w=30u l=30u
-vstep step_src 0 pwl(0 0 1.3n 0 1.4n {step})
+vstep step_src 0 pwl(0 0 0.8n 0 0.9n {step})
 rstep step_src stepped 50
 rfix fixed 0 50
 xcct inp stepped cap_cmim w=5.7u l=5.7u

@@ -69,7 +69,7 @@ ROWS = [
     {"name": "tail_high_b", "tap": "VSS", "sd": ["tailh"], "gates": ["bias"], "core": [
         ("xth_b", "nmos", 12, 1, 24, "VSS", "bias", "tailh", False)]},
     {"name": "tail_low", "tap": "VSS", "sd": ["taill", "bias"], "gates": ["bias"], "core": [
-        ("xtl", "nmos", 6.5, 1, 13, "VSS", "bias", "taill", False),
+        ("xtl", "nmos", 6, 1, 12, "VSS", "bias", "taill", False),
         ("xdiode", "nmos", 0.5, 1, 1, "VSS", "bias", "bias", False)]},
     {"name": "pair_lower", "tap": "VSS", "sd": ["taill", "outn", "tail", "outp", "tailh"],
      "gates": ["enl", "enh", "VSS.a", "INP", "INN", "VSS.b"], "core": [
