@@ -1,12 +1,13 @@
 #!/usr/bin/env python3
 """Model bench: block runs at this corner give the behavioural model its parameters, the model
-converts a full-scale sine, and a transistor staircase checks its 127/128 transition.
+converts a full-scale sine, and a transistor search checks its 127/128 transition.
 
 The five block runs are independent single-threaded ngspice processes and run side by side, as do
-the two halves of the staircase, each a converter transient of its own, so that the bench takes
+the parts of each search round, each a converter transient of its own, so that the bench takes
 the wall time of its longest runs rather than of all of them.
 """
 
+import itertools
 import json
 import math
 import os
@@ -40,12 +41,15 @@ SAMPLER_LEVELS = ((1, 0.25), (2, 0.65), (3, 1.05))
 SAMPLER_SINE_FIRST = 5
 SAMPLER_READ_DELAY = 5e-9
 
-# transistor staircase around the model's transition, in the specification's LSB, so that a transition
-# beyond it lies more than 0.5 LSB from the model's whatever the converter's own step
-STAIRCASE_STEP_LSB = 0.25
-STAIRCASE_POINTS = 6
-STAIRCASE_PARTS = 2
-STAIRCASE_RETRY_LSB = 1.75
+# transistor search around the model's transition, in the specification's LSB. Rounds of 4 and then 3
+# inputs leave a bracket of 2 * 1.0 / (5 * 4) = 0.1 LSB. A transient holds at most three inputs after
+# its warm-up, at most three transients run at once, and a code more than 8 from 127/128 is no reading
+# near mid-scale.
+SEARCH_SPAN_LSB = 1.0
+SEARCH_ROUNDS = (4, 3)
+SEARCH_PART_INPUTS = 3
+SEARCH_PROCESSES = 3
+SEARCH_CODE_WINDOW = 8
 
 DAC_LOAD_ESTIMATE = ("xint vtop 0 cparasitic c=200f\n", "xinc vcs 0 cparasitic c=200f\n")
 DAC_REAL_LOAD = """vsa vdda 0 {vdd}
@@ -262,6 +266,14 @@ def parameters(env, folder):
 
 # transistor search
 
+class Unbracketed(BenchError):
+    """Both ends of the span read the same side of 127/128."""
+
+    def __init__(self, message, bound, conversions):
+        super().__init__(message)
+        self.bound, self.conversions = bound, conversions
+
+
 def staircase_part(env, folder, inputs):
     """Codes of one converter transient: a warm-up conversion at VCMP, then these inputs in order."""
     vcmp, period = float(env["vcmp"]), 1 / float(env["fclk"])
@@ -276,54 +288,98 @@ def staircase_part(env, folder, inputs):
     return [vin for vin, _, _ in found], [code for _, _, code in found]
 
 
-def staircase(env, folder, centre, lsb):
-    """Codes over inputs STAIRCASE_STEP_LSB apart around centre, ascending.
+def split(inputs):
+    """Consecutive parts of at most SEARCH_PART_INPUTS inputs, as even as they can be."""
+    count = -(-len(inputs) // SEARCH_PART_INPUTS)
+    bounds = [round(number * len(inputs) / count) for number in range(count + 1)]
+    return [list(inputs[first:last]) for first, last in zip(bounds, bounds[1:])]
 
-    The inputs are split into STAIRCASE_PARTS consecutive runs side by side, each with its own
-    warm-up conversion at VCMP, so that every input near mid-scale follows one near mid-scale.
-    """
-    inputs = [centre + (i - (STAIRCASE_POINTS - 1) / 2) * STAIRCASE_STEP_LSB * lsb for i in range(STAIRCASE_POINTS)]
-    size = -(-len(inputs) // STAIRCASE_PARTS)
-    parts = [inputs[first:first + size] for first in range(0, len(inputs), size)]
-    with ThreadPoolExecutor(max_workers=len(parts)) as pool:
+
+def staircase(env, folder, inputs):
+    """Codes of ascending inputs, converted in parts side by side, each part a transient of its own."""
+    parts = split(inputs)
+    with ThreadPoolExecutor(max_workers=min(len(parts), SEARCH_PROCESSES)) as pool:
         started = [pool.submit(staircase_part, env, folder / f"part{number}", part) for number, part in enumerate(parts, start=1)]
-    volts, codes = [], []
-    for future in started:
-        part_volts, part_codes = future.result()
-        volts += part_volts
+    codes = []
+    for future, part in zip(started, parts):
+        volts, part_codes = future.result()
+        for asked, read in zip(part, volts):
+            if abs(read - asked) > 1e-3 * BENCH_LSB:
+                raise BenchError(f"the transient in {folder} converted {read:.6f} V where {asked:.6f} V was set")
         codes += part_codes
-    return volts, codes
+    return codes
 
 
-def transition(volts, codes):
-    """127/128 transition of an ascending staircase: the midpoint after the inputs that read 127 or less.
+def bracket(readings, ends):
+    """Inputs either side of the 127/128 transition after these readings, {volts: code}.
 
-    Returns None when the staircase lies wholly on one side. A code outside 126 to 129 means the
-    converter is not near mid-scale, which fails the bench.
+    An end of the span that has not been read yet stands in for a reading on its own side.
     """
-    volts, codes = np.asarray(volts, dtype=float), np.asarray(codes)
-    if volts.size < 2 or volts.size != codes.size or np.any(np.diff(volts) <= 0):
-        raise BenchError("the staircase needs ascending inputs, one code each")
-    if np.any(codes < 126) or np.any(codes > 129):
-        raise BenchError(f"staircase codes {codes.tolist()} are not around 127/128")
-    below = int(np.sum(codes <= 127))
-    if below in (0, codes.size):
-        return None
-    step = float(np.mean(np.diff(volts)))
-    return float(volts[0] + (below - 0.5) * step)
+    volts = sorted(readings)
+    codes = [readings[vin] for vin in volts]
+    if any(not isinstance(code, (int, np.integer)) or abs(code - 127.5) > SEARCH_CODE_WINDOW for code in codes):
+        raise BenchError(f"codes {codes} are not around 127/128")
+    if any(later < earlier for earlier, later in zip(codes, codes[1:])):
+        raise BenchError(f"codes {codes} over inputs {[round(vin, 6) for vin in volts]} V are not monotonic")
+    lower = max((vin for vin in volts if readings[vin] <= 127), default=ends[0])
+    upper = min((vin for vin in volts if readings[vin] >= 128), default=ends[1])
+    return lower, upper
+
+
+def search(read, predicted, lsb):
+    """127/128 transition within SEARCH_SPAN_LSB of predicted: (lower, upper, conversions).
+
+    read converts ascending inputs and returns their codes. Each round reads evenly spaced inputs
+    inside the bracket that the round before left, and an end of the span only once the bracket
+    reaches it. conversions counts every converted input and the warm-up of every transient.
+    """
+    ends = (predicted - SEARCH_SPAN_LSB * lsb, predicted + SEARCH_SPAN_LSB * lsb)
+    readings = {}
+    conversions = 0
+
+    def convert(inputs):
+        nonlocal conversions
+        codes = list(read(inputs))
+        if len(codes) != len(inputs):
+            raise BenchError(f"{len(codes)} codes for {len(inputs)} inputs")
+        conversions += len(inputs) + len(split(inputs))
+        readings.update(zip(inputs, codes))
+        lower, upper = bracket(readings, ends)
+        low, high = (readings.get(end) for end in ends)
+        if low is not None and low >= 128 or high is not None and high <= 127:
+            raise Unbracketed(f"the transistors' 127/128 transition lies {'below' if low is not None and low >= 128 else 'above'} "
+                              f"the span of +-{SEARCH_SPAN_LSB:g} LSB around the model's",
+                              least_distance(list(readings), list(readings.values()), predicted), conversions)
+        return lower, upper
+
+    lower, upper = ends
+    unread = []
+    for count in SEARCH_ROUNDS:
+        step = (upper - lower) / (count + 1)
+        lower, upper = convert(sorted(unread + [lower + k * step for k in range(1, count + 1)]))
+        unread = [end for end in (lower, upper) if end in ends and end not in readings]
+    if unread:
+        lower, upper = convert(unread)
+    return lower, upper, conversions
 
 
 def least_distance(volts, codes, predicted):
-    """Smallest distance from predicted to the transition that staircases which never crossed it allow."""
+    """Smallest distance from predicted to the transition that readings which never crossed it allow."""
     volts, codes = np.asarray(volts, dtype=float), np.asarray(codes)
     below, above = volts[codes <= 127], volts[codes >= 128]
     lower = below.max() if below.size else -np.inf
     upper = above.min() if above.size else np.inf
     if lower >= upper:
-        raise BenchError("the staircases read 128 below an input that read 127")
+        raise BenchError("the readings show 128 below an input that read 127")
     if lower <= predicted <= upper:
         return 0.0
     return float(min(abs(predicted - lower), abs(predicted - upper)))
+
+
+def show(report):
+    for name, value in report.items():
+        print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
+    sys.stdout.flush()
 
 
 def main():
@@ -341,20 +397,6 @@ def main():
                    header=f"model codes, seed {MODEL_SEEDS[worst]}, fundamental in bin {results[worst][3]} of {SINE_SAMPLES}")
 
         predicted = model.midscale_transition(params)
-        volts, codes = staircase(env, folder / "staircase", predicted, BENCH_LSB)
-        found = transition(volts, codes)
-        retried = 0
-        if found is None:
-            retried = 1
-            shift = STAIRCASE_RETRY_LSB * BENCH_LSB * (1 if codes[0] <= 127 else -1)
-            more_volts, more_codes = staircase(env, folder / "staircase_retry", predicted + shift, BENCH_LSB)
-            found = transition(more_volts, more_codes)
-            if found is None:
-                # The transition lies beyond both staircases, so only a bound on the error is known,
-                # and it already exceeds the 0.625 LSB that the first staircase spans.
-                bound = least_distance(volts + more_volts, codes + more_codes, predicted)
-                print(f"note: the transistors' 127/128 transition lies beyond both staircases; "
-                      f"midscale_error_lsb is the least error that they allow", file=sys.stderr)
     except (BenchError, model.ModelError, measure.MeasureError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
@@ -364,10 +406,7 @@ def main():
         "sndr_median_db": float(np.median(sndr)),
         "sfdr_db": results[worst][1],
         "enob": model.enob(min(sndr)),
-        "midscale_error_lsb": (abs(predicted - found) if found is not None else bound) / BENCH_LSB,
         "midscale_model_lsb": (predicted - params["vcmp_v"]) / BENCH_LSB,
-        "midscale_bracketed": int(found is not None),
-        "staircase_retries": retried,
         "offset_low_lsb": params["offset_low_v"] / BENCH_LSB,
         "offset_high_lsb": params["offset_high_v"] / BENCH_LSB,
         "noise_low_lsb": params["noise_low_v"] / BENCH_LSB,
@@ -381,10 +420,31 @@ def main():
         "range_v": 256 * params["unit_v"],
         **notes,
     }
-    if found is not None:
-        report["midscale_transistor_lsb"] = (found - params["vcmp_v"]) / BENCH_LSB
-    for name, value in report.items():
-        print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
+    show(report)
+
+    rounds = itertools.count(1)
+    try:
+        lower, upper, conversions = search(lambda inputs: staircase(env, folder / "search" / f"round{next(rounds)}", inputs),
+                                           predicted, BENCH_LSB)
+    except Unbracketed as outside:
+        # A transition outside the span fails the row model_agreement with the least error that the
+        # readings allow, at least SEARCH_SPAN_LSB, and not the bench: signoff takes no figure at all
+        # from a bench that exits with an error, and the planted DAC fault must still fail model_sndr.
+        print(f"note: {outside}; midscale_error_lsb is the least error that the readings allow", file=sys.stderr)
+        show({"midscale_error_lsb": outside.bound / BENCH_LSB, "midscale_bracketed": 0, "midscale_conversions": outside.conversions})
+        return 0
+    except BenchError as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+
+    found = (lower + upper) / 2
+    show({
+        "midscale_error_lsb": abs(predicted - found) / BENCH_LSB,
+        "midscale_transistor_lsb": (found - params["vcmp_v"]) / BENCH_LSB,
+        "midscale_resolution_lsb": (upper - lower) / BENCH_LSB,
+        "midscale_bracketed": 1,
+        "midscale_conversions": conversions,
+    })
     return 0
 
 

@@ -8,6 +8,9 @@ import pytest
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "scripts"))
 import model_bench as bench  # noqa: E402
 
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+from test_model import ideal_parameters  # noqa: E402
+
 LSB = 3.125e-3
 
 STATISTICS = """.subckt cap_cmim PLUS MINUS
@@ -21,35 +24,6 @@ xch1_0 VTOP bh1 cap_cmim w=1.8u l=1.8u
 xch1_1 VTOP bh1 cap_cmim w=1.8u l=1.8u
 .ends heastep_cdac
 """
-
-
-def test_transition_of_an_ascending_staircase():
-    volts = 0.65 + LSB * np.array([-0.75, -0.5, -0.25, 0.0, 0.25, 0.5, 0.75])
-    assert bench.transition(volts, [127, 127, 127, 128, 128, 128, 128]) == pytest.approx(0.65 - 0.125 * LSB)
-    assert bench.transition(volts, [127, 127, 127, 127, 127, 128, 128]) == pytest.approx(0.65 + 0.375 * LSB)
-
-
-def test_transition_counts_a_code_that_steps_back():
-    volts = 0.65 + LSB * np.array([-0.5, -0.25, 0.0, 0.25, 0.5])
-    # one stray 127 above the first 128 moves the estimate by one step, as the count says
-    assert bench.transition(volts, [127, 128, 127, 128, 128]) == pytest.approx(0.65 - 0.125 * LSB)
-
-
-def test_transition_outside_the_staircase_is_none():
-    volts = 0.65 + LSB * np.arange(5) * 0.25
-    assert bench.transition(volts, [128] * 5) is None
-    assert bench.transition(volts, [127] * 5) is None
-
-
-@pytest.mark.parametrize("volts, codes", [
-    ([0.65, 0.649, 0.651], [127, 127, 128]),
-    ([0.65, 0.651, 0.652], [127, 128]),
-    ([0.65, 0.651, 0.652], [127, 140, 128]),
-    ([0.65], [127]),
-])
-def test_transition_garbled_staircase_fails(volts, codes):
-    with pytest.raises(bench.BenchError):
-        bench.transition(volts, codes)
 
 
 def test_unit_sigma_from_kit_statistics(tmp_path):
@@ -162,16 +136,131 @@ def test_environment_outside_signoff_fails(monkeypatch):
         bench.environment()
 
 
-def test_least_distance_beyond_both_staircases():
-    first = list(0.65 + LSB * np.array([-0.625, -0.375, -0.125, 0.125, 0.375, 0.625]))
-    retry = list(0.65 + LSB * np.array([1.125, 1.375, 1.625, 1.875, 2.125, 2.375]))
-    assert bench.least_distance(first + retry, [127] * 12, 0.65) == pytest.approx(2.375 * LSB)
-    # the retry read 128 throughout: the transition lies in the gap between the staircases
-    assert bench.least_distance(first + retry, [127] * 6 + [128] * 6, 0.65) == pytest.approx(0.625 * LSB)
-    assert bench.least_distance(first, [128] * 6, 0.65) == pytest.approx(0.625 * LSB)
+def converter(transition, lsb=LSB):
+    """Codes of an ideal quantizer whose 127/128 transition lies at transition volts."""
+    return lambda inputs: [int(128 + math.floor((vin - transition) / lsb)) for vin in inputs]
 
 
-def test_least_distance_inside_is_zero_and_crossed_staircase_fails():
+def logged(convert):
+    rounds = []
+
+    def read(inputs):
+        rounds.append(list(inputs))
+        return convert(inputs)
+
+    return read, rounds
+
+
+@pytest.mark.parametrize("offset", [0.0, 0.23, -0.37, 0.049])
+def test_search_finds_a_known_transition(offset):
+    read, rounds = logged(converter(0.65 + offset * LSB))
+    lower, upper, conversions = bench.search(read, 0.65, LSB)
+    assert lower < 0.65 + offset * LSB <= upper
+    assert upper - lower == pytest.approx(0.1 * LSB)
+    assert abs((lower + upper) / 2 - (0.65 + offset * LSB)) <= 0.05 * LSB
+    # two transients of two inputs, then one of three, each with its warm-up
+    assert [len(inputs) for inputs in rounds] == [4, 3]
+    assert conversions == 10
+    assert all(abs(vin - 0.65) <= LSB + 1e-12 for inputs in rounds for vin in inputs)
+
+
+def test_search_resolves_the_transition_of_a_wider_step():
+    # the converter's own step at the planted DAC fault, 2.0 mV
+    lower, upper, _ = bench.search(converter(0.6512, 2.0e-3), 0.65, LSB)
+    assert lower < 0.6512 <= upper and upper - lower <= 0.1 * LSB + 1e-12
+
+
+@pytest.mark.parametrize("offset", [-0.98, -0.93, 0.93, 0.999])
+def test_search_near_the_ends_of_the_span(offset):
+    read, rounds = logged(converter(0.65 + offset * LSB))
+    lower, upper, conversions = bench.search(read, 0.65, LSB)
+    assert lower < 0.65 + offset * LSB <= upper
+    assert upper - lower <= 0.1 * LSB + 1e-12
+    end = 0.65 + math.copysign(LSB, offset)
+    # the end is read once the first round leaves the bracket against it, in two transients
+    assert any(vin == pytest.approx(end) for vin in rounds[1])
+    assert conversions == 12
+
+
+@pytest.mark.parametrize("offset", [1.3, -2.5, 6.0, -1.02])
+def test_search_outside_the_span_fails(offset):
+    with pytest.raises(bench.Unbracketed) as outside:
+        bench.search(converter(0.65 + offset * LSB), 0.65, LSB)
+    assert outside.value.bound == pytest.approx(LSB)
+    assert outside.value.conversions == 12
+    assert ("above" if offset > 0 else "below") in str(outside.value)
+
+
+def test_search_outside_the_span_of_a_moved_prediction():
+    with pytest.raises(bench.Unbracketed) as outside:
+        bench.search(converter(0.65), 0.65 + 1.6 * LSB, LSB)
+    assert outside.value.bound == pytest.approx(LSB)
+    assert "below" in str(outside.value)
+
+
+def test_search_with_codes_that_fall_fails():
+    ideal = converter(0.65)
+
+    def read(inputs):
+        return [127 if vin > 0.65 + 0.5 * LSB else code for vin, code in zip(inputs, ideal(inputs))]
+
+    with pytest.raises(bench.BenchError, match="monotonic"):
+        bench.search(read, 0.65, LSB)
+
+
+def test_search_with_a_later_round_that_contradicts_the_first_fails():
+    calls = []
+
+    def read(inputs):
+        calls.append(inputs)
+        return [code - (len(calls) > 1) for code in converter(0.65 + 0.1 * LSB)(inputs)]
+
+    with pytest.raises(bench.BenchError, match="monotonic"):
+        bench.search(read, 0.65, LSB)
+
+
+def test_search_far_from_mid_scale_fails():
+    with pytest.raises(bench.BenchError, match="not around 127/128"):
+        bench.search(converter(0.65 + 40 * LSB), 0.65, LSB)
+
+
+@pytest.mark.parametrize("garble", [
+    lambda codes: codes[:-1],
+    lambda codes: codes + [128],
+    lambda codes: [code - 64 for code in codes],
+    lambda codes: [255] * len(codes),
+    lambda codes: [float("nan")] + codes[1:],
+    lambda codes: [127.5] * len(codes),
+    lambda codes: [None] * len(codes),
+])
+def test_search_with_a_garbled_reply_fails(garble):
+    ideal = converter(0.65 + 0.2 * LSB)
+    with pytest.raises(bench.BenchError):
+        bench.search(lambda inputs: garble(ideal(inputs)), 0.65, LSB)
+
+
+def test_bracket_keeps_unread_ends():
+    ends = (0.64, 0.66)
+    assert bench.bracket({0.645: 127, 0.655: 128}, ends) == (0.645, 0.655)
+    assert bench.bracket({0.645: 128, 0.655: 129}, ends) == (0.64, 0.645)
+    assert bench.bracket({0.645: 126, 0.655: 127}, ends) == (0.655, 0.66)
+
+
+def test_split_keeps_the_order_in_even_parts():
+    assert bench.split([1, 2, 3, 4]) == [[1, 2], [3, 4]]
+    assert bench.split([1, 2, 3]) == [[1, 2, 3]]
+    assert bench.split([1, 2, 3, 4, 5]) == [[1, 2], [3, 4, 5]]
+    assert [len(part) for part in bench.split(list(range(9)))] == [3, 3, 3]
+
+
+def test_least_distance_beyond_the_readings():
+    volts = list(0.65 + LSB * np.array([-1.0, -0.6, -0.2, 0.2, 0.6]))
+    assert bench.least_distance(volts, [127] * 5, 0.65) == pytest.approx(0.6 * LSB)
+    assert bench.least_distance(volts, [128] * 5, 0.65) == pytest.approx(LSB)
+    assert bench.least_distance(volts, [127] * 2 + [128] * 3, 0.65) == pytest.approx(0.2 * LSB)
+
+
+def test_least_distance_inside_is_zero_and_crossed_readings_fail():
     volts = list(0.65 + LSB * np.array([-0.5, 0.5]))
     assert bench.least_distance(volts, [127, 128], 0.65) == 0.0
     with pytest.raises(bench.BenchError):
@@ -186,12 +275,9 @@ def test_staircase_runs_in_parts_and_keeps_the_order(monkeypatch, tmp_path):
         return list(inputs), [127 if vin < 0.65 else 128 for vin in inputs]
 
     monkeypatch.setattr(bench, "staircase_part", part)
-    volts, codes = bench.staircase({}, tmp_path, 0.65, LSB)
-    assert sorted(seen) == ["part1", "part2"]
-    assert seen["part1"] + seen["part2"] == volts
-    assert len(volts) == bench.STAIRCASE_POINTS and np.all(np.diff(volts) > 0)
-    assert np.diff(volts) == pytest.approx(bench.STAIRCASE_STEP_LSB * LSB)
-    assert bench.transition(volts, codes) == pytest.approx(0.65)
+    inputs = list(0.65 + LSB * np.array([-0.6, -0.2, 0.2, 0.6]))
+    assert bench.staircase({}, tmp_path, inputs) == [127, 127, 128, 128]
+    assert seen == {"part1": inputs[:2], "part2": inputs[2:]}
 
 
 def test_staircase_part_that_fails_fails_the_staircase(monkeypatch, tmp_path):
@@ -202,4 +288,51 @@ def test_staircase_part_that_fails_fails_the_staircase(monkeypatch, tmp_path):
 
     monkeypatch.setattr(bench, "staircase_part", part)
     with pytest.raises(bench.BenchError):
-        bench.staircase({}, tmp_path, 0.65, LSB)
+        bench.staircase({}, tmp_path, [0.649, 0.6495, 0.65, 0.6505])
+
+
+def test_staircase_that_converted_other_inputs_fails(monkeypatch, tmp_path):
+    monkeypatch.setattr(bench, "staircase_part", lambda env, folder, inputs: ([vin + 0.01 * LSB for vin in inputs], [127] * len(inputs)))
+    with pytest.raises(bench.BenchError):
+        bench.staircase({}, tmp_path, [0.649, 0.65])
+
+
+def bench_main(monkeypatch, tmp_path, capsys, convert):
+    env = {"dir": str(tmp_path), "vcmp": "0.65", "fclk": "100e6", "delay": 0.5e-9}
+    monkeypatch.setattr(bench, "environment", lambda: env)
+    monkeypatch.setattr(bench, "parameters", lambda env, folder: (ideal_parameters(), {}))
+    monkeypatch.setattr(bench, "staircase", lambda env, folder, inputs: convert(inputs))
+    code = bench.main()
+    out, err = capsys.readouterr()
+    figures = dict(line.split(" = ") for line in out.strip().split("\n"))
+    return code, {name: float(value) for name, value in figures.items()}, err
+
+
+def test_main_prints_the_error_and_its_resolution(monkeypatch, tmp_path, capsys):
+    code, figures, _ = bench_main(monkeypatch, tmp_path, capsys, converter(0.65 + 0.31 * LSB))
+    assert code == 0
+    assert figures["midscale_error_lsb"] == pytest.approx(0.31, abs=0.05)
+    assert figures["midscale_transistor_lsb"] == pytest.approx(0.31, abs=0.05)
+    assert figures["midscale_resolution_lsb"] == pytest.approx(0.1)
+    assert figures["midscale_bracketed"] == 1 and figures["midscale_conversions"] == 10
+    assert figures["midscale_model_lsb"] == pytest.approx(0.0, abs=0.01)
+
+
+def test_main_below_the_prediction_prints_a_positive_error(monkeypatch, tmp_path, capsys):
+    _, figures, _ = bench_main(monkeypatch, tmp_path, capsys, converter(0.65 - 0.62 * LSB))
+    assert figures["midscale_error_lsb"] == pytest.approx(0.62, abs=0.05)
+    assert figures["midscale_transistor_lsb"] == pytest.approx(-0.62, abs=0.05)
+
+
+def test_main_outside_the_span_prints_a_failing_bound(monkeypatch, tmp_path, capsys):
+    code, figures, err = bench_main(monkeypatch, tmp_path, capsys, converter(0.65 - 3 * LSB))
+    # the model's figures still reach the rows, and the agreement row fails
+    assert code == 0 and "sndr_db" in figures
+    assert figures["midscale_error_lsb"] >= 1.0 and figures["midscale_bracketed"] == 0
+    assert "midscale_transistor_lsb" not in figures and "error:" not in err
+
+
+def test_main_with_garbled_codes_fails_without_a_figure(monkeypatch, tmp_path, capsys):
+    code, figures, err = bench_main(monkeypatch, tmp_path, capsys, lambda inputs: [127, 20] * (len(inputs) // 2) + [128] * (len(inputs) % 2))
+    assert code == 1 and "error:" in err
+    assert "midscale_error_lsb" not in figures
