@@ -28,12 +28,13 @@ rvin vin_src vin 50
 * the array floats while the switches are open; start it at VCMP
 .ic v(xcore.vtop)={vcmp} v(xcore.vcs)={vcmp}
 
-xseq clk rst_n en force cmp sample en_low en_high strobe_en
-+ step1 step2 step3 step4 step5 step6 step7 step8
+xseq clk rst_n en force dec1 dec2 dec3 dec4 dec5 dec6 dec7 dec8 dec9 sample en_low en_high strobe_en
++ step1 step2 step3 step4 step5 step6 step7 step8 step9
 + b1 b2 b3 b4 b5 b6 b7 b8 b9 d7 d6 d5 d4 d3 d2 d1 d0 done heastep_sequencer_cosim
 
 xcore vin vcmp vrefp vrefn clk sample en_low en_high strobe_en
-+ step1 step2 step3 step4 step5 step6 step7 step8 cmp vdda vdds vddd 0 heastep_core
++ step1 step2 step3 step4 step5 step6 step7 step8 step9 dec1 dec2 dec3 dec4 dec5 dec6 dec7 dec8 dec9
++ vdda vdds vddd 0 heastep_core
 
 .control
 set wr_singlescale

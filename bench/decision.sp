@@ -61,16 +61,14 @@ xpren innp pre vcm 0 sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.6
 xctp inpp 0 cap_cmim w=30u l=30u
 xcbp innp 0 cap_cmim w=30u l=30u
 xccbp innp fix cap_cmim w=1.8u l=1.8u
-xsteerp onep zerop clk_win senb 0 0 0 0 0 0 0 step8
-+ dhp1 dhp2 dhp3 dhp4 dhp5 dhp6 dhp7 dhp8 dlp1 dlp2 dlp3 dlp4 dlp5 dlp6 dlp7 dlp8 vddd 0 heastep_steering
+xsteerp onep zerop clk_win senb 0 0 0 0 0 0 0 step8 0
++ dhp1 dhp2 dhp3 dhp4 dhp5 dhp6 dhp7 dhp8 dlp1 dlp2 dlp3 dlp4 dlp5 dlp6 dlp7 dlp8 b9p vddd 0 heastep_steering
 * capacitor 8's L half as the array builds it: driver, switches and unit
 xdrlp glp dlp8 vddd 0 sg13g2_inv_2
 xplp blp glp vrefp vrefp sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
 xnlp blp glp vrefn 0 sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xcclp inpp blp cap_cmim w=1.8u l=1.8u
-xdutp inpp innp strobep enl enh cmpp onep zerop vddap 0 heastep_comparator
-xloadp cmpp_buf cmpp vddd 0 sg13g2_buf_1
-xwirep cmpp 0 cparasitic c=10f
+xdutp inpp innp strobep enl enh onep zerop vddap 0 heastep_comparator
 
 * negative overdrive in step 9: INP starts high, decision 1 drops its H half to VREFN
 xpren2 inpn pre hi 0 sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
@@ -78,35 +76,33 @@ xprep2 innn pre vcm 0 sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.
 xctn inpn 0 cap_cmim w=30u l=30u
 xcbn innn 0 cap_cmim w=30u l=30u
 xccbn innn fix cap_cmim w=1.8u l=1.8u
-xsteern onen zeron clk_win senb 0 0 0 0 0 0 0 step8
-+ dhn1 dhn2 dhn3 dhn4 dhn5 dhn6 dhn7 dhn8 dln1 dln2 dln3 dln4 dln5 dln6 dln7 dln8 vddd 0 heastep_steering
+xsteern onen zeron clk_win senb 0 0 0 0 0 0 0 step8 0
++ dhn1 dhn2 dhn3 dhn4 dhn5 dhn6 dhn7 dhn8 dln1 dln2 dln3 dln4 dln5 dln6 dln7 dln8 b9n vddd 0 heastep_steering
 * capacitor 8's H half
 xdrhn ghn dhn8 vddd 0 sg13g2_buf_2
 xphn bhn ghn vrefp vrefp sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
 xnhn bhn ghn vrefn 0 sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xcchn inpn bhn cap_cmim w=1.8u l=1.8u
-xdutn inpn innn stroben enl enh cmpn onen zeron vddan 0 heastep_comparator
-xloadn cmpn_buf cmpn vddd 0 sg13g2_buf_1
-xwiren cmpn 0 cparasitic c=10f
+xdutn inpn innn stroben enl enh onen zeron vddan 0 heastep_comparator
 
 .tran 20p {3.5*tper+1n}
-.save v(blp) v(bhn) v(vrefp) v(per) v(vddd) v(clk) v(strobep) v(stroben) v(cmpp) v(cmpn) v(inpp) v(innp) v(inpn) v(innn)
+.save v(blp) v(bhn) v(vrefp) v(per) v(vddd) v(clk) v(strobep) v(stroben) v(onep) v(zeron) v(inpp) v(innp) v(inpn) v(innn)
 + v(xdutp.valid) v(xdutn.valid) v(xdutp.outp) v(xdutp.outn) v(xdutn.outp) v(xdutn.outn) i(vsap) i(vsan)
 
-* the second comparison is the one measured: it must flip CMP, so a wrong decision leaves a measure undefined
-* decision time runs from the strobe to CMP at VDDA/2, which includes the set-reset latch, VALID is printed beside it
+* the second comparison is the one measured: a wrong decision raises the other pulse and leaves a measure undefined
+* decision time runs from the strobe to the decision pulse (ONE or ZERO) at VDDA/2, VALID is printed beside it
 .control
 run
 let half = v(vddd)[0]/2
 meas tran tclk when v(clk)=$&half rise=3
 meas tran tstrp when v(strobep)=$&half rise=2
 meas tran tstrn when v(stroben)=$&half rise=2
-meas tran tcmpp when v(cmpp)=$&half rise=1 from=$&tstrp
-meas tran tcmpn when v(cmpn)=$&half fall=1 from=$&tstrn
+meas tran tdecp when v(onep)=$&half rise=1 from=$&tstrp
+meas tran tdecn when v(zeron)=$&half rise=1 from=$&tstrn
 meas tran tvalp when v(xdutp.valid)=$&half rise=1 from=$&tstrp
 meas tran tvaln when v(xdutn.valid)=$&half rise=1 from=$&tstrn
-let dp = tcmpp - tstrp
-let dn = tcmpn - tstrn
+let dp = tdecp - tstrp
+let dn = tdecn - tstrn
 let t_decision_ns = 1e9*(dp gt dn ? dp : dn)
 let vp = tvalp - tstrp
 let vn = tvaln - tstrn

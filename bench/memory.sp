@@ -42,8 +42,8 @@ xenhbuf enh 0 vddd 0 sg13g2_buf_2
 * step 1 announced from the first edge to the second
 vstep1 step1 0 pwl(0 0 {1n+seqdelay} 0 {1n+seqdelay+50p} {vdd} {1n+tper+seqdelay} {vdd} {1n+tper+seqdelay+50p} 0)
 xclkwin clk_win clk vddd 0 sg13g2_buf_2
-xsteer one zero clk_win senb step1 0 0 0 0 0 0 0
-+ dh1 dh2 dh3 dh4 dh5 dh6 dh7 dh8 dl1 dl2 dl3 dl4 dl5 dl6 dl7 dl8 vddd 0 heastep_steering
+xsteer one zero clk_win senb step1 0 0 0 0 0 0 0 0
++ dh1 dh2 dh3 dh4 dh5 dh6 dh7 dh8 dl1 dl2 dl3 dl4 dl5 dl6 dl7 dl8 b9 vddd 0 heastep_steering
 
 * the array and its floating top plates, precharged and opened before the first edge
 vcm vcm_src 0 {vcmp}
@@ -61,14 +61,9 @@ xpretp vtop preb vtp vdda sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u p
 xprecp vcs preb vcm vdda sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xdac vtop vcs dh1 dh2 dh3 dh4 dh5 dh6 dh7 dh8 dl1 dl2 dl3 dl4 dl5 dl6 dl7 dl8 vrefp vrefn vddd 0 heastep_cdac
 
-xdut vtop vcs strobe enl enh cmp one zero vdda 0 heastep_comparator
-xload cmp_buf cmp vddd 0 sg13g2_buf_1
-xwire cmp 0 cparasitic c=10f
+xdut vtop vcs strobe enl enh one zero vdda 0 heastep_comparator
 
-* the operating point starts the set-reset latch off its metastable point
-.nodeset v(cmp)=0
-
-.save v(vdda) v(vtop) v(vcs) v(cmp) v(xdut.valid)
+.save v(vdda) v(vtop) v(vcs) v(one) v(dh1) v(xdut.valid)
 
 * For each clock and each sign of the first residue, the second residue is bisected over
 * +-4 LSB, eight comparisons. Its threshold is the mean of the input differences, sampled
@@ -109,14 +104,14 @@ foreach run 1 2
       tran 50p $tstop
       let dif = v(vtop) - v(vcs)
       meas tran dfirst find dif at=$tfirst
-      meas tran cfirst find v(cmp) at=$tsecond
+      meas tran cfirst find v(dh1) at=$tsecond
       meas tran dsecond find dif at=$tsecond
       let wrong = (dfirst gt 0) ne (cfirst gt $half)
       if wrong
         set failed = 1
       end
-      let last = length(v(cmp)) - 1
-      let c = v(cmp)[last]
+      let last = length(v(one)) - 1
+      let c = v(one)[last]
       let valid = v(xdut.valid)[last]
       if valid < $half
         set failed = 1

@@ -7,7 +7,7 @@ heastep comparator input-referred offset in low and high gain
 
 * The comparator is the first instance, as in the converter's core, so a mismatch seed
 * draws the same comparator in both.
-xdut inp inn strobe enl enh cmp one zero vdda 0 heastep_comparator
+xdut inp inn strobe enl enh one zero vdda 0 heastep_comparator
 * the array steering's input buffers on the decision pulses
 xlone one_buf one vddd 0 sg13g2_buf_1
 xlzero zero_buf zero vddd 0 sg13g2_buf_1
@@ -53,10 +53,8 @@ rfix fixed 0 50
 xcct inp stepped cap_cmim w=5.7u l=5.7u
 xccb inn fixed cap_cmim w=5.7u l=5.7u
 
-xload cmp_buf cmp vddd 0 sg13g2_buf_1
-xwire cmp 0 cparasitic c=5f
 
-.save v(per) v(vdda) v(inp) v(inn) v(cmp) v(xdut.valid)
+.save v(per) v(vdda) v(inp) v(inn) v(one) v(xdut.valid)
 
 * The coupling step is bisected over about +-5 LSB, nine comparisons a mode. The offset is the mean of the
 * input differences, sampled just before the strobe, of the last comparisons that gave 1 and 0.
@@ -87,8 +85,8 @@ foreach mode 0 1
     tran 50p $tstop
     let dif = v(inp) - v(inn)
     meas tran dsample find dif at=$tsample
-    let last = length(v(cmp)) - 1
-    let c = v(cmp)[last]
+    let last = length(v(one)) - 1
+    let c = v(one)[last]
     let valid = v(xdut.valid)[last]
     if valid < $half
       set failed = 1

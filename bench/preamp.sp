@@ -17,19 +17,13 @@ venl enl_src 0 {vdd*on}
 venh enh_src 0 {vdd*on*hi}
 renl enl_src enl 50
 renh enh_src enh 50
-xac inp inn 0 enl enh cmp one zero vdda 0 heastep_comparator
+xac inp inn 0 enl enh one zero vdda 0 heastep_comparator
 * the array steering's input buffers on the decision pulses
 xlone one_buf one vddd 0 sg13g2_buf_1
 xlzero zero_buf zero vddd 0 sg13g2_buf_1
 xwone one 0 cparasitic c=5f
 xwzero zero 0 cparasitic c=5f
-xacload cmp_buf cmp vddd 0 sg13g2_buf_1
-xacwire cmp 0 cparasitic c=5f
 
-* The set-reset latch has a metastable operating point that draws about 24 uA from VDDA,
-* so a pull-down holds its output low, where it draws nothing, while the operating point is solved.
-rhold cmp 0 2k
-.nodeset v(cmp)=0
 
 * transient copy on its own supply: floating inputs, INP stepped by 1 LSB through its coupling
 * capacitor before the CLK edge, strobe on the falling edge
@@ -62,14 +56,12 @@ rstep step_src stepped 50
 rfix fixed 0 50
 xcct tinp stepped cap_cmim w=5.7u l=5.7u
 xccb tinn fixed cap_cmim w=5.7u l=5.7u
-xtr tinp tinn strobe tenl tenh tcmp tone tzero vddat 0 heastep_comparator
+xtr tinp tinn strobe tenl tenh tone tzero vddat 0 heastep_comparator
 * the array steering's input buffers on the decision pulses
 xlonet tone_buf tone vddd 0 sg13g2_buf_1
 xlzerot tzero_buf tzero vddd 0 sg13g2_buf_1
 xwonet tone 0 cparasitic c=5f
 xwzerot tzero 0 cparasitic c=5f
-xtrload tcmp_buf tcmp vddd 0 sg13g2_buf_1
-xtrwire tcmp 0 cparasitic c=5f
 
 * latch input pair as it samples
 * The devices of heastep_latch's tail and input pair, on their own supply. The gates sit at the
@@ -191,13 +183,6 @@ foreach mode 0 1
   op
   let cm = (v(xac.outp) + v(xac.outn))/2
   let i_mode = -i(vsa) - $i_off
-  let c = v(cmp)
-  if c > 0.1*v(vdda)
-    if c < 0.9*v(vdda)
-      set failed = 1
-      echo "set-reset latch left at its metastable point"
-    end
-  end
   set cm$mode = "$&cm"
   set tail$mode = "$&i_mode"
 

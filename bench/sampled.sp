@@ -43,7 +43,8 @@ vvcmp vcmp_src 0 {vcmp}
 rvcmp vcmp_src vcmp 1k
 
 * the core with its DAC in the tracking state and the comparator idle (strobe and enables low)
-xcore vin vcmp vrefp vrefn clk sample 0 0 0 0 0 0 0 0 0 0 0 cmp vdda vdds vddd 0 heastep_core
+xcore vin vcmp vrefp vrefn clk sample 0 0 0 0 0 0 0 0 0 0 0 0
++ dec1 dec2 dec3 dec4 dec5 dec6 dec7 dec8 dec9 vdda vdds vddd 0 heastep_core
 
 .save v(xcore.track) v(xcore.vtop) v(xcore.vcs) v(vin_src) v(vcmp_src)
 + v(vin) v(vcmp) v(xcore.xsin.gate) v(xcore.xsin.bot) v(xcore.xsin.trk) v(xcore.xsin.pgate)

@@ -61,7 +61,7 @@ Each finding against the plan is listed with the case that fails without its fix
      - The CPU budget left out the 12 MS/s, energy, model-search and fault runs.
      - minor
      - Recounted at about 95 core-minutes; then, with these runs built, the converter deck's truncation-error tolerance put back to ngspice's default and the model bench's runs made side by side (doc/failures.md).
-     - the CPU time that .ci/run prints: 126.5 core-minutes and 21 minutes on 8 cores, with 959 s in the rows of the models configuration and 249 s in its faults, under the 200 core-minutes that CI must stay under and the 30 minutes that it aims at. The count of about 95 core-minutes did not hold: the run of d43a4f8 (an intermediate commit, not in the history) printed 211.0 core-minutes and 41 minutes. The model bench took 4.0 CPU-minutes and 2 min 4 s of wall time at tt in signoff sim (commit 4744991's bench), and its planted fault reruns it at three corners.
+     - the CPU time that .ci/run prints: 126.5 core-minutes and 21 minutes on 8 cores, with 959 s in the rows of the models configuration and 249 s in its faults, under the 200 core-minutes that CI must stay under and the 30 minutes that it aims at. The count of about 95 core-minutes did not hold: the first runs with the model, logic and flow benches, on intermediate commits that are not in the history, went over 200 core-minutes (doc/failures.md). The model bench took 4.0 CPU-minutes and 2 min 4 s of wall time at tt in signoff sim (commit 4744991's bench), and its planted fault reruns it at three corners.
    * - S1
      - The boundary inputs were placed in LSB of 3.125 mV while the DAC steps in range/256 (3.24 mV at 0.83 V), so step 4's input at +110 lay about 4 LSB from its level, outside the 2 LSB window, and the row could not see the redundancy act.
      - serious
@@ -80,7 +80,7 @@ Each finding against the plan is listed with the case that fails without its fix
    * - R11
      - The low-gain preamplifier's outputs recover through the low-gain loads alone, so a first residue of +57 LSB or -57 LSB moves the next comparison's threshold by 1.64 LSB at ff_hot and 100 MHz, and VIN = VCMP - 59.5 LSB reads code 67 instead of 68.
      - serious
-     - The high-gain loads are off only during a low-gain comparison (one kit gate on ENH and ENL), and a PMOS from each output to VDDA is on whenever the tail is off, so the outputs are restored before the next comparison.
+     - The high-gain loads are switched by one kit gate from the ungated EN_LOW and EN_HIGH, so they are off through steps 1 to 5 and on through steps 6 to 9 and while the comparator is idle; the gate toggles twice a conversion. A PMOS from each preamplifier output to VDDA, gated by the preamplifier's own low-gain enable, is on whenever the tail is off, so the outputs are restored to VDDA between comparisons in both modes.
      - memory bench (bench/memory.sp), two comparisons with both inputs floating, at 100 MHz and 120 MHz; project row memory (within 0.25 LSB at 100 MHz) at tt, ss_cold and ff_hot, and memory_hot_low_supply at 1.08 V and 105 C, where the crossings found the loads too weak and a reset pair was added. Before the fix it printed -1.52 LSB at ff_hot (doc/failures.md).
    * - R12
      - EN_LOW reaches the tail about 0.09 ns after CLK while the samplers are still opening, and a 0.4 ns delay moves VTOP - VCS at the step-1 strobe by up to 0.42 LSB.

@@ -3,12 +3,12 @@ module heastep_sequencer (
     input  logic       RST_N,
     input  logic       EN,
     input  logic       FORCE_HIGH,
-    input  logic       CMP,
+    input  logic [9:1] DECISION,
     output logic       SAMPLE,
     output logic       EN_LOW,
     output logic       EN_HIGH,
     output logic       STROBE_EN,
-    output logic [8:1] STEP,
+    output logic [9:1] STEP,
     output logic [9:1] B,
     output logic [7:0] D,
     output logic       DONE
@@ -21,7 +21,6 @@ module heastep_sequencer (
     localparam logic [3:0] PARK = 4'd10;
 
     logic [3:0] phase;
-    logic [9:1] decisions;
     logic       warm;
 
     // redundant weights J_k, summing to 255
@@ -47,17 +46,12 @@ module heastep_sequencer (
         return sum;
     endfunction
 
-    // steps 1 to 8 are summed during step 9, so only a select follows CMP
-    logic [7:0] partial_sum;
-    assign partial_sum = corrected({1'b0, decisions[8:1]});
-
     logic [3:0] next_phase;
     assign next_phase = (phase == PARK || phase == 4'(LAST_PHASE)) ? 4'd0 : phase + 4'd1;
 
     always_ff @(posedge CLK or negedge RST_N) begin
         if (!RST_N) begin
             phase     <= PARK;
-            decisions <= '0;
             warm      <= 1'b0;
             SAMPLE    <= 1'b0;
             EN_LOW    <= 1'b0;
@@ -80,12 +74,8 @@ module heastep_sequencer (
             phase <= next_phase;
             DONE  <= 1'b0;
 
-            // decision of the step that just ended; the core has already moved its half
-            if (phase >= 4'd1 && phase <= 4'(LAST_PHASE))
-                decisions[phase] <= CMP;
-
-            // the step now starting, whose decision the core steers to capacitor k
-            for (int k = 1; k <= 8; k++)
+            // the step now starting, whose decision the core's steering holds as DECISION[k]
+            for (int k = 1; k <= LAST_PHASE; k++)
                 STEP[k] <= next_phase == 4'(k);
 
             if (next_phase == 4'd0) begin
@@ -93,9 +83,10 @@ module heastep_sequencer (
                 STROBE_EN <= 1'b0;
                 EN_LOW    <= 1'b0;
                 EN_HIGH   <= 1'b0;
+                // the core holds all nine decisions until STROBE_EN falls after this edge
                 if (phase == 4'(LAST_PHASE)) begin
-                    B    <= {CMP, decisions[8:1]};
-                    D    <= CMP ? partial_sum + 8'd1 : partial_sum;
+                    B    <= DECISION;
+                    D    <= corrected(DECISION);
                     DONE <= warm;
                     warm <= 1'b1;
                 end

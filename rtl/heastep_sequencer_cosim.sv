@@ -4,22 +4,24 @@
 // d_cosim maps the first node of each bracket to the most significant bit, port after port.
 // No port is wider than 32 bits: the Icarus shim reads one 32-bit word of each port's value.
 module heastep_sequencer_cosim (
-    input  logic [4:0]  inputs,
-    output logic [21:0] outputs,
+    input  logic [12:0] inputs,
+    output logic [22:0] outputs,
     output logic [7:0]  code
 );
 
     logic       sample, en_low, en_high, strobe_en, done;
-    logic [8:1] step;
-    logic [9:1] b;
+    logic [9:1] step, decision, b;
     logic [7:0] d;
 
+    assign decision = {inputs[0], inputs[1], inputs[2], inputs[3], inputs[4],
+                       inputs[5], inputs[6], inputs[7], inputs[8]};
+
     heastep_sequencer sequencer (
-        .CLK       (inputs[4]),
-        .RST_N     (inputs[3]),
-        .EN        (inputs[2]),
-        .FORCE_HIGH(inputs[1]),
-        .CMP       (inputs[0]),
+        .CLK       (inputs[12]),
+        .RST_N     (inputs[11]),
+        .EN        (inputs[10]),
+        .FORCE_HIGH(inputs[9]),
+        .DECISION  (decision),
         .SAMPLE    (sample),
         .EN_LOW    (en_low),
         .EN_HIGH   (en_high),
@@ -31,7 +33,7 @@ module heastep_sequencer_cosim (
     );
 
     assign outputs = {sample, en_low, en_high, strobe_en,
-                      step[1], step[2], step[3], step[4], step[5], step[6], step[7], step[8],
+                      step[1], step[2], step[3], step[4], step[5], step[6], step[7], step[8], step[9],
                       b[1], b[2], b[3], b[4], b[5], b[6], b[7], b[8], b[9], done};
     assign code = d;
 

@@ -69,7 +69,7 @@ ROWS = [
     {"name": "tail_high_b", "tap": "VSS", "sd": ["tailh"], "gates": ["bias"], "core": [
         ("xth_b", "nmos", 12, 1, 24, "VSS", "bias", "tailh", False)]},
     {"name": "tail_low", "tap": "VSS", "sd": ["taill", "bias"], "gates": ["bias"], "core": [
-        ("xtl", "nmos", 6, 1, 12, "VSS", "bias", "taill", False),
+        ("xtl", "nmos", 6.5, 1, 13, "VSS", "bias", "taill", False),
         ("xdiode", "nmos", 0.5, 1, 1, "VSS", "bias", "bias", False)]},
     {"name": "pair_lower", "tap": "VSS", "sd": ["taill", "outn", "tail", "outp", "tailh"],
      "gates": ["enl", "enh", "VSS.a", "INP", "INN", "VSS.b"], "core": [
@@ -105,8 +105,8 @@ ROWS = [
         ("xrsp", "pmos", 0.6, 0.13, 1, "VDDA", "enl", "outp", True)], "left": [
         ("xrep", "pmos", 0.5, 10, 1, "VDDA", "VSS", "bias", False)]},
     {"name": "latch", "tap": "VSS", "sd": ["VSS.a", "rstb|setb", "dinn|dinp", "ltail", "VSS.b"],
-     "gates": ["VSS.a", "outn|outp", "VSS.b", "setb", "rstb", "VSS.c", "STROBE", "enh", "valid", "ZERO|ONE",
-               "CMP", "VSS.d", "cmpb"], "core": [
+     "gates": ["VSS.a", "outn|outp", "VSS.b", "setb", "rstb", "VSS.c", "STROBE", "enh", "valid", "ZERO|ONE"],
+     "core": [
         ("xcnn", "nmos", 1.5, 0.2, 1, "dinn", "setb", "rstb", False),
         ("xinn", "nmos", 2, 1, 1, "ltail", "outn", "dinn", False),
         ("xtail", "nmos", 2, 0.13, 1, "VSS", "STROBE", "ltail", False),
@@ -115,8 +115,9 @@ ROWS = [
 ]
 
 # standard cells, mirrored about the axis through the valid gate: instance, cell, mirrored, pins as (x, y, net, side)
+# a filler on each side of the valid gate keeps the inverters' pins clear of its own
 LOGIC_LEFT = [
-    ("xnors", "sg13g2_nor2_1", True, [(0.515, 1.685, "ZERO", "down"), (1.41, 1.685, "cmpb", "down", 1.8), (1.02, 0.9, "CMP", "down")]),
+    ("xfill_left", "sg13g2_fill_4", True, []),
     ("xinvr", "sg13g2_inv_1", True, [(0.465, 1.685, "rstb", "down"), (0.97, 2.9, "ZERO", "down")]),
     ("xgateh", "sg13g2_nor2b_1", False, [(0.445, 1.685, "EN_HIGH", "up"), (1.895, 1.685, "valid", "down"), (1.895, 2.9, "enh", "up")]),
     ("xgatelh", "sg13g2_nor2b_1", False, [(0.445, 1.685, "EN_LOW", "up"), (1.895, 1.685, "EN_HIGH", "up", 1.3), (1.895, 2.9, "loadh", "up")]),
@@ -124,7 +125,7 @@ LOGIC_LEFT = [
 ]
 LOGIC_CENTRE = ("xvalid", "sg13g2_nand2_1", False, [(0.475, 1.685, "rstb", "down"), (1.435, 1.685, "setb", "down"), (0.96, 2.9, "valid", "down")])
 LOGIC_RIGHT = [
-    ("xnorr", "sg13g2_nor2_1", False, [(0.515, 1.685, "ONE", "down"), (1.41, 1.685, "CMP", "down", 1.8), (1.02, 0.9, "cmpb", "down")]),
+    ("xfill_right", "sg13g2_fill_4", False, []),
     ("xinvs", "sg13g2_inv_1", False, [(0.465, 1.685, "setb", "down"), (0.97, 2.9, "ONE", "down")]),
 ]
 LOGIC_TRACKS = ["EN_LOW", "enl", "loadh", "EN_HIGH", "enh"]
@@ -261,7 +262,7 @@ for row, (placed, core, extent) in zip(ROWS, arranged):
     box("Metal1", high, tap_wire[0], spine_x[row["tap"]] + 0.19, tap_wire[1])
     attach[row["tap"]].append(("tie", (tap_wire[0] + tap_wire[1]) / 2))
     row["gate_tracks"] = gates
-    y = gates[row["gates"][-1]][0] + 0.5
+    y = max(entry[0] for entry in gates.values()) + 0.5
 
 # logic row; its pins reach the latch's gate tracks below and the logic tracks above
 latch_tracks = ROWS[-1]["gate_tracks"]
@@ -357,7 +358,7 @@ for net, points in attach.items():
     if net in LABELS:
         label("Metal3", net, sx, (min(ys) + max(ys)) / 2)
 for net, (ty, xs) in tracks:
-    if net in ("valid", "CMP", "ONE", "ZERO", "EN_LOW", "EN_HIGH") and xs:
+    if net in ("valid", "ONE", "ZERO", "EN_LOW", "EN_HIGH") and xs:
         label("Metal2", net, (min(xs) + max(xs)) / 2, ty)
 
 os.makedirs(os.path.dirname(OUTPUT), exist_ok=True)

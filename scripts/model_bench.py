@@ -53,8 +53,7 @@ SEARCH_CODE_WINDOW = 8
 
 DAC_LOAD_ESTIMATE = ("xint vtop 0 cparasitic c=200f\n", "xinc vcs 0 cparasitic c=200f\n")
 DAC_REAL_LOAD = """vsa vdda 0 {vdd}
-xcmp vtop vcs 0 0 0 cmp one zero vdda 0 heastep_comparator
-xcmpload cmp_buf cmp vddd 0 sg13g2_buf_1
+xcmp vtop vcs 0 0 0 one zero vdda 0 heastep_comparator
 xoneload one_buf one vddd 0 sg13g2_buf_1
 xzeroload zero_buf zero vddd 0 sg13g2_buf_1
 """

@@ -1,9 +1,9 @@
 .subckt heastep_core VIN VCMP VREFP VREFN CLK SAMPLE EN_LOW EN_HIGH STROBE_EN
-+ STEP1 STEP2 STEP3 STEP4 STEP5 STEP6 STEP7 STEP8 CMP VDDA VDDS VDDD VSS
++ STEP1 STEP2 STEP3 STEP4 STEP5 STEP6 STEP7 STEP8 STEP9 B1 B2 B3 B4 B5 B6 B7 B8 B9 VDDA VDDS VDDD VSS
 
 * The comparator is the first instance, as in the offset bench, so a mismatch seed
 * draws the same comparator in both.
-xcmp VTOP VCS strobe en_low_cmp en_high_cmp CMP one zero VDDA VSS heastep_comparator
+xcmp VTOP VCS strobe en_low_cmp en_high_cmp one zero VDDA VSS heastep_comparator
 
 * control buffers
 xbclk clk_buf CLK VDDD VSS sg13g2_buf_4
@@ -23,11 +23,12 @@ xsin VIN VTOP track VDDS VSS heastep_sampler
 xscs VCMP VCS track VDDS VSS heastep_sampler
 
 * The array moves straight from the latch's decision, in the same half cycle, so the
-* preamplifier sees only the new residue when its tail turns on at the next rising edge.
+* preamplifier sees only the new residue when its tail turns on at the next rising edge. The
+* steering holds the decisions, and its H halves are the sequencer's B1 to B8.
 xclkwin clk_win CLK VDDD VSS sg13g2_buf_2
-xsteer one zero clk_win strobe_en_buf STEP1 STEP2 STEP3 STEP4 STEP5 STEP6 STEP7 STEP8
-+ dh1 dh2 dh3 dh4 dh5 dh6 dh7 dh8 dl1 dl2 dl3 dl4 dl5 dl6 dl7 dl8 VDDD VSS heastep_steering
-xdac VTOP VCS dh1 dh2 dh3 dh4 dh5 dh6 dh7 dh8 dl1 dl2 dl3 dl4 dl5 dl6 dl7 dl8 VREFP VREFN VDDD VSS heastep_cdac
+xsteer one zero clk_win strobe_en_buf STEP1 STEP2 STEP3 STEP4 STEP5 STEP6 STEP7 STEP8 STEP9
++ B1 B2 B3 B4 B5 B6 B7 B8 dl1 dl2 dl3 dl4 dl5 dl6 dl7 dl8 B9 VDDD VSS heastep_steering
+xdac VTOP VCS B1 B2 B3 B4 B5 B6 B7 B8 dl1 dl2 dl3 dl4 dl5 dl6 dl7 dl8 VREFP VREFN VDDD VSS heastep_cdac
 
 * preamplifier tails held off until TRACK has fallen, so the tail's kick never lands
 * while the samplers open, whatever the sequencer's clock-to-output delay
@@ -63,8 +64,16 @@ xwenl en_low_buf VSS cparasitic c=5f
 xwenh en_high_buf VSS cparasitic c=5f
 xwenlc en_low_cmp VSS cparasitic c=10f
 xwenhc en_high_cmp VSS cparasitic c=10f
-xwcmp CMP VSS cparasitic c=10f
 xwref VREFP VSS cparasitic c=50f
 xwvcmp VCMP VSS cparasitic c=50f
+xwb1 B1 VSS cparasitic c=10f
+xwb2 B2 VSS cparasitic c=10f
+xwb3 B3 VSS cparasitic c=10f
+xwb4 B4 VSS cparasitic c=10f
+xwb5 B5 VSS cparasitic c=10f
+xwb6 B6 VSS cparasitic c=10f
+xwb7 B7 VSS cparasitic c=10f
+xwb8 B8 VSS cparasitic c=10f
+xwb9 B9 VSS cparasitic c=10f
 
 .ends heastep_core

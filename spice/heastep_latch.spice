@@ -1,4 +1,4 @@
-.subckt heastep_latch INP INN CLK CMP VALID ONE ZERO VDDA VSS
+.subckt heastep_latch INP INN CLK VALID ONE ZERO VDDA VSS
 
 * strongarm core
 * The latch's offset reaches the input divided by the preamplifier's gain of about 7, and it
@@ -21,12 +21,11 @@ xron rstb CLK VDDA VDDA sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u p
 xrdp dinp CLK VDDA VDDA sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xrdn dinn CLK VDDA VDDA sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
-* set-reset latch, decision pulses and valid
-* inverters give both outputs the same load whatever the held state, so the held decision cannot bias the next one.
-* ONE and ZERO carry the inverters' outputs to the array's steering, one equal load each
+* decision pulses and valid
+* ONE and ZERO rise once the latch has decided 1 or 0 and fall at its reset. The array's steering
+* holds them, so the comparator keeps no decision of its own, and each pulse drives one equal load
+* whatever was decided before.
 xinvs ONE setb VDDA VSS sg13g2_inv_1
 xinvr ZERO rstb VDDA VSS sg13g2_inv_1
-xnors CMP ZERO cmpb VDDA VSS sg13g2_nor2_1
-xnorr cmpb ONE CMP VDDA VSS sg13g2_nor2_1
 xvalid VALID setb rstb VDDA VSS sg13g2_nand2_1
 .ends heastep_latch

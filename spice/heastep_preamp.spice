@@ -7,12 +7,12 @@ xrep bias VSS VDDA VDDA sg13_lv_pmos w=0.5u l=10u as=0.17p ad=0.17p ps=1.68u pd=
 xdiode bias bias VSS VSS sg13_lv_nmos w=0.5u l=1u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xdecap bias VSS cap_cmim w=30u l=30u
 
-* tail sources, 12 and 48 times the diode
-* The low-gain tail carries about a fifth of the current, because its gain at the strobe
-* divides the latch's offset in steps 1 to 5 and so sets the offset step. 12 rather than 13
-* pays for the decision pulses that the array's steering loads, under the 0.70 energy ratio.
+* tail sources, 13 and 48 times the diode
+* The low-gain tail carries more than a fifth of the current, because its gain at the strobe
+* divides the latch's offset in steps 1 to 5 and so sets the offset step. 13 rather than 14
+* keeps the energy ratio under 0.70 with the routed sequencer's later enables.
 * the switches sit on the drain side so the mirror gates stay biased and the tail is ready at once
-xtl taill bias VSS VSS sg13_lv_nmos w=6u l=1u ng=12 as=1.19p ad=1.19p ps=11.81u pd=11.81u
+xtl taill bias VSS VSS sg13_lv_nmos w=6.5u l=1u ng=13 as=1.29p ad=1.29p ps=12.79u pd=12.79u
 xswl tail ENL taill VSS sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xth tailh bias VSS VSS sg13_lv_nmos w=24u l=1u ng=48 as=4.25p ad=4.25p ps=42.0u pd=42.0u
 xswh tail ENH tailh VSS sg13_lv_nmos w=6u l=0.13u as=2.04p ad=2.04p ps=12.68u pd=12.68u

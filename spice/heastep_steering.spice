@@ -1,10 +1,11 @@
-.subckt heastep_steering ONE ZERO CLK ARM STEP1 STEP2 STEP3 STEP4 STEP5 STEP6 STEP7 STEP8
-+ DH1 DH2 DH3 DH4 DH5 DH6 DH7 DH8 DL1 DL2 DL3 DL4 DL5 DL6 DL7 DL8 VDDD VSS
+.subckt heastep_steering ONE ZERO CLK ARM STEP1 STEP2 STEP3 STEP4 STEP5 STEP6 STEP7 STEP8 STEP9
++ DH1 DH2 DH3 DH4 DH5 DH6 DH7 DH8 DL1 DL2 DL3 DL4 DL5 DL6 DL7 DL8 B9 VDDD VSS
 
 * The comparator's decision pulses move the half of the announced step's capacitor as soon as the
 * latch resolves, so the array has settled before the next rising edge turns the preamplifier on.
 * Each half is a set-reset loop: set by ONE or ZERO while its step is announced, held until ARM
-* (the strobe enable) falls at the end of the conversion.
+* (the strobe enable) falls at the end of the conversion. The H halves and B9, which moves nothing,
+* are the conversion's nine decisions, which the sequencer reads at the edge that ends step 9.
 
 * Decision pulses pass only while CLK is low, one gate on each of the latch's inverters. They are
 * cut one gate delay after CLK rises, before the sequencer can announce the next step, so a
@@ -29,6 +30,8 @@ xih5 DH5 dhn5 VDDD VSS sg13g2_inv_1
 xih6 DH6 dhn6 VDDD VSS sg13g2_inv_1
 xih7 DH7 dhn7 VDDD VSS sg13g2_inv_1
 xih8 DH8 dhn8 VDDD VSS sg13g2_inv_1
+xsh9 bn9 onebuf STEP9 B9 ARM VDDD VSS sg13g2_a22oi_1
+xih9 B9 bn9 VDDD VSS sg13g2_inv_1
 
 * L halves, the same on ZERO
 xsl1 dln1 zerobuf STEP1 DL1 ARM VDDD VSS sg13g2_a22oi_1
@@ -61,6 +64,8 @@ xwstep5 STEP5 VSS cparasitic c=5f
 xwstep6 STEP6 VSS cparasitic c=5f
 xwstep7 STEP7 VSS cparasitic c=5f
 xwstep8 STEP8 VSS cparasitic c=5f
+xwstep9 STEP9 VSS cparasitic c=5f
+xwb9 B9 VSS cparasitic c=5f
 xwdh1 DH1 VSS cparasitic c=5f
 xwdl1 DL1 VSS cparasitic c=5f
 xwdh2 DH2 VSS cparasitic c=5f

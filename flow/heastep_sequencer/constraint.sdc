@@ -20,7 +20,7 @@ set outputs [all_outputs]
 
 set_driving_cell -lib_cell sg13g2_buf_4 -pin X [get_ports CLK]
 set_driving_cell -lib_cell sg13g2_buf_2 -pin X $register_inputs
-set_driving_cell -lib_cell sg13g2_nor2_1 -pin Y [get_ports CMP]
+set_driving_cell -lib_cell sg13g2_inv_1 -pin Y [get_ports {DECISION[*]}]
 
 # an sg13g2_buf_2 or sg13g2_inv_2 input in the analog core, and the wire to it
 set_load -pin_load 0.003 $outputs
@@ -33,9 +33,10 @@ set_load -wire_load 0.015 $outputs
 set_input_delay -clock CLK -max 2.5 $register_inputs
 set_input_delay -clock CLK -min 0.2 $register_inputs
 
-# The set-reset latch is strobed on the falling edge and decides within 3 ns of it.
-set_input_delay -clock CLK -clock_fall -max 3.0 [get_ports CMP]
-set_input_delay -clock CLK -clock_fall -min 0.0 [get_ports CMP]
+# The core's steering holds each decision from 3 ns after the falling edge that strobes it at the
+# latest, until STROBE_EN falls after the edge that ends the conversion.
+set_input_delay -clock CLK -clock_fall -max 3.0 [get_ports {DECISION[*]}]
+set_input_delay -clock CLK -clock_fall -min 0.0 [get_ports {DECISION[*]}]
 
 # The array, the preamplifier modes and the strobe enable must settle 3.5 ns before the
 # falling edge that strobes the comparator. They must also hold until CLK has risen,

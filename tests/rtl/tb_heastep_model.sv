@@ -12,14 +12,14 @@ module tb_heastep_model;
     logic       rst_n;
     logic       en;
     logic       force_high;
-    logic       cmp;
+    logic [9:1] decision = 'x;
     logic       sample, en_low, en_high, strobe_en, done;
-    logic [8:1] step;
+    logic [9:1] step;
     logic [9:1] b;
     logic [7:0] d;
 
     heastep_sequencer dut (
-        .CLK(clk), .RST_N(rst_n), .EN(en), .FORCE_HIGH(force_high), .CMP(cmp),
+        .CLK(clk), .RST_N(rst_n), .EN(en), .FORCE_HIGH(force_high), .DECISION(decision),
         .SAMPLE(sample), .EN_LOW(en_low), .EN_HIGH(en_high), .STROBE_EN(strobe_en),
         .STEP(step), .B(b), .D(d), .DONE(done)
     );
@@ -119,7 +119,7 @@ module tb_heastep_model;
 
     logic       expected_sample = 1'b0, expected_strobe = 1'b0, expected_low = 1'b0, expected_high = 1'b0;
     logic       expected_done = 1'b0;
-    logic [8:1] expected_step = '0;
+    logic [9:1] expected_step = '0;
     logic [9:1] expected_b = '0;
     logic [7:0] expected_d = '0;
     bit         compare_code = 1'b0;
@@ -191,7 +191,7 @@ module tb_heastep_model;
             {expected_sample, expected_strobe, expected_low} = 3'b011;
             expected_high = force_high === 1'b1 || phase >= 6;
             expected_step = '0;
-            if (phase <= 8) expected_step[phase] = 1'b1;
+            expected_step[phase] = 1'b1;
             if (force_high === 1'b1) forced_steps++;
         end
     endtask
@@ -202,16 +202,17 @@ module tb_heastep_model;
         else advance();
     end
 
-    // comparator latch: it follows the decision after the falling edge of a compare phase, and
-    // it is driven unknown from the rising edge on, so a sample at any other time shows as X
+    // the core's steering: each step's decision is held from just after its falling edge, and the
+    // held decisions are cleared once the conversion has ended; a bit not yet decided is unknown,
+    // so a read at any other time than the edge that ends step 9 shows as X
     always @(negedge clk) begin
         #1;
-        if (phase >= 1 && phase <= 9) cmp = bits_now[phase];
+        if (phase >= 1 && phase <= 9) decision[phase] = bits_now[phase];
     end
 
     always @(posedge clk) begin
         #1;
-        cmp = 1'bx;
+        if (phase == 0 || phase == PARK) decision = 'x;
     end
 
     // input changes of the random conversions, timed from the edge that starts their phase 0

@@ -7,13 +7,14 @@ module tb_heastep_sequencer;
     logic       rst_n = 1'b0;
     logic       en = 1'b0;
     logic       force_high = 1'b0;
-    logic       cmp = 1'b0;
     logic       sample, en_low, en_high, strobe_en, done;
-    logic [8:1] step;
+    logic [9:1] step;
     logic [9:1] b;
     logic [7:0] d;
 
-    // the core's halves, moved by the decision of the step that the sequencer announces
+    // the core's steering: the decision of the announced step moves its half at once and is held,
+    // as DECISION, until the strobe enable falls
+    logic [9:1] held = '0;
     logic [8:1] dh = '0, dl = '0;
 
     int passed = 0;
@@ -21,7 +22,7 @@ module tb_heastep_sequencer;
     real x = 0.0;
 
     heastep_sequencer dut (
-        .CLK(clk), .RST_N(rst_n), .EN(en), .FORCE_HIGH(force_high), .CMP(cmp),
+        .CLK(clk), .RST_N(rst_n), .EN(en), .FORCE_HIGH(force_high), .DECISION(held),
         .SAMPLE(sample), .EN_LOW(en_low), .EN_HIGH(en_high), .STROBE_EN(strobe_en),
         .STEP(step), .B(b), .D(d), .DONE(done)
     );
@@ -73,7 +74,8 @@ module tb_heastep_sequencer;
     always @(negedge clk) begin
         if (strobe_en) begin
             decision = x - level() > 0.0;
-            cmp <= decision;
+            for (int k = 1; k <= 9; k++)
+                if (step[k]) held[k] <= decision;
             for (int k = 1; k <= 8; k++)
                 if (step[k]) begin
                     dh[k] <= decision;
@@ -83,6 +85,7 @@ module tb_heastep_sequencer;
     end
 
     always @(negedge strobe_en) begin
+        held <= '0;
         dh <= '0;
         dl <= '0;
     end
@@ -118,8 +121,7 @@ module tb_heastep_sequencer;
                 phase_count++;
                 check(strobe_en && en_low, "compare phase enables");
                 check(en_high == (force_high || phase_count >= 6), $sformatf("gain of step %0d", phase_count));
-                check(step == (phase_count <= 8 ? 8'(1 << (phase_count - 1)) : 8'd0),
-                      $sformatf("step %0d announced as %b", phase_count, step));
+                check(step == 9'(1 << (phase_count - 1)), $sformatf("step %0d announced as %b", phase_count, step));
             end
         end
         if (!rst_n || !en) begin

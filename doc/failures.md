@@ -2,8 +2,6 @@
 
 Each entry gives what failed, its cause and the fix.
 
-Commits 0087757, a4a9035, 7bedad9 and d43a4f8, named in the later entries, were intermediate commits of the stage that commit f896499 holds whole; the runs named by them were made, but the commits themselves are not in the history.
-
 ## Operating point of the floating array
 
 The first whole-converter transient stopped before its first step: gmin and source stepping failed and every node went to NaN. VTOP and VCS float on 256 MIM units each while the samplers are open, so Newton iterations drove them far outside the rails, where the PSP models returned NaN. The converter benches now start both nodes at VCMP with `.ic`, which is what the first tracking phase gives them anyway.
@@ -128,7 +126,7 @@ The first complete model bench at tt took 5 min 14 s of CPU against the 5 core-m
 
 ## Energy ratio with the routed sequencer's delay
 
-With the d_cosim delay taken from the routed sequencer (0.57 ns at tt instead of the 0.3 ns stand-in), the preamplifier's enables arrive later in every step of both runs, and the energy ratio rose from 0.699 to 0.70076, over its 0.70 limit (energy bench at tt, extracted comparator, commit 0087757 with the new sampler). The attempts, each an energy run at tt and 30 offset samples at ss_cold through signoff sim:
+With the d_cosim delay taken from the routed sequencer (0.57 ns at tt instead of the 0.3 ns stand-in), the preamplifier's enables arrive later in every step of both runs, and the energy ratio rose over its 0.70 limit. That run was made on an intermediate commit that is not in the history, so its figure is not given here. The attempts, each an energy run at tt and 30 offset samples at ss_cold through signoff sim:
 
 1. Bias replica and diode at 0.25 um instead of 0.5 um, for half the bias current. The kit's PCell at that width breaks DRC and LVS (no contacted active), and the extracted bias branch carried no current.
 2. Both at 0.3 um, the narrowest contacted width (1.07 uA of bias). The energy ratio was 0.6975, but the narrow devices no longer track the loads: at ss_cold the tails rose by 12% and the output common mode fell to 0.69 V and 0.74 V, and in 4 of 30 mismatch samples the high-gain outputs collapsed to 0.3 V, so the offset search never saw a 1.
@@ -139,15 +137,15 @@ The fourth is kept. The ratio now meets its row by 0.0025, and the offset step b
 
 ## Planted DAC fault crashed the model bench
 
-In the first CI run with the planted unit typo (the DAC's unit capacitor a tenth of its length), the model bench stopped at ff_hot: the transistors' 127/128 transition lay beyond both staircases, and the bench exited with an error, so signoff counted no value and the fault as not caught, although the model's SNDR had fallen to 15.9 dB at tt (clean-clone run of a4a9035). The bench now prints its figures in that case, with midscale_error_lsb as the least error that the staircases allow and midscale_bracketed = 0. The staircases first stepped in the converter's own LSB, which the fault shrank to 2.0 mV, so that least error came out at 0.39 LSB of the specification and would have met the 0.5 LSB row without a transition ever being found. They now step in the specification's LSB (3.125 mV), so a transition beyond them is always more than 0.625 LSB from the model's.
+In the first CI run with the planted unit typo (the DAC's unit capacitor a tenth of its length), the model bench stopped at ff_hot: the transistors' 127/128 transition lay beyond both staircases, and the bench exited with an error, so signoff counted no value and the fault as not caught, although the model's SNDR had fallen far below its row. That run was made on an intermediate commit that is not in the history, so its figures are not given here. The bench now prints its figures in that case, with midscale_error_lsb as the least error that the staircases allow and midscale_bracketed = 0. The staircases first stepped in the converter's own LSB, which the fault shrank to 2.0 mV, so that least error came out at 0.39 LSB of the specification and would have met the 0.5 LSB row without a transition ever being found. They now step in the specification's LSB (3.125 mV), so a transition beyond them is always more than 0.625 LSB from the model's.
 
 ## CI over its CPU budget
 
-The clean-clone CI run of commit d43a4f8 passed (SIGNOFF PASS on both configurations) but printed 211.0 core-minutes and took 41 minutes on 8 cores, over the 200 core-minutes that CI must stay under and the 30 minutes that it aims at. The run of a4a9035, with the same benches, printed 179.2 core-minutes and 42 minutes. A model bench run outside CI shared the machine during the first 10 minutes of the later run, but a further clean-clone run of 7bedad9 (docs and plots only changed), alone on the machine, spent 1823 s in the rows against 1785 s, so the excess is the design's own. The additions of this stage are the model bench (under 5 CPU-minutes at each of three corners), its planted fault, which reruns the model bench at the three corners after the rows (about 11 minutes of wall time at the end of the run), the logic and flow benches (about 2 CPU-minutes), and slower converter transients with the routed sequencer's delay. Two changes mend it:
+The first clean-clone CI runs with the model, logic and flow benches passed, but went over the 200 core-minutes that CI must stay under and the 30 minutes that it aims at. They were made on intermediate commits that are not in the history, so their figures are not given here. The additions of this stage are the model bench (under 5 CPU-minutes at each of three corners), its planted fault, which reruns the model bench at the three corners after the rows (about 11 minutes of wall time at the end of the run), the logic and flow benches (about 2 CPU-minutes), and slower converter transients with the routed sequencer's delay. Two changes mend it:
 
 1. ngspice lowers its truncation-error tolerance trtol from 7 to 1 whenever an XSPICE device is present (it prints "Reducing trtol to 1 for xspice 'A' devices"), and the d_cosim sequencer is one, so every converter transient took 1.7 times the time points that its transistors need. bench/convert.sp now sets xtrtol = 7, which puts the default back for this deck alone. A 245 ns run at tt took 41 s instead of 69 s, with VTOP - VCS at every strobe within 4 uV (0.001 LSB) of the trtol = 1 run and the supply charges within 0.2%. Through signoff sim at tt (the deck of commit a2884b5), the convert bench took 13.7 CPU-minutes for tt and tt at 120 MHz together, and the energy bench 7.2; the code error was 0 LSB at tt and 1 LSB at 120 MHz (the input 2.3 LSB above 0.25 V, which the last CI run had read 0 LSB off at that clock), the power 94.0 uW against 94.1 uW, and the energy ratio 0.6972 against 0.6975.
 2. The model bench ran its five block runs and its staircase one after another, 4 min 20 s of wall time at tt, which the planted DAC fault repeats at three corners. The block runs now run side by side, and the staircase is split into two transients of three inputs, each with its own warm-up conversion, also side by side: 2 min 8 s of wall time at tt for the same 4.3 CPU-minutes. The input 0.31 LSB below VCMP, now the first of the second half, read 127 where it had read 128 after the input 0.25 LSB below it, so the transistors' transition lies within a few hundredths of an LSB of that input, and model_agreement at tt moved from 0.0001 to 0.25 LSB, one step of the staircase, as it was in the earlier CI runs.
 
 The convert bench's separate placement transient stays: the inputs at their design levels lay 0.46 LSB to 0.82 LSB above the decision levels that the circuit draws at tt (placement runs of the same signoff sim), against the 0.3 +/- 0.12 LSB that the bench accepts, so a first measurement at the design levels would be repeated at every corner anyway.
 
-The clean-clone CI run of a2884b5, with both changes, printed 142.8 core-minutes and took 24 minutes on 8 cores, 1052 s in the rows and 352 s in the planted faults against 1785 s and 654 s in the run of d43a4f8, and signed off both configurations with every row met. The clean-clone CI run of 4744991 printed 126.5 core-minutes and took 21 minutes, 959 s in the rows and 249 s in the planted faults.
+The clean-clone CI run of a2884b5, with both changes, printed 142.8 core-minutes and took 24 minutes on 8 cores, 1052 s in the rows and 352 s in the planted faults, and signed off both configurations with every row met. The clean-clone CI run of 4744991 printed 126.5 core-minutes and took 21 minutes, 959 s in the rows and 249 s in the planted faults.
