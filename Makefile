@@ -35,7 +35,7 @@ gds:
 
 # datasheet plots from the last `signoff run` (model corners and the energy run at tt)
 plots:
-	$(PYTHON) scripts/plots.py build/signoff/heastep/spec/model build/signoff/heastep/spec/energy/tt/energy doc
+	$(PYTHON) scripts/plots.py build/signoff/heastep/spec/model build/signoff/heastep/spec/energy/tt doc
 
 layout-png: gds
 	GDS=build/gds/heastep_comparator.gds PNG=doc/heastep_comparator_layout.png \

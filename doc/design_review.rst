@@ -107,3 +107,28 @@ Each finding against the plan is listed with the case that fails without its fix
      - minor
      - The convert bench fails when any D differs from the sum of its conversion's decisions B_k J_k. The benches' decoding and the model's were also two copies of the same weights; scripts/heastep_measure.py now takes the weights, windows, decoding and search from model/heastep_model.py.
      - tests/test_convert_bench.py (a converter whose D has its lowest bit flipped fails the bench); the convert bench at every corner and clock, where no D has differed (0 of 10 conversions at each, clean-clone CI run of 4744991, whose convert bench fails on any difference). The planted wrong adder weight is caught by the logic bench (row logic_bench).
+   * - R17
+     - In steps 2 to 9 the preamplifier's tail turned on about 0.25 ns after the rising edge, while the array's half moved only after the routed sequencer's clock-to-output delay and the array's driver, so the preamplifier first amplified the previous residue, whose sign is the previous decision. With the second move at the converter's own timing the memory bench printed -0.59 LSB at ss_cold and -1.48 LSB at ss, 1.08 V and 105 C (-1.09 LSB and -2.52 LSB at 120 MHz), against 0.25 LSB (doc/failures.md).
+     - serious
+     - The array moves straight from the latch's decision pulses (ONE, ZERO) through kit cells in the core (spice/heastep_steering.spice), on the step that the sequencer announces (STEP1 to STEP9), in the half cycle of the decision, so it has moved before the next rising edge turns the tail on. The steering holds the nine decisions, which the sequencer reads at the end of step 9, and the comparator's set-reset latch is gone, which pays for the pulses' loads in the energy ratio. The memory and decision benches run on the array's own driver, the steering and the routed sequencer's delays, and the model's settling starts at the move.
+     - memory bench (steps 1 and 2 on the array, rows memory and memory_hot_low_supply at every corner, 120 MHz printed); decision bench (steps 8 and 9 with capacitor 8's half moved by the steering, t_move_ns printed); model bench (move_lead_s from the decision bench); energy bench (row energy_ratio); tests/rtl/tb_heastep_sequencer.sv and tb_heastep_model.sv (STEP announced every step, decisions read only at the end of step 9). RESULT_R17
+   * - R18
+     - The preamplifier bench referred the stationary output noise through the DC gain and left out the latch, so the input-referred noise was about 0.038 LSB in low gain at ss_cold where the gain at the strobe gives about 0.07 LSB.
+     - moderate
+     - The preamplifier's output spectrum from .noise is weighted by a single pole that starts from reset at the edge and is read at the strobe, and referred through the gain at the strobe; the latch pair's input-referred density is averaged over its integration window and referred through the same gain. Both parts and their root-sum-square are printed as estimates, and the model takes the totals.
+     - preamplifier bench at every corner (noise_preamp_*, noise_latch_* and noise_*_lsb, with a check of both windows against closed forms in the deck); tests/test_model_bench.py (the model takes the totals, a missing or inconsistent part fails); model bench (rows model_sndr and model_sndr_47). RESULT_R18
+   * - R19
+     - The model bench's staircase spanned +-0.625 LSB in 0.25 LSB steps, so a true difference of 0.5 to 0.625 LSB printed 0.5 and passed the 0.5 LSB row.
+     - minor
+     - A search over +-1 LSB around the model's transition in two rounds of converter transients side by side (four inputs, then three) brackets the transistors' transition to 0.1 LSB. A transition outside the span prints the least error that the readings allow, at least 1 LSB, so the row fails; garbled or falling codes fail the bench.
+     - tests/test_model_bench.py (a known transition found within 0.1 LSB, transitions near both ends, one outside the span on each side, garbled and falling codes); model bench (row model_agreement, midscale_resolution_lsb printed). RESULT_R19
+   * - R20
+     - The review table described R11's fix as the high-gain loads off only during a low-gain comparison, while the netlist keeps them off through steps 1 to 5; and figures in the README and doc/ named commits that are not in the history.
+     - minor
+     - The R11 row now describes the circuit as built. Figures that named commits not in the history were removed from doc/failures.md and this table, and the README's and the datasheet's figures come from one clean-clone CI run of a commit in the history. The delay check of R12 was rerun (make delay-check).
+     - reading of README.md, doc/datasheet.md, doc/failures.md and this table against git log for every commit named. RESULT_R20
+   * - R21
+     - The sequencer's reset test checked every output but D for unknown values, and the crossings of passives ran at tt only.
+     - minor
+     - tests/rtl/tb_heastep_sequencer.sv checks D with every other output for unknown values after reset, and D = 0 in reset. make crossings adds ss at 1.08 V and -10 C with bcs passives and ff at 1.32 V and 105 C with wcs passives.
+     - make test (the reset test); make crossings (doc/crossings.md, both new corners). RESULT_R21

@@ -4,13 +4,14 @@
 d_cosim loads the sequencer once per ngspice process, so every transient here is a
 process of its own: convert runs the ten inputs two or three times (placement, then
 measurement, and a second measurement where an input still lies off its level),
-energy runs them normally and then with FORCE_HIGH in one transient.
+energy runs them normally and with FORCE_HIGH in two transients side by side.
 """
 
 import os
 import re
 import subprocess
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
@@ -271,24 +272,29 @@ def convert(env, folder):
 
 
 def energy(env, folder):
+    """Comparator energy a conversion over the ten inputs, normally and with FORCE_HIGH from the start.
+
+    The two runs are independent transients, each with its own warm-up conversion, and run side by side.
+    """
     vcmp, period = float(env["vcmp"]), 1 / float(env["fclk"])
     levels = input_volts(vcmp, LSB_DESIGN)
     count = len(levels)
-    table = run(folder / "energy", env, inputs_deck(vcmp, period, [vcmp] + levels + levels, count + 1,
-                                                    edge(FIRST_EDGE + 10 * (2 * count + 1), period) + period,
-                                                    env["delay"]))
-    if len(conversions(table, period)) != 2 * count:
-        raise BenchError("the energy run did not report every conversion")
-    time, vdd = table["time"], table["v(vdda)"][0]
-
-    def per_conversion(first, last):
-        start, stop = edge(FIRST_EDGE + 10 * first, period), edge(FIRST_EDGE + 10 * (last + 1), period)
-        return -vdd * (measure.at(time, table["q_vdda"], stop) - measure.at(time, table["q_vdda"], start)) / (last + 1 - first)
+    stop = edge(FIRST_EDGE + 10 * (count + 1), period) + period
+    runs = {"normal": None, "force_high": 0}
+    with ThreadPoolExecutor(max_workers=len(runs)) as pool:
+        started = {name: pool.submit(run, folder / name, env, inputs_deck(vcmp, period, [vcmp] + levels, force_from, stop,
+                                                                          env["delay"]))
+                   for name, force_from in runs.items()}
+    # each result is read after both have ended, so a failed run raises its own error here
+    tables = {name: future.result() for name, future in started.items()}
 
     report = {}
-    runs = {"normal": (1, count), "force_high": (count + 1, 2 * count)}
-    for name, (first, last) in runs.items():
-        total = per_conversion(first, last)
+    start, end = edge(FIRST_EDGE + 10, period), edge(FIRST_EDGE + 10 * (count + 1), period)
+    for name, table in tables.items():
+        if len(conversions(table, period)) != count:
+            raise BenchError(f"the {name} energy run did not report every conversion")
+        time, vdd = table["time"], table["v(vdda)"][0]
+        total = -vdd * (measure.at(time, table["q_vdda"], end) - measure.at(time, table["q_vdda"], start)) / count
         if total <= 0:
             raise BenchError(f"comparator energy of the {name} run is not positive")
         report[f"energy_{name}_pj"] = total * 1e12

@@ -2,7 +2,8 @@
 """Datasheet plots: the model's spectrum and linearity at its worst corner, and the comparator energy
 per phase of the energy bench. Usage: plots.py MODEL_FOLDER ENERGY_RUN OUT_FOLDER, where MODEL_FOLDER
 holds the model bench's corner folders (spec/model of a signoff run) and ENERGY_RUN is the energy
-bench's run folder at tt (spec/energy/tt/energy). The PNGs it writes are generated files."""
+bench's folder at tt (spec/energy/tt, with its normal and force_high runs). The PNGs it writes are
+generated files."""
 
 import math
 import sys
@@ -102,14 +103,14 @@ def linearity_plot(params, corner, seed, target):
 
 def step_energy(folder):
     """Comparator energy of each phase (tracking, then steps 1 to 9) in the normal and FORCE_HIGH runs, pJ."""
-    table = measure.read_table(folder / "convert.dat", ["v(vdda)", "q_vdda"])
     period = 10e-9
     count = 10
-    time, vdd = table["time"], table["v(vdda)"][0]
     result = {}
-    for name, first in (("normal", 1), ("force_high", count + 1)):
+    for name in ("normal", "force_high"):
+        table = measure.read_table(folder / name / "convert.dat", ["v(vdda)", "q_vdda"])
+        time, vdd = table["time"], table["v(vdda)"][0]
         energy = np.zeros(10)
-        for conversion in range(first, first + count):
+        for conversion in range(1, 1 + count):
             for phase in range(10):
                 start = (3 + 10 * conversion + phase + 0.5) * period
                 charge = measure.at(time, table["q_vdda"], start + period) - measure.at(time, table["q_vdda"], start)

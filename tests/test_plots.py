@@ -34,17 +34,21 @@ def test_linearity_needs_the_whole_code_range():
 
 def test_step_energy_of_a_known_charge(tmp_path):
     period = 10e-9
-    time = np.arange(0, 240 * period, 0.1e-9)
-    # 1 uA a cycle in phase 3 of every conversion only
+    time = np.arange(0, 130 * period, 0.1e-9)
+    # 1 uA a cycle in phase 3 of every conversion of the normal run, 2 uA in phase 7 of the other
     phase = np.floor(time / period - 3.5).astype(int) % 10
-    current = np.where(phase == 3, -1e-6, 0.0)
-    charge = np.cumsum(current) * 0.1e-9
-    rows = np.column_stack([time, np.full_like(time, 1.2), charge])
-    (tmp_path / "convert.dat").write_text("time v(vdda) q_vdda\n" + "\n".join(" ".join(f"{v:.12e}" for v in row) for row in rows))
+    for name, (busy, amps) in {"normal": (3, 1e-6), "force_high": (7, 2e-6)}.items():
+        current = np.where(phase == busy, -amps, 0.0)
+        charge = np.cumsum(current) * 0.1e-9
+        rows = np.column_stack([time, np.full_like(time, 1.2), charge])
+        (tmp_path / name).mkdir()
+        (tmp_path / name / "convert.dat").write_text(
+            "time v(vdda) q_vdda\n" + "\n".join(" ".join(f"{v:.12e}" for v in row) for row in rows))
     energy = plots.step_energy(tmp_path)
     assert energy["normal"][3] == pytest.approx(1.2e-6 * period * 1e12, rel=0.02)
     assert energy["normal"][4] == pytest.approx(0.0, abs=1e-4)
-    assert energy["force_high"][3] == pytest.approx(1.2e-6 * period * 1e12, rel=0.02)
+    assert energy["force_high"][7] == pytest.approx(2.4e-6 * period * 1e12, rel=0.02)
+    assert energy["force_high"][3] == pytest.approx(0.0, abs=1e-4)
 
 
 def test_step_energy_without_a_record_fails(tmp_path):

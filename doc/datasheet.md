@@ -9,15 +9,16 @@ The DAC weights J = (124, 64, 32, 16, 8, 4, 4, 2, 1) sum to 255, so each of the 
 ```
             VIN ──┤ heastep_sampler ├── VTOP ─┬────────────────────┐
                   (bootstrapped NMOS)         │ heastep_cdac        │ INP
-                                              │ split MIM array,    ├──┤ heastep_comparator ├── CMP ──┐
-           VCMP ──┤ heastep_sampler ├── VCS ──┤ VCS matched to VTOP │ INN  preamp (2 modes)           │
-                  (replica, same edge)        └────────────────────┘       StrongARM + SR latch      │
-                          ▲                      ▲ DH[1:8], DL[1:8]           ▲ STROBE, EN_LOW/HIGH   │
-                          │ TRACK = SAMPLE·!CLK  │                            │ STROBE = STROBE_EN·!CLK│
-    CLK ──► kit gates ────┴──────────────────────┴────────────────────────────┘                       │
-              ▲                                                                                         │
-              └── heastep_sequencer ◄── CLK, RST_N, EN, FORCE_HIGH ◄───────────────────────────────────┘
-                  D[7:0], B[9:1], DONE
+                                              │ split MIM array,    ├──┤ heastep_comparator ├── ONE, ZERO ──┐
+           VCMP ──┤ heastep_sampler ├── VCS ──┤ VCS matched to VTOP │ INN  preamp (2 modes)                 │
+                  (replica, same edge)        └────────────────────┘       StrongARM latch                 │
+                          ▲                      ▲ DH[1:8], DL[1:8]           ▲ STROBE, EN_LOW/HIGH         │
+                          │                      └──── heastep_steering ◄─────┼──────────────────────────────┘
+                          │ TRACK = SAMPLE·!CLK        holds B[1:9] ◄─ STEP   │ STROBE = STROBE_EN·!CLK
+    CLK ──► kit gates ────┴───────────────────────────────┬──────▲──────────┘
+              ▲                                            B[1:9] │ STEP[1:9], STROBE_EN
+              └── heastep_sequencer (SystemVerilog, d_cosim) ◄── CLK, RST_N, EN, FORCE_HIGH
+                  SAMPLE, STROBE_EN, EN_LOW, EN_HIGH, STEP[1:9], B[9:1], D[7:0], DONE
 ```
 
 Two bootstrapped NMOS switches sample VIN onto the DAC's top plate VTOP and VCMP onto the matched node VCS at the same edge, so the switches' charge injection and the preamplifier's kick reach both comparator inputs alike. The DAC is a split array of 256 cap_cmim units. During tracking every H half sits at VREFP and every L half at VREFN, and after step k one half of capacitor k moves, which shifts VTOP by J_k/2 LSB towards VCS.

@@ -149,3 +149,34 @@ The first clean-clone CI runs with the model, logic and flow benches passed, but
 The convert bench's separate placement transient stays: the inputs at their design levels lay 0.46 LSB to 0.82 LSB above the decision levels that the circuit draws at tt (placement runs of the same signoff sim), against the 0.3 +/- 0.12 LSB that the bench accepts, so a first measurement at the design levels would be repeated at every corner anyway.
 
 The clean-clone CI run of a2884b5, with both changes, printed 142.8 core-minutes and took 24 minutes on 8 cores, 1052 s in the rows and 352 s in the planted faults, and signed off both configurations with every row met. The clean-clone CI run of 4744991 printed 126.5 core-minutes and took 21 minutes, 959 s in the rows and 249 s in the planted faults.
+
+## Preamplifier amplified the previous residue
+
+In steps 2 to 9 the latch's reset on the rising edge turned the preamplifier's tail on about 0.25 ns after the edge, while the array's half moved only after the routed sequencer's clock-to-output delay and the array's driver. Until then the preamplifier amplified the previous step's residue, whose sign is the previous decision, and pulled the next threshold towards repeating it. The memory bench moved its second residue 0.3 ns after the edge and did not see this. It now runs steps 1 and 2 on the array itself: VTOP starts one half of capacitor 1 away from VCS, and the half moves through the array's own driver at the routed sequencer's delay from flow/heastep_sequencer/clock_to_output.txt. On the circuit of that time (signoff sim signoff/heastep.toml memory --corner ss_cold on commit 8a96dc6, extracted comparator, schematic array) it printed a memory of -0.59 LSB at ss_cold and -1.48 LSB at ss, 1.08 V and 105 C, and -1.09 LSB and -2.52 LSB at 120 MHz, against the 0.25 LSB of both memory rows.
+
+The array now moves straight from the latch's decision, in the half cycle in which it is made. Of the three ways open, this one makes the order independent of the sequencer's delay and of the driver. Enabling the tail from the edge that moves the array would still race the array's driver, and a kit delay cell that blanks the tail would have to cover the slowest sequencer and driver at every corner out of the preamplifier's settling time. The comparator brings out its decision pulses ONE and ZERO. spice/heastep_steering.spice passes them only while CLK is low and sets one half of the capacitor of the step that the sequencer announces (STEP1 to STEP8), a set-reset loop of two kit cells per half, held until the strobe enable falls. With that circuit, the memory bench printed 0.0004 LSB at tt and 0.005 LSB at tt, 1.08 V and 105 C (signoff sim on commit c688bb2).
+
+Its cost, from the clean-clone CI run named in the README:
+- Gain at the strobe: unchanged in both modes, since the preamplifier still starts from reset at the edge (preamplifier bench, with its input step now before the edge).
+- Settling: the array moves t_move after the strobe (decision bench, strobe to the bottom plate's half swing at 0.5 LSB), so at 120 MHz it has half a period less t_move to settle before the next edge. The model takes that lead as move_lead_s.
+- Energy: each decision pulse charges one more gate and its route on VDDA, which raised the energy ratio from 0.697 to 0.7006 (energy bench at tt on the circuits of commit c688bb2), over its row. It was paid back as described under the next entry.
+
+A comparison that has not resolved by the next rising edge moves neither half of its capacitor, and the sequencer then reads that decision as 0. At the decision bench's 0.5 LSB the latch resolves within 1.6 ns of the strobe at every corner, against the 4.17 ns half period of the 120 MHz clock, so such a residue lies many regeneration time constants below the comparator's noise.
+
+## Energy of the decision pulses
+
+The first payback tried was the low-gain tail at 12 times the bias diode instead of 13 (energy ratio 0.6974 at tt, signoff sim on the working tree of commit 19ac895). Its 30 offset samples at ss_cold gave a 3 sigma offset step of 1.39 LSB and a high-gain offset of 1.63 LSB, against 1.2 LSB and 1.5 LSB. With 60 samples it gave 1.39 LSB and 1.34 LSB, where the comparator with the tail at 13 gave 0.98 LSB and 1.25 LSB (signoff sim offset --corner ss_cold --samples 60 on both). The low-gain offset's sigma rose from 0.63 LSB to 0.76 LSB, more than the gain at the strobe explains, and the tail stayed at 13. Note that any change to the comparator's devices draws every mismatch sample afresh, because the extracted netlist lists the devices in another order, so a 30-sample figure can move by a few tenths of an LSB without any change to the circuit that matters.
+
+The kept payback removes the comparator's set-reset latch. The steering already holds each decision in its half, so it now holds step 9's decision too (B9), and the sequencer reads the nine held decisions (B1 to B9) at the edge that ends step 9 instead of registering CMP at every step. The latch's two NOR gates, CMP and its route no longer switch on VDDA, and the code is now read from the same state that moved the array. The energy ratio is 0.6925 at tt (signoff sim energy --corner tt on commit 70d0300), and the offsets at ss_cold 0.84 LSB and 1.06 LSB (30 samples, same commit).
+
+## Decision pulses shorted in the first steering netlist
+
+In the first steering netlist the buffered pulses were named one and zero beside the ports ONE and ZERO. ngspice folds case, so each buffer's output was tied to its own input. The pulse then rose only to 0.35 V, no decision moved the array, and the decision bench's second comparison never flipped. The internal nets are now onebuf and zerobuf.
+
+## Window gates toggled by the clock
+
+The first steering gated each step's window with CLK in eight kit gates, so every clock edge switched them all. The convert bench at tt printed 114.4 uW against 94 uW before, 40.8 uW of it on VDDD (signoff sim on commit c688bb2). The two decision pulses are now gated by CLK instead, and the step lines go straight to the holding cells.
+
+## Memory bench's operating point at ss_cold
+
+With the array in the memory bench, VTOP is precharged one half of capacitor 1 above VCMP, at about 0.85 V, where an NMOS precharge switch with its gate at VDD barely conducts at ss_cold. The operating point failed in some trials ("timestep too small" after gmin and source stepping). The precharge switches are now transmission gates.
