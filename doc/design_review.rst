@@ -1,7 +1,7 @@
 Design review
 =============
 
-Each finding against the plan is listed with the case that fails without its fix, its severity, the fix or the reason for none, and the run or test that covers it. R1 to R10 come from the first review of the architecture. S1 to S3 come from a second review of the plan and the specification, made by reading, and were checked here against the circuits as built. R11 to R15 come from the review of the first converter on transistors. R16 comes from a review, by reading, of the changes that added the model, the correction adder and its flow. Unless a row says otherwise, its runs were made in the clean-clone CI run of commit 4744991 on 2026-12-25, with the extracted comparator, whose figures the README's results table gives. A run marked "not made" exists as a bench or row but has not produced the figure yet.
+Each finding against the plan is listed with the case that fails without its fix, its severity, the fix or the reason for none, and the run or test that covers it. R1 to R10 come from the first review of the architecture. S1 to S3 come from a second review of the plan and the specification, made by reading, and were checked here against the circuits as built. R11 to R15 come from the review of the first converter on transistors. R16 comes from a review, by reading, of the changes that added the model, the correction adder and its flow. R17 to R21 come from the review of the drawn comparator, the model and the correction logic. Unless a row says otherwise, its runs were made in the clean-clone CI run of commit 38c8b22 on 2026-12-26, with the extracted comparator, whose figures the README's results table gives. A run marked "not made" exists as a bench or row but has not produced the figure yet.
 
 .. list-table::
    :header-rows: 1
@@ -16,16 +16,16 @@ Each finding against the plan is listed with the case that fails without its fix
      - The top-plate switch's channel charge (18 fC to 55 fC on 1.38 pF) lowers VTOP by 4 to 12 LSB, so the input at 0.25 V + 2.3 LSB reads code 0 on a range of 0.80 V to 0.82 V.
      - serious
      - A replica bootstrapped switch samples VCMP onto VCS, matched to VTOP, at the same edge; the comparator compares VTOP with VCS. The range is 0.82 V to 0.84 V.
-     - sampled bench, pedestal residual at 0.25 V, 0.65 V and 1.05 V (row pedestal_residual); convert bench, end inputs 2.3 LSB inside the range (rows function_tt and code_error). The worst residual was 0.92 LSB at ff_hot, and the end inputs read codes 5 to 7 and 248 to 250.
+     - sampled bench, pedestal residual at 0.25 V, 0.65 V and 1.05 V (row pedestal_residual); convert bench, end inputs 2.3 LSB inside the range (rows function_tt and code_error). The worst residual was 0.94 LSB at ff_hot, and the end inputs read codes 5 to 7 and 248 to 250.
    * - R2
      - VTOP floats while VCMP is held through 1 kohm, so the preamplifier's kick stays on VTOP alone and moves the mode step and the 127/128 transition by 0.1 LSB to 0.7 LSB.
      - serious
      - The floating, matched VCS of R1 makes the kick common mode. The offset and decision benches hold both inputs floating on matched capacitors and move them through a coupling capacitor.
-     - offset bench and decision bench, both inputs floating; the model bench's transistor staircase against the model's 127/128 transition (row model_agreement), 0.25 LSB at every corner, at the staircase's 0.25 LSB resolution, with the transistors' transition 0.18 LSB to 0.20 LSB below VCMP.
+     - offset bench and decision bench, both inputs floating; the model bench's transistor staircase against the model's 127/128 transition (row model_agreement), 0.15 LSB at every corner, with the transistors' transition bracketed to 0.1 LSB at 0.32 LSB to 0.34 LSB below VCMP (R19).
    * - R3
      - With I_L a quarter of the current, the latch at a quarter of a high-gain step and a 5 uA bias, the energy ratio is 0.70 instead of 0.6.
      - serious
-     - I_L about a fifth of about 100 uA, latch with its gates at most 0.12 of a high-gain step, bias branch on VDDA at most 2 uA. Target 0.63. On the extracted comparator the fixed energy of a comparison is about 0.42 pJ against the 0.12 of a 1 pJ step that was planned, and I_L is 21.5 uA of 98 uA at tt, because the offset step needs the low-gain gain; with the routed sequencer's later enables the ratio is 0.697, under its row by 0.003 (doc/failures.md).
+     - I_L about a fifth of about 100 uA, latch with its gates at most 0.12 of a high-gain step, bias branch on VDDA at most 2 uA. Target 0.63. On the extracted comparator the fixed energy of a comparison is about 0.42 pJ against the 0.12 of a 1 pJ step that was planned, and I_L is 21.5 uA of 98 uA at tt, because the offset step needs the low-gain gain; with the array's steering of R17 and without the comparator's set-reset latch the ratio is 0.692 (doc/failures.md).
      - energy bench (row energy_ratio), which prints the comparator's VDDA energy per conversion in both runs. Its preamplifier, latch and bias shares came from device currents of the schematic and are not printed since the benches simulate the extracted comparator, whose devices are renumbered. The preamplifier bench prints the tail currents of both modes and the bias branch's current in their place.
    * - R4
      - A latch sigma of 5 mV, referred through gains of 2 and 6, gives a 3 sigma offset step of 1.6 LSB, and with settling and noise the sum passes the 2 LSB window.
@@ -41,7 +41,7 @@ Each finding against the plan is listed with the case that fails without its fix
      - A resistor-set tail current is 0.64 times typical at ss_cold and 1.9 times at ff_hot, so the input pair leaves saturation at ff_hot.
      - moderate
      - Replica bias: a load-type triode PMOS into a diode-connected NMOS, so the load drop tracks the load.
-     - preamplifier bench (bench/preamp.sp), output common mode and tail current in both modes at tt, ss_cold and ff_hot, and at the crossings (doc/crossings.md). The common mode is printed and held by no row. In the clean-clone CI run of 4744991 it is 0.79 V in low gain at ff_hot (0.80 V at ss_cold and 0.81 V at tt). At the crossing of ff, 1.08 V and 105 C it falls to 0.65 V in low gain and 0.67 V in high gain, under the 0.75 V of the plan's budget (make crossings on commit ac14233), since the low-gain tail was enlarged for the offset step (doc/failures.md). The bias branch drew 2.5 uA at ff, 1.32 V and -10 C against 2 uA. The decision, memory and gain rows were met at every crossing in that run.
+     - preamplifier bench (bench/preamp.sp), output common mode and tail current in both modes at tt, ss_cold and ff_hot, and at the crossings (doc/crossings.md). The common mode is printed and held by no row. It is 0.79 V in low gain at ff_hot (0.80 V at ss_cold and 0.81 V at tt). At the crossing of ff, 1.08 V and 105 C it falls to 0.65 V in low gain and 0.67 V in high gain, under the 0.75 V of the plan's budget (make crossings on commit ac14233), since the low-gain tail was enlarged for the offset step (doc/failures.md). The bias branch drew 2.5 uA at ff, 1.32 V and -10 C against 2 uA. The decision, memory and gain rows were met at every crossing in that run.
    * - R7
      - With the thin-oxide switch on, its gate to bulk reaches about 2.2 V at ff_hot.
      - moderate
@@ -56,17 +56,17 @@ Each finding against the plan is listed with the case that fails without its fix
      - A pedestal or offset of several LSB moves the real levels away from the boundaries, so no low-gain decision need differ from the high-gain one.
      - moderate
      - R1 cuts the shift, and the convert bench prints corrections.
-     - convert bench, corrections at each corner. It printed 0 at tt and ss_cold and 2 at ff_hot, at both 10 MS/s and 12 MS/s. With comparator mismatch at ss_cold (make mismatch on commit 4c49824, doc/mismatch.md), the three seeds whose high- and low-gain thresholds straddle the boundary inputs gave 4, 5 and 5 corrections with 0 LSB of code error, so the redundancy is seen acting on a real offset step; the four other seeds, which do not straddle, gave none. tests/test_model.py forces every pattern of decision errors within the windows into the model's search, and one just outside each window, for this J and for J = (8, 3, 2, 1, 1).
+     - convert bench, corrections at each corner. It printed 0 at every corner and at both 10 MS/s and 12 MS/s, since without mismatch no early decision left the final code's path. With comparator mismatch at ss_cold (make mismatch on commit 4c49824, before R17's steering, not rerun since; doc/mismatch.md), the three seeds whose high- and low-gain thresholds straddle the boundary inputs gave 4, 5 and 5 corrections with 0 LSB of code error, so the redundancy is seen acting on a real offset step; the four other seeds, which do not straddle, gave none. tests/test_model.py forces every pattern of decision errors within the windows into the model's search, and one just outside each window, for this J and for J = (8, 3, 2, 1, 1).
    * - R10
      - The CPU budget left out the 12 MS/s, energy, model-search and fault runs.
      - minor
      - Recounted at about 95 core-minutes; then, with these runs built, the converter deck's truncation-error tolerance put back to ngspice's default and the model bench's runs made side by side (doc/failures.md).
-     - the CPU time that .ci/run prints: 126.5 core-minutes and 21 minutes on 8 cores, with 959 s in the rows of the models configuration and 249 s in its faults, under the 200 core-minutes that CI must stay under and the 30 minutes that it aims at. The count of about 95 core-minutes did not hold: the first runs with the model, logic and flow benches, on intermediate commits that are not in the history, went over 200 core-minutes (doc/failures.md). The model bench took 4.0 CPU-minutes and 2 min 4 s of wall time at tt in signoff sim (commit 4744991's bench), and its planted fault reruns it at three corners.
+     - the CPU time that .ci/run prints: 298.6 core-minutes and 54 minutes on 8 cores, with 2075 s in the rows of the models configuration and 1003 s in its faults, over the 200 core-minutes that CI must stay under and the 30 minutes that it aims at; listed in signoff/pending (doc/failures.md). The run of 4744991, before R17 to R19, printed 126.5 core-minutes and 21 minutes. The count of about 95 core-minutes did not hold: the first runs with the model, logic and flow benches, on intermediate commits that are not in the history, went over 200 core-minutes (doc/failures.md). The model bench took 4.0 CPU-minutes and 2 min 4 s of wall time at tt in signoff sim (commit 4744991's bench), and its planted fault reruns it at three corners.
    * - S1
      - The boundary inputs were placed in LSB of 3.125 mV while the DAC steps in range/256 (3.24 mV at 0.83 V), so step 4's input at +110 lay about 4 LSB from its level, outside the 2 LSB window, and the row could not see the redundancy act.
      - serious
      - The convert bench measures the DAC step at the corner from the warm-up conversion, places every boundary input 0.3 LSB above its level in that step, and fails when an input lies more than 0.5 LSB from its level.
-     - convert bench (scripts/convert_bench.py), whose inputs lay 0.26 LSB to 0.39 LSB above their levels at every corner; tests/test_convert_bench.py.
+     - convert bench (scripts/convert_bench.py), whose inputs lay 0.26 LSB to 0.40 LSB above their levels at every corner and clock; tests/test_convert_bench.py.
    * - S2
      - The plan did not define idle and reset. A sequencer that parks with SAMPLE high leaves the boost capacitor uncharged after power-up or a long idle, and the first conversion samples through a switch without boost.
      - serious
@@ -81,7 +81,7 @@ Each finding against the plan is listed with the case that fails without its fix
      - The low-gain preamplifier's outputs recover through the low-gain loads alone, so a first residue of +57 LSB or -57 LSB moves the next comparison's threshold by 1.64 LSB at ff_hot and 100 MHz, and VIN = VCMP - 59.5 LSB reads code 67 instead of 68.
      - serious
      - The high-gain loads are switched by one kit gate from the ungated EN_LOW and EN_HIGH, so they are off through steps 1 to 5 and on through steps 6 to 9 and while the comparator is idle; the gate toggles twice a conversion. A PMOS from each preamplifier output to VDDA, gated by the preamplifier's own low-gain enable, is on whenever the tail is off, so the outputs are restored to VDDA between comparisons in both modes.
-     - memory bench (bench/memory.sp), two comparisons with both inputs floating, at 100 MHz and 120 MHz; project row memory (within 0.25 LSB at 100 MHz) at tt, ss_cold and ff_hot, and memory_hot_low_supply at 1.08 V and 105 C, where the crossings found the loads too weak and a reset pair was added. Before the fix it printed -1.52 LSB at ff_hot (doc/failures.md).
+     - memory bench (bench/memory.sp), two comparisons with both inputs floating, at 100 MHz and 120 MHz; project row memory (within 0.25 LSB at 100 MHz) at tt, ss_cold and ff_hot, and memory_hot_low_supply at 1.08 V and 105 C, where the crossings found the loads too weak and a reset pair was added. Before the fix it printed -1.52 LSB at ff_hot (doc/failures.md). Since R17 the bench runs steps 1 and 2 on the array, and the memory is at most 0.014 LSB at 100 MHz and 0.031 LSB at 120 MHz over the corners and the hot low-supply crossings.
    * - R12
      - EN_LOW reaches the tail about 0.09 ns after CLK while the samplers are still opening, and a 0.4 ns delay moves VTOP - VCS at the step-1 strobe by up to 0.42 LSB.
      - moderate
@@ -106,27 +106,27 @@ Each finding against the plan is listed with the case that fails without its fix
      - The convert bench printed code_mismatches, the conversions whose D from the sequencer differs from the sum of their decisions, but no row or check judged it, so a wrong adder or a miswired d_cosim port could pass as long as the codes still fitted a line.
      - minor
      - The convert bench fails when any D differs from the sum of its conversion's decisions B_k J_k. The benches' decoding and the model's were also two copies of the same weights; scripts/heastep_measure.py now takes the weights, windows, decoding and search from model/heastep_model.py.
-     - tests/test_convert_bench.py (a converter whose D has its lowest bit flipped fails the bench); the convert bench at every corner and clock, where no D has differed (0 of 10 conversions at each, clean-clone CI run of 4744991, whose convert bench fails on any difference). The planted wrong adder weight is caught by the logic bench (row logic_bench).
+     - tests/test_convert_bench.py (a converter whose D has its lowest bit flipped fails the bench); the convert bench at every corner and clock, where no D has differed (0 of 10 conversions at each, clean-clone CI run of 38c8b22, whose convert bench fails on any difference). Since R17 the sequencer reads the decisions that the steering holds, the same state that moved the array. The planted wrong adder weight is caught by the logic bench (row logic_bench).
    * - R17
      - In steps 2 to 9 the preamplifier's tail turned on about 0.25 ns after the rising edge, while the array's half moved only after the routed sequencer's clock-to-output delay and the array's driver, so the preamplifier first amplified the previous residue, whose sign is the previous decision. With the second move at the converter's own timing the memory bench printed -0.59 LSB at ss_cold and -1.48 LSB at ss, 1.08 V and 105 C (-1.09 LSB and -2.52 LSB at 120 MHz), against 0.25 LSB (doc/failures.md).
      - serious
      - The array moves straight from the latch's decision pulses (ONE, ZERO) through kit cells in the core (spice/heastep_steering.spice), on the step that the sequencer announces (STEP1 to STEP9), in the half cycle of the decision, so it has moved before the next rising edge turns the tail on. The steering holds the nine decisions, which the sequencer reads at the end of step 9, and the comparator's set-reset latch is gone, which pays for the pulses' loads in the energy ratio. The memory and decision benches run on the array's own driver, the steering and the routed sequencer's delays, and the model's settling starts at the move.
-     - memory bench (steps 1 and 2 on the array, rows memory and memory_hot_low_supply at every corner, 120 MHz printed); decision bench (steps 8 and 9 with capacitor 8's half moved by the steering, t_move_ns printed); model bench (move_lead_s from the decision bench); energy bench (row energy_ratio); tests/rtl/tb_heastep_sequencer.sv and tb_heastep_model.sv (STEP announced every step, decisions read only at the end of step 9). RESULT_R17
+     - memory bench (steps 1 and 2 on the array, rows memory and memory_hot_low_supply at every corner, 120 MHz printed); decision bench (steps 8 and 9 with capacitor 8's half moved by the steering, t_move_ns printed); model bench (move_lead_s from the decision bench); energy bench (row energy_ratio); tests/rtl/tb_heastep_sequencer.sv and tb_heastep_model.sv (STEP announced every step, decisions read only at the end of step 9). The memory is at most 0.014 LSB at 100 MHz and 0.031 LSB at 120 MHz, the array moves 2.23 ns after the strobe at worst (ss_cold), and the energy ratio is 0.692.
    * - R18
      - The preamplifier bench referred the stationary output noise through the DC gain and left out the latch, so the input-referred noise was about 0.038 LSB in low gain at ss_cold where the gain at the strobe gives about 0.07 LSB.
      - moderate
      - The preamplifier's output spectrum from .noise is weighted by a single pole that starts from reset at the edge and is read at the strobe, and referred through the gain at the strobe; the latch pair's input-referred density is averaged over its integration window and referred through the same gain. Both parts and their root-sum-square are printed as estimates, and the model takes the totals.
-     - preamplifier bench at every corner (noise_preamp_*, noise_latch_* and noise_*_lsb, with a check of both windows against closed forms in the deck); tests/test_model_bench.py (the model takes the totals, a missing or inconsistent part fails); model bench (rows model_sndr and model_sndr_47). RESULT_R18
+     - preamplifier bench at every corner (noise_preamp_*, noise_latch_* and noise_*_lsb, with a check of both windows against closed forms in the deck); tests/test_model_bench.py (the model takes the totals, a missing or inconsistent part fails); model bench (rows model_sndr and model_sndr_47). The estimates are 0.057, 0.069 and 0.065 LSB rms in low gain and 0.051, 0.049 and 0.060 LSB in high gain at tt, ss_cold and ff_hot, and the model's SNDR is 49.18 dB at worst (ff_hot).
    * - R19
      - The model bench's staircase spanned +-0.625 LSB in 0.25 LSB steps, so a true difference of 0.5 to 0.625 LSB printed 0.5 and passed the 0.5 LSB row.
      - minor
      - A search over +-1 LSB around the model's transition in two rounds of converter transients side by side (four inputs, then three) brackets the transistors' transition to 0.1 LSB. A transition outside the span prints the least error that the readings allow, at least 1 LSB, so the row fails; garbled or falling codes fail the bench.
-     - tests/test_model_bench.py (a known transition found within 0.1 LSB, transitions near both ends, one outside the span on each side, garbled and falling codes); model bench (row model_agreement, midscale_resolution_lsb printed). RESULT_R19
+     - tests/test_model_bench.py (a known transition found within 0.1 LSB, transitions near both ends, one outside the span on each side, garbled and falling codes); model bench (row model_agreement, midscale_resolution_lsb printed): 0.15 LSB at every corner in ten conversions.
    * - R20
      - The review table described R11's fix as the high-gain loads off only during a low-gain comparison, while the netlist keeps them off through steps 1 to 5; and figures in the README and doc/ named commits that are not in the history.
      - minor
      - The R11 row now describes the circuit as built. Figures that named commits not in the history were removed from doc/failures.md and this table, and the README's and the datasheet's figures come from one clean-clone CI run of a commit in the history. The delay check of R12 was rerun (make delay-check).
-     - reading of README.md, doc/datasheet.md, doc/failures.md and this table against git log for every commit named. RESULT_R20
+     - reading of README.md, doc/datasheet.md, doc/failures.md and this table against git log for every commit named; each named commit is in the history.
    * - R21
      - The sequencer's reset test checked every output but D for unknown values, and the crossings of passives ran at tt only.
      - minor

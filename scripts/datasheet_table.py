@@ -27,6 +27,7 @@ ROWS = (
     ("ENOB", "bit", ("model", "command.log", "enob"), "{:.2f}", "model"),
     ("Model against transistors, 127/128 transition", "LSB", ("model", "command.log", "midscale_error_lsb"), "{:.2f}", "model and transistors"),
     ("Decision time, high gain, 0.5 LSB", "ns", ("decision", "run.log", "t_decision_ns"), "{:.2f}", "extracted"),
+    ("Array move after the strobe, 0.5 LSB", "ns", ("decision", "run.log", "t_move_ns"), "{:.2f}", "extracted"),
     ("Power, total at 10 MS/s", "uW", ("convert", "command.log", "power_uw"), "{:.1f}", "transistors"),
     ("Power, VDDA (comparator)", "uW", ("convert", "command.log", "power_vdda_uw"), "{:.1f}", "transistors"),
     ("Power, VDDS (samplers)", "uW", ("convert", "command.log", "power_vdds_uw"), "{:.1f}", "transistors"),
@@ -49,6 +50,7 @@ ROWS = (
     ("Input-referred noise, high gain (.noise estimate)", "LSB rms", ("preamp", "run.log", "noise_high_lsb"), "{:.3f}", "extracted"),
     ("kT/C noise of VTOP - VCS", "LSB rms", ("model", "command.log", "ktc_lsb"), "{:.3f}", "schematic"),
     ("Memory of the previous comparison, low gain, 100 MHz", "LSB", ("row", "memory", None), "{:+.3f}", "extracted"),
+    ("Memory of the previous comparison, low gain, 120 MHz", "LSB", ("memory", "run.log", "memory_120_lsb"), "{:+.3f}", "extracted"),
 )
 
 

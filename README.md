@@ -21,47 +21,49 @@ The analog blocks are hand-written SPICE on the kit's devices. The sequencer is 
 
 ## Results
 
-Every figure below comes from one run, `.ci/run` on a clean clone of commit 4744991 on 2026-12-25, which ran `signoff run` on both configurations. Both heastep and heastep_comparator ended with SIGNOFF PASS, and signoff/pending holds only a 'tool:' row. The comparator is simulated from its extracted layout (capacitance only) in every bench, while the sampler, the DAC and the core's gates and buffers are schematic with estimated wire loads, and the model rows come from the behavioural model with its parameters from block runs at the same corner. The worst corner is given with each figure. The run printed 126.5 core-minutes of CPU time and took 21 minutes on 8 cores, alone on the machine, within the CI budget of 200 core-minutes and the aim of 30 minutes; the rows took 959 s and the planted faults 249 s. The datasheet (doc/datasheet.md) gives the figures of every corner.
+Every figure below comes from one run, `.ci/run` on a clean clone of commit 38c8b22 on 2026-12-26 with an empty HOME, which ran `signoff run` on both configurations. Both heastep and heastep_comparator ended with SIGNOFF PASS, and signoff/pending holds a 'tool:' row, the DAC and the sampler as cells not built yet, and the CI budget below. The comparator is simulated from its extracted layout (capacitance only) in every bench, while the sampler, the DAC, the steering and the core's gates and buffers are schematic with estimated wire loads, and the model rows come from the behavioural model with its parameters from block runs at the same corner. The worst corner is given with each figure. The datasheet (doc/datasheet.md) gives the figures of every corner.
 
 | Row | Limit | Figure |
 |---|---|---|
 | function_tt | at most 1 LSB | 0 LSB at tt |
 | code_error | at most 1 LSB | 1 LSB at ff_hot, 0 LSB at tt and ss_cold |
 | code_error_12msps (stretch) | at most 1 LSB | 1 LSB at tt and ff_hot, 0 LSB at ss_cold |
-| decision_time, extracted comparator in its own configuration | at most 3 ns | 1.41 ns at ss_cold |
-| offset_step, 3 sigma of 30 samples | within 3 LSB | -1.05 LSB at ss_cold |
-| offset_step_budget (project) | within 1.2 LSB | -1.05 LSB at ss_cold |
-| offset_high (project), 3 sigma of 30 samples | within 1.5 LSB | 1.21 LSB at ff_hot |
-| memory (project), low gain at 100 MHz | within 0.25 LSB | -0.095 LSB at ff_hot |
-| memory_hot_low_supply (project), 1.08 V and 105 C | within 0.25 LSB | -0.126 LSB at ff_hot |
+| decision_time, extracted comparator in its own configuration | at most 3 ns | 0.98 ns at ss_cold |
+| offset_step, 3 sigma of 30 samples | within 3 LSB | 0.84 LSB at ss_cold |
+| offset_step_budget (project) | within 1.2 LSB | 0.84 LSB at ss_cold |
+| offset_high (project), 3 sigma of 30 samples | within 1.5 LSB | 1.11 LSB at ff_hot |
+| memory (project), low gain at 100 MHz, steps 1 and 2 on the array | within 0.25 LSB | 0.014 LSB at tt |
+| memory_hot_low_supply (project), 1.08 V and 105 C | within 0.25 LSB | 0.030 LSB at ss_cold |
 | gain_order (project), high minus low gain at the strobe | at least 0 | 2.24 at ff_hot |
 | sfdr_sampled | at least 55 dB | 69.3 dB at ss_cold |
 | pedestal_residual (project) | at most 1.5 LSB | 0.94 LSB at ff_hot |
 | device_stress (project) | at most 0 V | -0.012 V at ss_cold |
 | dac_step_error (project), 30 samples | at most 0.25 LSB | 0.127 LSB at tt (sample 7) |
-| energy_ratio | at most 0.70 | 0.697 at tt |
-| power | at most 250 uW | 94.0 uW at tt |
-| model_sndr (model) | at least 45 dB | 49.20 dB at ff_hot |
-| model_sndr_47 (stretch, model) | at least 47 dB | 49.20 dB at ff_hot |
-| model_agreement (model against transistors) | at most 0.5 LSB | 0.25 LSB at every corner |
+| energy_ratio | at most 0.70 | 0.692 at tt |
+| power | at most 250 uW | 109.9 uW at tt |
+| model_sndr (model) | at least 45 dB | 49.18 dB at ff_hot |
+| model_sndr_47 (stretch, model) | at least 47 dB | 49.18 dB at ff_hot |
+| model_agreement (model against transistors) | at most 0.5 LSB | 0.15 LSB at every corner |
 | logic_bench | 0 failures | 0 of 47755 checks |
 | flow_violations | 0 | 0 |
-| flow_slack | at least 0 ns | 0.114 ns (hold, fast library) |
+| flow_slack | at least 0 ns | 0.123 ns (hold, fast library) |
 | cosim_delay (project) | at most 20 ps | 0 ps |
 
-The one-code errors are the input 2.3 LSB above 0.25 V at ff_hot at both clocks and at tt at 120 MHz, and the mid-range input at ff_hot at 120 MHz. The same run's convert bench printed a range of 0.834 V, 0.828 V and 0.822 V at ss_cold, tt and ff_hot with VREFP at 0.91 V. The drawn comparator is 5901 um2. The model bench resolves the transistors' 127/128 transition to a 0.25 LSB staircase, so its agreement figure moves in steps of 0.25 LSB. The three planted faults (a dropped DAC unit, a DAC unit typed a tenth of its length, a wrong weight in the correction adder) and the comparator's layout fault were each caught.
+The one-code errors are the input 2.3 LSB above 0.25 V at ff_hot at both clocks and at tt at 120 MHz, and the mid-range input at ff_hot at 120 MHz. The same run's convert bench printed a range of 0.834 V, 0.828 V and 0.822 V at ss_cold, tt and ff_hot with VREFP at 0.91 V, and no corrections at any corner, since without mismatch no decision of steps 1 to 5 left the final code's path. The memory at 120 MHz was at most 0.031 LSB (ss, 1.08 V and 105 C). The array moved 1.43 ns, 2.23 ns and 1.24 ns after the strobe at tt, ss_cold and ff_hot (decision bench), which leaves it 2.77 ns or more to settle before the next edge at 100 MHz and 1.94 ns at 120 MHz. The model bench brackets the transistors' 127/128 transition to 0.1 LSB, at -0.32 LSB to -0.34 LSB from VCMP. The drawn comparator is 5767 um2. The three planted faults (a dropped DAC unit, a DAC unit typed a tenth of its length, a wrong weight in the correction adder) and the comparator's layout fault were each caught.
 
-The plan's block budgets that no bench measures on their own: the sampler's on-resistance (at most 120 ohm, spread at most 40 ohm, at ss_cold) and its hold droop over 90 ns (under 0.05 LSB at ff_hot). Only the convert bench, which holds each sample through the nine steps of its conversion, includes the droop, and only as part of its code error. The sweeps outside CI were last run on the current circuits: make crossings on commit ac14233 (doc/crossings.md, every row judged there met) and make mismatch on commit 4c49824 (doc/mismatch.md).
+CI's own budget is missed. The run printed 298.6 core-minutes of CPU time and took 54 minutes on 8 cores, alone on the machine, against the 200 core-minutes that it must stay under and the 30 minutes that it aims at; the rows took 2075 s and the planted faults 1003 s. The model bench takes about 20 CPU-minutes a corner (its transistor search near mid-scale is about 12) and runs six times with its planted fault, the converter transients run about a quarter slower with the steering's cells, and the memory bench simulates the array. The item stands in signoff/pending, and doc/failures.md gives the causes.
+
+The plan's block budgets that no bench measures on their own: the sampler's on-resistance (at most 120 ohm, spread at most 40 ohm, at ss_cold) and its hold droop over 90 ns (under 0.05 LSB at ff_hot). Only the convert bench, which holds each sample through the nine steps of its conversion, includes the droop, and only as part of its code error. The sweeps outside CI: make crossings ran on commit 38c8b22 (doc/crossings.md) and make delay-check on the same commit (doc/design_review.rst, R12); make mismatch was last run on commit 4c49824, before the steering (doc/mismatch.md), and has not been rerun on the current circuit.
 
 ## Layout
 
-The comparator (preamplifier, latch and their gates) is drawn by scripts/draw_comparator.py, which places the kit's PCells and standard cells from a placement table and joins them with straight wires. The input pair is a common-centroid quad with a dummy at each end, and every other pair is mirrored about the cell's axis. It passes the kit's DRC deck and LVS, and every bench simulates its extracted netlist (capacitance only). scripts/check_rules.py measures LU.b and the wide-metal spacing on it in CI, where it printed an LU.b margin of 7.68 um in the clean-clone run of 4744991. The sampler and the DAC stay schematic with estimated wire loads.
+The comparator (preamplifier, latch and their gates) is drawn by scripts/draw_comparator.py, which places the kit's PCells and standard cells from a placement table and joins them with straight wires. The input pair is a common-centroid quad with a dummy at each end, and every other pair is mirrored about the cell's axis. The decision pulses ONE and ZERO leave the latch's inverters on two Metal2 tracks mirrored about that axis, and the comparator holds no decision of its own. It passes the kit's DRC deck and LVS, and every bench simulates its extracted netlist (capacitance only). scripts/check_rules.py measures LU.b and the wide-metal spacing on it in CI, where it printed an LU.b margin of 7.68 um in the clean-clone run of 38c8b22. The sampler and the DAC stay schematic with estimated wire loads.
 
 ![Layout of heastep_comparator](doc/heastep_comparator_layout.png)
 
 ## Sequencer layout
 
-The sequencer is placed and routed by the kit's stock OpenROAD flow (ORFS, in $FLOW_HOME) from flow/heastep_sequencer/config.mk and constraint.sdc. Yosys reads the SystemVerilog with read_slang. The flow repairs timing at the slow and fast libraries with 50 ps of setup and hold margin, builds the clock tree in clusters of at most 8 sinks, and fills the rows with sg13g2_fill_1 and sg13g2_fill_2. The core is 60% utilised, and the die is 117.5 um square, most of its margin being the platform's TopMetal power ring. The figures of this section come from `signoff sim signoff/heastep.toml flow` on commit 09e17d6, an intermediate commit that is not in the history and whose flow files 4744991 carries unchanged, and the clean-clone run of 4744991 printed the same violations, slacks and delays.
+The sequencer is placed and routed by the kit's stock OpenROAD flow (ORFS, in $FLOW_HOME) from flow/heastep_sequencer/config.mk and constraint.sdc. Yosys reads the SystemVerilog with read_slang. The flow repairs timing at the slow and fast libraries with 50 ps of setup and hold margin, builds the clock tree in clusters of at most 8 sinks, and fills the rows with sg13g2_fill_1 and sg13g2_fill_2. The core is 60% utilised, and the die is 117.5 um square, most of its margin being the platform's TopMetal power ring. The figures of this section come from the flow bench of the clean-clone CI run of 38c8b22: no violation, a worst slack of 0.123 ns (hold at the fast library), and clock-to-output delays of 0.58 ns, 0.92 ns and 0.38 ns at the typical, slow and fast libraries.
 
 | Port | Reference edge | Delay | Driver or load |
 |---|---|---|---|
@@ -95,7 +97,7 @@ After the flow, flow/heastep_sequencer/run.sh checks the GDS with the kit's main
 | clock_to_output_CORNER_ns | CLK pin to the slowest output, without the derates |
 | cosim_delay_error_ps | largest difference between flow/heastep_sequencer/clock_to_output.txt and this run, held to 20 ps |
 
-The clock-to-output table is generated by `make flow-table` and committed for the d_cosim wrapper. The flow takes about 100 s of CPU time on at most 4 threads, and one and three threads gave the same layout.
+The clock-to-output table is generated by `make flow-table` and committed for the d_cosim wrapper. The flow takes about 100 s to 130 s of CPU time on at most 4 threads.
 
 ## Files
 

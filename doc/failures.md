@@ -156,10 +156,11 @@ In steps 2 to 9 the latch's reset on the rising edge turned the preamplifier's t
 
 The array now moves straight from the latch's decision, in the half cycle in which it is made. Of the three ways open, this one makes the order independent of the sequencer's delay and of the driver. Enabling the tail from the edge that moves the array would still race the array's driver, and a kit delay cell that blanks the tail would have to cover the slowest sequencer and driver at every corner out of the preamplifier's settling time. The comparator brings out its decision pulses ONE and ZERO. spice/heastep_steering.spice passes them only while CLK is low and sets one half of the capacitor of the step that the sequencer announces (STEP1 to STEP8), a set-reset loop of two kit cells per half, held until the strobe enable falls. With that circuit, the memory bench printed 0.0004 LSB at tt and 0.005 LSB at tt, 1.08 V and 105 C (signoff sim on commit c688bb2).
 
-Its cost, from the clean-clone CI run named in the README:
-- Gain at the strobe: unchanged in both modes, since the preamplifier still starts from reset at the edge (preamplifier bench, with its input step now before the edge).
-- Settling: the array moves t_move after the strobe (decision bench, strobe to the bottom plate's half swing at 0.5 LSB), so at 120 MHz it has half a period less t_move to settle before the next edge. The model takes that lead as move_lead_s.
-- Energy: each decision pulse charges one more gate and its route on VDDA, which raised the energy ratio from 0.697 to 0.7006 (energy bench at tt on the circuits of commit c688bb2), over its row. It was paid back as described under the next entry.
+Its cost, from the clean-clone CI run of 38c8b22:
+- Gain at the strobe: unchanged in both modes, since the preamplifier still starts from reset at the edge. The preamplifier bench, with its input step now before the edge, gives 6.85 and 9.34 at tt and 4.78 and 8.17 at ss_cold in low and high gain, within 0.003 of the same bench with the step after the edge.
+- Settling: the array moves 1.43 ns, 2.23 ns and 1.24 ns after the strobe at tt, ss_cold and ff_hot (decision bench, strobe to the bottom plate's half swing at 0.5 LSB), so it has 2.77 ns or more before the next edge at 100 MHz and 1.94 ns at 120 MHz, where it had the 3.3 ns budget less the sequencer's delay after the edge before. The model takes that lead as move_lead_s, and the memory at 120 MHz is at most 0.031 LSB.
+- Energy: each decision pulse charges one more gate and its route on VDDA, which raised the energy ratio from 0.697 to 0.7006 (energy bench at tt on the circuits of commit c688bb2), over its row. It was paid back as described under the next entry, and the ratio is now 0.692.
+- Power: the steering's kit cells now drive the array's halves from VDDD, where the sequencer's bridges drove them before, so the power row reads 109.9 uW at tt against 94.0 uW.
 
 A comparison that has not resolved by the next rising edge moves neither half of its capacitor, and the sequencer then reads that decision as 0. At the decision bench's 0.5 LSB the latch resolves within 1.6 ns of the strobe at every corner, against the 4.17 ns half period of the 120 MHz clock, so such a residue lies many regeneration time constants below the comparator's noise.
 
@@ -167,7 +168,7 @@ A comparison that has not resolved by the next rising edge moves neither half of
 
 The first payback tried was the low-gain tail at 12 times the bias diode instead of 13 (energy ratio 0.6974 at tt, signoff sim on the working tree of commit 19ac895). Its 30 offset samples at ss_cold gave a 3 sigma offset step of 1.39 LSB and a high-gain offset of 1.63 LSB, against 1.2 LSB and 1.5 LSB. With 60 samples it gave 1.39 LSB and 1.34 LSB, where the comparator with the tail at 13 gave 0.98 LSB and 1.25 LSB (signoff sim offset --corner ss_cold --samples 60 on both). The low-gain offset's sigma rose from 0.63 LSB to 0.76 LSB, more than the gain at the strobe explains, and the tail stayed at 13. Note that any change to the comparator's devices draws every mismatch sample afresh, because the extracted netlist lists the devices in another order, so a 30-sample figure can move by a few tenths of an LSB without any change to the circuit that matters.
 
-The kept payback removes the comparator's set-reset latch. The steering already holds each decision in its half, so it now holds step 9's decision too (B9), and the sequencer reads the nine held decisions (B1 to B9) at the edge that ends step 9 instead of registering CMP at every step. The latch's two NOR gates, CMP and its route no longer switch on VDDA, and the code is now read from the same state that moved the array. The energy ratio is 0.6925 at tt (signoff sim energy --corner tt on commit 70d0300), and the offsets at ss_cold 0.84 LSB and 1.06 LSB (30 samples, same commit).
+The kept payback removes the comparator's set-reset latch. The steering already holds each decision in its half, so it now holds step 9's decision too (B9), and the sequencer reads the nine held decisions (B1 to B9) at the edge that ends step 9 instead of registering CMP at every step. The latch's two NOR gates, CMP and its route no longer switch on VDDA, and the code is now read from the same state that moved the array. The energy ratio is 0.692 at tt, and the 3 sigma offset step and high-gain offset 0.84 LSB at ss_cold and 1.11 LSB at ff_hot (30 samples), in the clean-clone CI run of 38c8b22.
 
 ## Decision pulses shorted in the first steering netlist
 
@@ -180,3 +181,12 @@ The first steering gated each step's window with CLK in eight kit gates, so ever
 ## Memory bench's operating point at ss_cold
 
 With the array in the memory bench, VTOP is precharged one half of capacitor 1 above VCMP, at about 0.85 V, where an NMOS precharge switch with its gate at VDD barely conducts at ss_cold. The operating point failed in some trials ("timestep too small" after gmin and source stepping). The precharge switches are now transmission gates.
+
+## CI over its CPU budget with the steering
+
+The clean-clone CI run of 38c8b22 signed off both configurations but printed 298.6 core-minutes and took 54 minutes on 8 cores (rows 2075 s, planted faults 1003 s), against the 200 core-minutes that CI must stay under and the 30 minutes that it aims at. The run of 4744991 had printed 126.5 core-minutes. Its run folders show where the time went, read from the first and last file of each run with up to eight runs at once:
+- The model bench took about 20 minutes a corner, of which about 12 in the transistor search (ten conversions near mid-scale, where every step decides on a small residue and the latch takes long) and 3 in the short sampler run. It runs at three corners for its rows and again at three for the planted DAC fault.
+- Each converter transient runs about a fifth to a quarter slower with the steering's 36 kit cells: in one 100 ns transient of the converter deck, run side by side with the circuit of a340454, the steering's first two variants took 61 s and 58 s of analysis against 48 s. The convert bench's twelve transients took 7 to 10 minutes each.
+- The memory bench simulates the array, about 5 minutes for each of its five runs.
+
+This is not mended yet, and the item stands in signoff/pending. The next steps are a leaner steering cell (a set stack, a reset device and a keeper per half instead of two kit cells), warm-up conversions away from mid-scale in the model bench's search, and fewer bisection steps in the memory and offset benches where their resolution allows.
