@@ -86,7 +86,7 @@ Each finding against the plan is listed with the case that fails without its fix
      - EN_LOW reaches the tail about 0.09 ns after CLK while the samplers are still opening, and a 0.4 ns delay moves VTOP - VCS at the step-1 strobe by up to 0.42 LSB.
      - moderate
      - The core gates both tail enables with TRACK in kit gates, so the tail turns on only after tracking has ended. The d_cosim output delay is the routed sequencer's clock-to-output delay at each corner, taken from the kit's OpenROAD flow.
-     - flow bench: the routed sequencer's clock-to-output delay is 0.57 ns at tt, 0.91 ns at the slow library and 0.38 ns at the fast one, which the convert, energy and model benches take at each corner (row cosim_delay holds the committed table to the flow within 20 ps). make delay-check: the convert bench at tt with the delay at 0.05 ns and 1.0 ns printed ranges of 0.82827 V and 0.82836 V and the same ten codes (6 and 249 at the ends), commit 0087757 (an intermediate commit, not in the history) with the schematic sampler of that commit.
+     - flow bench: the routed sequencer's clock-to-output delay is 0.57 ns at tt, 0.91 ns at the slow library and 0.38 ns at the fast one, which the convert, energy and model benches take at each corner (row cosim_delay holds the committed table to the flow within 20 ps). make delay-check on commit 38c8b22: with the delay at 1.0 ns the convert bench at tt met every row (0 LSB, range 0.8283 V, codes 6 and 249 at the ends). With 0.05 ns it failed: its placement run found VTOP - VCS at step 5's strobe moving 0.25 V/V with the input, because a STEP line that changes before the steering's window shuts, about 0.1 ns after CLK, sets the next capacitor's half with the decision still held through the latch's reset. The routed sequencer's outputs change no earlier than about 0.17 ns after CLK at the fast library (hold slack 0.123 ns against 0 ns of minimum output delay and 0.05 ns of uncertainty), so the converter works with its own sequencer, but that margin is not constrained. It is listed in signoff/pending (step_hold_margin) and doc/failures.md.
    * - R13
      - The sampled bench printed a gate-source voltage of 1.349 V at ff_hot, above VDD, and nothing failed.
      - moderate
@@ -95,7 +95,7 @@ Each finding against the plan is listed with the case that fails without its fix
    * - R14
      - The modes differ in gain only through settling, and no bench reported each mode's current, common mode, gain or noise, which the model needs.
      - moderate
-     - None to the circuit. The preamplifier bench prints each mode's tail current, output common mode, DC gain, gain at the strobe and an input-referred noise estimate from .noise.
+     - None to the circuit. The preamplifier bench prints each mode's tail current, output common mode, DC gain, gain at the strobe and an input-referred noise estimate from .noise, which since R18 is referred through the gain at the strobe and includes the latch.
      - preamplifier bench (bench/preamp.sp) at every corner; project row gain_order (high-gain gain at the strobe above the low-gain gain). It also covers R6.
    * - R15
      - The comparator's schematic carried no wire loads, and 8 fF on each preamplifier output grows the memory of R11 from 1.64 LSB to 2.43 LSB.

@@ -21,7 +21,7 @@ The analog blocks are hand-written SPICE on the kit's devices. The sequencer is 
 
 ## Results
 
-Every figure below comes from one run, `.ci/run` on a clean clone of commit 38c8b22 on 2026-12-26 with an empty HOME, which ran `signoff run` on both configurations. Both heastep and heastep_comparator ended with SIGNOFF PASS, and signoff/pending holds a 'tool:' row, the DAC and the sampler as cells not built yet, and the CI budget below. The comparator is simulated from its extracted layout (capacitance only) in every bench, while the sampler, the DAC, the steering and the core's gates and buffers are schematic with estimated wire loads, and the model rows come from the behavioural model with its parameters from block runs at the same corner. The worst corner is given with each figure. The datasheet (doc/datasheet.md) gives the figures of every corner.
+Every figure below comes from one run, `.ci/run` on a clean clone of commit 38c8b22 on 2026-12-26 with an empty HOME, which ran `signoff run` on both configurations. Both heastep and heastep_comparator ended with SIGNOFF PASS, and signoff/pending holds a 'tool:' row, the DAC and the sampler as cells not built yet, the CI budget below and the steering's margin against an early STEP line (see Use). The comparator is simulated from its extracted layout (capacitance only) in every bench, while the sampler, the DAC, the steering and the core's gates and buffers are schematic with estimated wire loads, and the model rows come from the behavioural model with its parameters from block runs at the same corner. The worst corner is given with each figure. The datasheet (doc/datasheet.md) gives the figures of every corner.
 
 | Row | Limit | Figure |
 |---|---|---|
@@ -130,7 +130,7 @@ Both first install the Python packages pinned in requirements.txt with pip, into
 
 `make gds` draws the comparator into build/gds/heastep_comparator.gds, and every target that simulates builds it first.
 
-The sequencer's outputs reach the core through d_cosim with the routed sequencer's clock-to-output delay at each corner, which the convert, energy and model benches read from flow/heastep_sequencer/clock_to_output.txt. The memory and decision benches, plain decks, take the same delays from flow/heastep_sequencer/clock_to_output.spice, choosing the library by the run's supply. In each step the comparator's decision pulse (ONE or ZERO) moves one half of the announced step's capacitor through heastep_steering in the same half cycle, and the steering holds the nine decisions, which the sequencer reads at the edge that ends step 9 and registers as B and D. The convert bench and the model bench's search take each code from the sequencer's D, and the convert bench fails when a D differs from the sum of that conversion's decisions B_k J_k. The core enables the preamplifier's tails only after TRACK has fallen, and the array moves on the comparator's decision, so the conversion does not depend on the sequencer's delay's exact value, and `make delay-check` runs the convert bench at tt with the delay set to 0.05 ns and 1.0 ns (doc/design_review.rst, R12).
+The sequencer's outputs reach the core through d_cosim with the routed sequencer's clock-to-output delay at each corner, which the convert, energy and model benches read from flow/heastep_sequencer/clock_to_output.txt. The memory and decision benches, plain decks, take the same delays from flow/heastep_sequencer/clock_to_output.spice, choosing the library by the run's supply. In each step the comparator's decision pulse (ONE or ZERO) moves one half of the announced step's capacitor through heastep_steering in the same half cycle, and the steering holds the nine decisions, which the sequencer reads at the edge that ends step 9 and registers as B and D. The convert bench and the model bench's search take each code from the sequencer's D, and the convert bench fails when a D differs from the sum of that conversion's decisions B_k J_k. The core enables the preamplifier's tails only after TRACK has fallen, and the array moves on the comparator's decision, so the conversion does not depend on how late the sequencer's outputs come. It does depend on STEP changing only after the steering's window has shut, about 0.1 ns after CLK. `make delay-check` runs the convert bench at tt with the delay set to 0.05 ns and 1.0 ns: on commit 38c8b22 it met every row at 1.0 ns and failed at 0.05 ns, which is listed in signoff/pending (doc/design_review.rst, R12).
 
 Three sweeps run outside CI, and their results are recorded in doc/:
 

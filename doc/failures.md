@@ -190,3 +190,7 @@ The clean-clone CI run of 38c8b22 signed off both configurations but printed 298
 - The memory bench simulates the array, about 5 minutes for each of its five runs.
 
 This is not mended yet, and the item stands in signoff/pending. The next steps are a leaner steering cell (a set stack, a reset device and a keeper per half instead of two kit cells), warm-up conversions away from mid-scale in the model bench's search, and fewer bisection steps in the memory and offset benches where their resolution allows.
+
+## Steering window against an early step line
+
+make delay-check on commit 38c8b22 runs the convert bench at tt with the sequencer's output delay at 0.05 ns and at 1.0 ns. At 1.0 ns every row was met. At 0.05 ns the placement run stopped: VTOP - VCS at the strobe of step 5 moved 0.25 V/V with the input. The steering passes a decision pulse only while CLK is low, and its window shuts one buffer and one gate after CLK rises, about 0.1 ns at tt. The latch's pulse of step k is still high then, so a STEP line that changes before the window shuts sets a half of capacitor k+1 with decision k. The routed sequencer's outputs change no earlier than about 0.17 ns after CLK at the fast library (its hold slack of 0.123 ns is taken against a minimum output delay of 0 ns and 0.05 ns of uncertainty), so the converter works with its own sequencer at every corner, as the CI run shows, but the margin is thin and nothing constrains it. This is not mended yet. The fix is a minimum output delay on STEP in the sequencer's constraints that covers the window with margin, so that the flow holds it at every corner, or a delay on the step lines in the core, and make delay-check's lower end then set to that bound.
