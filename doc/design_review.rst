@@ -41,7 +41,7 @@ Each finding against the plan is listed with the case that fails without its fix
      - A resistor-set tail current is 0.64 times typical at ss_cold and 1.9 times at ff_hot, so the input pair leaves saturation at ff_hot.
      - moderate
      - Replica bias: a load-type triode PMOS into a diode-connected NMOS, so the load drop tracks the load.
-     - preamplifier bench (bench/preamp.sp), output common mode and tail current in both modes at tt, ss_cold and ff_hot, and at the crossings (doc/crossings.md). The common mode is printed and held by no row. It is 0.79 V in low gain at ff_hot (0.80 V at ss_cold and 0.81 V at tt). At the crossing of ff, 1.08 V and 105 C it falls to 0.65 V in low gain and 0.67 V in high gain, under the 0.75 V of the plan's budget (make crossings on commit ac14233), since the low-gain tail was enlarged for the offset step (doc/failures.md). The bias branch drew 2.5 uA at ff, 1.32 V and -10 C against 2 uA. The decision, memory and gain rows were met at every crossing in that run.
+     - preamplifier bench (bench/preamp.sp), output common mode and tail current in both modes at tt, ss_cold and ff_hot, and at the crossings (doc/crossings.md). The common mode is printed and held by no row. It is 0.79 V in low gain at ff_hot (0.80 V at ss_cold and 0.81 V at tt). At the crossing of ff, 1.08 V and 105 C it falls to 0.65 V in low gain and 0.67 V in high gain, under the 0.75 V of the plan's budget (make crossings on commit 38c8b22), since the low-gain tail was enlarged for the offset step (doc/failures.md). The bias branch drew 2.5 uA at ff, 1.32 V and -10 C against 2 uA. The decision, memory and gain rows were met at every crossing in that run.
    * - R7
      - With the thin-oxide switch on, its gate to bulk reaches about 2.2 V at ff_hot.
      - moderate
@@ -91,7 +91,7 @@ Each finding against the plan is listed with the case that fails without its fix
      - The sampled bench printed a gate-source voltage of 1.349 V at ff_hot, above VDD, and nothing failed.
      - moderate
      - The bottom-plate pull-down is thick oxide, and the transmission gate's PMOS turns on from a delayed phase through a kit resistor with a bleeder that holds its gate below VDDS. The phase inverters' falling edges are slowed and trk carries a small capacitor, so no gate node dips below ground. The project row device_stress holds the thin-oxide devices' worst gate-source and gate-drain voltage minus VDD at or below zero.
-     - sampled bench, row device_stress at every corner: -0.012 V at ss_cold and -0.016 V at tt and ff_hot, met after seven recorded attempts (doc/failures.md). At the crossings (make crossings on commit ac14233, doc/crossings.md) it is met too, at worst -0.007 V at ss, 1.08 V and 105 C, where the earlier sampler had missed by +0.031 V.
+     - sampled bench, row device_stress at every corner: -0.012 V at ss_cold and -0.016 V at tt and ff_hot, met after seven recorded attempts (doc/failures.md). At the crossings (make crossings on commit 38c8b22, doc/crossings.md) it is met too, at worst -0.007 V at ss, 1.08 V and 105 C, where the earlier sampler had missed by +0.031 V.
    * - R14
      - The modes differ in gain only through settling, and no bench reported each mode's current, common mode, gain or noise, which the model needs.
      - moderate
@@ -131,4 +131,4 @@ Each finding against the plan is listed with the case that fails without its fix
      - The sequencer's reset test checked every output but D for unknown values, and the crossings of passives ran at tt only.
      - minor
      - tests/rtl/tb_heastep_sequencer.sv checks D with every other output for unknown values after reset, and D = 0 in reset. make crossings adds ss at 1.08 V and -10 C with bcs passives and ff at 1.32 V and 105 C with wcs passives.
-     - make test (the reset test); make crossings (doc/crossings.md, both new corners). RESULT_R21
+     - make test (the reset test); make crossings on commit 38c8b22 (doc/crossings.md): every row judged there met at all seven crossings, the two new ones included (sampled SFDR 68.6 dB at ss with bcs passives, the lowest of the seven; memory at most 0.030 LSB; device stress at worst -0.007 V at ss, 1.08 V and 105 C).

@@ -10,7 +10,7 @@ RUNS = ROOT / "build" / "signoff"
 CORNERS = ("ss_hot_low", "ff_hot_low", "ff_cold_high", "tt_passives_wcs", "tt_passives_bcs", "ss_cold_passives_bcs",
            "ff_hot_passives_wcs")
 FIGURES = {
-    "decision": ("t_decision_ns", "t_valid_ns", "t_settle_ns", "gain_high", "e_step_high_pj"),
+    "decision": ("t_decision_ns", "t_valid_ns", "t_move_ns", "t_settle_ns", "gain_high", "e_step_high_pj"),
     "offset": ("offset_low_lsb", "offset_high_lsb", "offset_step_lsb"),
     "preamp": ("bias_ua", "tail_low_ua", "tail_high_ua", "cm_low_v", "cm_high_v", "gain_dc_low", "gain_dc_high",
                "gain_strobe_low", "gain_strobe_high", "gain_strobe_margin", "noise_low_lsb", "noise_high_lsb"),
@@ -74,6 +74,8 @@ def table(run):
         "| ff_cold_high | ff | 1.32 V | -10 C | bcs |",
         "| tt_passives_wcs | tt | 1.2 V | 27 C | wcs |",
         "| tt_passives_bcs | tt | 1.2 V | 27 C | bcs |",
+        "| ss_cold_passives_bcs | ss | 1.08 V | -10 C | bcs |",
+        "| ff_hot_passives_wcs | ff | 1.32 V | 105 C | wcs |",
     ]
     for bench, names in FIGURES.items():
         rows = {corner: figures(bench, corner) for corner in CORNERS}

@@ -53,7 +53,7 @@ The one-code errors are the input 2.3 LSB above 0.25 V at ff_hot at both clocks 
 
 CI's own budget is missed. The run printed 298.6 core-minutes of CPU time and took 54 minutes on 8 cores, alone on the machine, against the 200 core-minutes that it must stay under and the 30 minutes that it aims at; the rows took 2075 s and the planted faults 1003 s. The model bench takes about 20 CPU-minutes a corner (its transistor search near mid-scale is about 12) and runs six times with its planted fault, the converter transients run about a quarter slower with the steering's cells, and the memory bench simulates the array. The item stands in signoff/pending, and doc/failures.md gives the causes.
 
-The plan's block budgets that no bench measures on their own: the sampler's on-resistance (at most 120 ohm, spread at most 40 ohm, at ss_cold) and its hold droop over 90 ns (under 0.05 LSB at ff_hot). Only the convert bench, which holds each sample through the nine steps of its conversion, includes the droop, and only as part of its code error. The sweeps outside CI: make crossings ran on commit 38c8b22 (doc/crossings.md) and make delay-check on the same commit (doc/design_review.rst, R12); make mismatch was last run on commit 4c49824, before the steering (doc/mismatch.md), and has not been rerun on the current circuit.
+The plan's block budgets that no bench measures on their own: the sampler's on-resistance (at most 120 ohm, spread at most 40 ohm, at ss_cold) and its hold droop over 90 ns (under 0.05 LSB at ff_hot). Only the convert bench, which holds each sample through the nine steps of its conversion, includes the droop, and only as part of its code error. The sweeps outside CI: make crossings ran on commit 38c8b22 (doc/crossings.md, every row judged there met at all seven crossings) and make delay-check on the same commit (doc/design_review.rst, R12); make mismatch was last run on commit 4c49824, before the steering (doc/mismatch.md), and has not been rerun on the current circuit.
 
 ## Layout
 
