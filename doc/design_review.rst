@@ -86,7 +86,7 @@ Each finding against the plan is listed with the case that fails without its fix
      - EN_LOW reaches the tail about 0.09 ns after CLK while the samplers are still opening, and a 0.4 ns delay moves VTOP - VCS at the step-1 strobe by up to 0.42 LSB.
      - moderate
      - The core gates both tail enables with TRACK in kit gates, so the tail turns on only after tracking has ended. The d_cosim output delay is the routed sequencer's clock-to-output delay at each corner, taken from the kit's OpenROAD flow.
-     - flow bench: the routed sequencer's clock-to-output delay is 0.57 ns at tt, 0.91 ns at the slow library and 0.38 ns at the fast one, which the convert, energy and model benches take at each corner (row cosim_delay holds the committed table to the flow within 20 ps). make delay-check on commit 38c8b22: with the delay at 1.0 ns the convert bench at tt met every row (0 LSB, range 0.8283 V, codes 6 and 249 at the ends). With 0.05 ns it failed: its placement run found VTOP - VCS at step 5's strobe moving 0.25 V/V with the input, because a STEP line that changes before the steering's window shuts, about 0.1 ns after CLK, sets the next capacitor's half with the decision still held through the latch's reset. The routed sequencer's outputs change no earlier than about 0.17 ns after CLK at the fast library (hold slack 0.123 ns against 0 ns of minimum output delay and 0.05 ns of uncertainty), so the converter works with its own sequencer, but that margin is not constrained. It is listed in signoff/pending (step_hold_margin) and doc/failures.md.
+     - flow bench: the routed sequencer's clock-to-output delay is 0.57 ns at tt, 0.91 ns at the slow library and 0.38 ns at the fast one, which the convert, energy and model benches take at each corner (row cosim_delay holds the committed table to the flow within 20 ps). make delay-check on commit 38c8b22: with the delay at 1.0 ns the convert bench at tt met every row (0 LSB, range 0.8283 V, codes 6 and 249 at the ends). With 0.05 ns it failed: its placement run found VTOP - VCS at step 5's strobe moving 0.25 V/V with the input, because a STEP line that changes before the steering's window shuts, about 0.1 ns after CLK, sets the next capacitor's half with the decision still held through the latch's reset. The routed sequencer's outputs change no earlier than about 0.17 ns after CLK at the fast library (hold slack 0.123 ns against 0 ns of minimum output delay and 0.05 ns of uncertainty), so the converter works with its own sequencer: with every output at 0.17 ns the convert bench met every row at tt and ff_hot (copy of commit 1492b0c). That margin is not constrained, though. It is listed in signoff/pending (step_hold_margin) and doc/failures.md.
    * - R13
      - The sampled bench printed a gate-source voltage of 1.349 V at ff_hot, above VDD, and nothing failed.
      - moderate

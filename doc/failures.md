@@ -193,4 +193,4 @@ This is not mended yet, and the item stands in signoff/pending. The next steps a
 
 ## Steering window against an early step line
 
-make delay-check on commit 38c8b22 runs the convert bench at tt with the sequencer's output delay at 0.05 ns and at 1.0 ns. At 1.0 ns every row was met. At 0.05 ns the placement run stopped: VTOP - VCS at the strobe of step 5 moved 0.25 V/V with the input. The steering passes a decision pulse only while CLK is low, and its window shuts one buffer and one gate after CLK rises, about 0.1 ns at tt. The latch's pulse of step k is still high then, so a STEP line that changes before the window shuts sets a half of capacitor k+1 with decision k. The routed sequencer's outputs change no earlier than about 0.17 ns after CLK at the fast library (its hold slack of 0.123 ns is taken against a minimum output delay of 0 ns and 0.05 ns of uncertainty), so the converter works with its own sequencer at every corner, as the CI run shows, but the margin is thin and nothing constrains it. This is not mended yet. The fix is a minimum output delay on STEP in the sequencer's constraints that covers the window with margin, so that the flow holds it at every corner, or a delay on the step lines in the core, and make delay-check's lower end then set to that bound.
+make delay-check on commit 38c8b22 runs the convert bench at tt with the sequencer's output delay at 0.05 ns and at 1.0 ns. At 1.0 ns every row was met. At 0.05 ns the placement run stopped: VTOP - VCS at the strobe of step 5 moved 0.25 V/V with the input. The steering passes a decision pulse only while CLK is low, and its window shuts one buffer and one gate after CLK rises, about 0.1 ns at tt. The latch's pulse of step k is still high then, so a STEP line that changes before the window shuts sets a half of capacitor k+1 with decision k. The routed sequencer's outputs change no earlier than about 0.17 ns after CLK at the fast library (its hold slack of 0.123 ns is taken against a minimum output delay of 0 ns and 0.05 ns of uncertainty), so the converter works with its own sequencer at every corner, as the CI run shows. With every output of the sequencer at 0.17 ns, the convert bench met every row at tt (0 LSB) and at ff_hot (1 LSB, as with the routed delays), in two runs of signoff sim convert --at fclk=100e6 on a copy of commit 1492b0c. The margin is thin, though, and nothing constrains it. This is not mended yet. The fix is a minimum output delay on STEP in the sequencer's constraints that covers the window with margin, so that the flow holds it at every corner, or a delay on the step lines in the core, and make delay-check's lower end then set to that bound.
