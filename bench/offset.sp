@@ -8,7 +8,7 @@ heastep comparator input-referred offset in low and high gain
 * The comparator is the first instance, as in the converter's core, so a mismatch seed
 * draws the same comparator in both.
 xdut inp inn strobe enl enh one zero vdda 0 heastep_comparator
-* the array steering's input buffers on the decision pulses
+* the steering's load on each decision pulse: one kit gate input of the same capacitance and its wire
 xlone one_buf one vddd 0 sg13g2_buf_1
 xlzero zero_buf zero vddd 0 sg13g2_buf_1
 xwone one 0 cparasitic c=5f

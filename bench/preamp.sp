@@ -18,7 +18,7 @@ venh enh_src 0 {vdd*on*hi}
 renl enl_src enl 50
 renh enh_src enh 50
 xac inp inn 0 enl enh one zero vdda 0 heastep_comparator
-* the array steering's input buffers on the decision pulses
+* the steering's load on each decision pulse: one kit gate input of the same capacitance and its wire
 xlone one_buf one vddd 0 sg13g2_buf_1
 xlzero zero_buf zero vddd 0 sg13g2_buf_1
 xwone one 0 cparasitic c=5f
@@ -57,7 +57,7 @@ rfix fixed 0 50
 xcct tinp stepped cap_cmim w=5.7u l=5.7u
 xccb tinn fixed cap_cmim w=5.7u l=5.7u
 xtr tinp tinn strobe tenl tenh tone tzero vddat 0 heastep_comparator
-* the array steering's input buffers on the decision pulses
+* the steering's load on each decision pulse: one kit gate input of the same capacitance and its wire
 xlonet tone_buf tone vddd 0 sg13g2_buf_1
 xlzerot tzero_buf tzero vddd 0 sg13g2_buf_1
 xwonet tone 0 cparasitic c=5f
