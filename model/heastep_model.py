@@ -3,7 +3,7 @@
 The sampled value is VIN plus the pedestal residual, the sampler's tracking error and kT/C
 noise. Each step compares VTOP - VCS, less the DAC level, with the offset and the noise of
 its preamplifier mode, after the incomplete settling of the DAC and the preamplifier. The
-code is D = sum of b_k J_k.
+code is D = sum of b_k J_k, which decode_halves also reads from the array's halves.
 """
 
 import json
@@ -32,6 +32,27 @@ def decode(bits, weights=WEIGHTS):
     if len(bits) != len(weights) or any(bit not in (0, 1) for bit in bits):
         raise ModelError(f"decisions {bits!r} are not {len(weights)} bits")
     return sum(bit * weight for bit, weight in zip(bits, weights))
+
+
+def decode_halves(high, low, last, weights=WEIGHTS):
+    """Code from the array's state: D = sum of J_k/2 (1 + H_k - L_k) over the split capacitors, plus last J_n.
+
+    This equals decode(bits) when every step set exactly one half (H_k = b_k, L_k = 1 - b_k), and it counts
+    the array's own move, none, when a step set both halves or neither.
+    """
+    split = len(weights) - 1
+    for name, halves in (("high", high), ("low", low)):
+        try:
+            bits = list(halves)
+        except TypeError:
+            bits = None
+        if bits is None or len(bits) != split or any(bit not in (0, 1) for bit in bits):
+            raise ModelError(f"{name} halves {halves!r} are not {split} bits")
+    if last not in (0, 1):
+        raise ModelError(f"last decision {last!r} is not a bit")
+    if any(weight % 2 for weight in weights[:-1]):
+        raise ModelError(f"weights {weights!r} do not split into whole halves")
+    return sum(weight // 2 * (1 + h - l) for h, l, weight in zip(high, low, weights)) + last * weights[-1]
 
 
 def levels(bits, weights=WEIGHTS):

@@ -3,7 +3,9 @@ module heastep_sequencer (
     input  logic       RST_N,
     input  logic       EN,
     input  logic       FORCE_HIGH,
-    input  logic [9:1] DECISION,
+    input  logic [8:1] DH,
+    input  logic [8:1] DL,
+    input  logic       B9,
     output logic       SAMPLE,
     output logic       EN_LOW,
     output logic       EN_HIGH,
@@ -23,26 +25,29 @@ module heastep_sequencer (
     logic [3:0] phase;
     logic       warm;
 
-    // redundant weights J_k, summing to 255
-    function automatic logic [7:0] weight(input int k);
+    // J_k/2, the move of one half of capacitor k; the eight sum to 127
+    function automatic logic [7:0] half_weight(input int k);
         case (k)
-            1:       return 8'd124;
-            2:       return 8'd64;
-            3:       return 8'd32;
-            4:       return 8'd16;
-            5:       return 8'd8;
-            6, 7:    return 8'd4;
-            8:       return 8'd2;
+            1:       return 8'd62;
+            2:       return 8'd32;
+            3:       return 8'd16;
+            4:       return 8'd8;
+            5:       return 8'd4;
+            6, 7:    return 8'd2;
             default: return 8'd1;
         endcase
     endfunction
 
-    // correction: D = sum of b_k J_k
-    function automatic logic [7:0] corrected(input logic [9:1] bits);
+    // D = 127 + sum of (DH_k - DL_k) J_k/2 + B9, the array's own move. Near balance a step can
+    // set both halves of its capacitor or neither, and that capacitor then has not moved.
+    // The sum always lies in 0..255, so the 8-bit wrap of the partial sums is harmless.
+    function automatic logic [7:0] corrected(input logic [8:1] high, input logic [8:1] low, input logic last);
         logic [7:0] sum;
-        sum = '0;
-        for (int k = 1; k <= 9; k++)
-            if (bits[k]) sum = sum + weight(k);
+        sum = 8'd127 + 8'(last);
+        for (int k = 1; k <= 8; k++) begin
+            if (high[k]) sum = sum + half_weight(k);
+            if (low[k])  sum = sum - half_weight(k);
+        end
         return sum;
     endfunction
 
@@ -74,7 +79,7 @@ module heastep_sequencer (
             phase <= next_phase;
             DONE  <= 1'b0;
 
-            // the step now starting, whose decision the core's steering holds as DECISION[k]
+            // the step now starting, whose capacitor the core's steering sets
             for (int k = 1; k <= LAST_PHASE; k++)
                 STEP[k] <= next_phase == 4'(k);
 
@@ -83,10 +88,10 @@ module heastep_sequencer (
                 STROBE_EN <= 1'b0;
                 EN_LOW    <= 1'b0;
                 EN_HIGH   <= 1'b0;
-                // the core holds all nine decisions until STROBE_EN falls after this edge
+                // the core holds the halves and B9 until STROBE_EN falls after this edge
                 if (phase == 4'(LAST_PHASE)) begin
-                    B    <= DECISION;
-                    D    <= corrected(DECISION);
+                    B    <= {B9, DH};
+                    D    <= corrected(DH, DL, B9);
                     DONE <= warm;
                     warm <= 1'b1;
                 end

@@ -4,24 +4,27 @@
 // d_cosim maps the first node of each bracket to the most significant bit, port after port.
 // No port is wider than 32 bits: the Icarus shim reads one 32-bit word of each port's value.
 module heastep_sequencer_cosim (
-    input  logic [12:0] inputs,
+    input  logic [20:0] inputs,
     output logic [22:0] outputs,
     output logic [7:0]  code
 );
 
     logic       sample, en_low, en_high, strobe_en, done;
-    logic [9:1] step, decision, b;
+    logic [8:1] high, low;
+    logic [9:1] step, b;
     logic [7:0] d;
 
-    assign decision = {inputs[0], inputs[1], inputs[2], inputs[3], inputs[4],
-                       inputs[5], inputs[6], inputs[7], inputs[8]};
+    assign high = {inputs[9], inputs[10], inputs[11], inputs[12], inputs[13], inputs[14], inputs[15], inputs[16]};
+    assign low = {inputs[1], inputs[2], inputs[3], inputs[4], inputs[5], inputs[6], inputs[7], inputs[8]};
 
     heastep_sequencer sequencer (
-        .CLK       (inputs[12]),
-        .RST_N     (inputs[11]),
-        .EN        (inputs[10]),
-        .FORCE_HIGH(inputs[9]),
-        .DECISION  (decision),
+        .CLK       (inputs[20]),
+        .RST_N     (inputs[19]),
+        .EN        (inputs[18]),
+        .FORCE_HIGH(inputs[17]),
+        .DH        (high),
+        .DL        (low),
+        .B9        (inputs[0]),
         .SAMPLE    (sample),
         .EN_LOW    (en_low),
         .EN_HIGH   (en_high),

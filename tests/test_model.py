@@ -88,6 +88,76 @@ def test_decode_rejects_bad_bits():
         model.decode([1, 0, 0, 0, 0, 0, 0, 0, 2])
 
 
+def clean_halves(bits):
+    return list(bits[:8]), [1 - bit for bit in bits[:8]], bits[8]
+
+
+def test_halves_of_clean_decisions_decode_as_the_bits():
+    for value in range(512):
+        bits = [(value >> k) & 1 for k in range(9)]
+        assert model.decode_halves(*clean_halves(bits)) == model.decode(bits), bits
+
+
+def test_both_or_neither_half_of_step_1_is_the_midpoint():
+    # steps 2 to 8 down and b9 = 0: 127 - (32 + 16 + 8 + 4 + 2 + 2 + 1) = 62 either way,
+    # halfway between the codes of b1 = 0 (0) and b1 = 1 (124)
+    high, low, last = clean_halves([0] * 9)
+    assert model.decode_halves([1] + high[1:], low, last) == 62
+    assert model.decode_halves(high, [0] + low[1:], last) == 62
+
+
+def test_both_or_neither_half_of_step_8_is_the_midpoint():
+    # steps 1 to 7 up and b9 = 1: 127 + (62 + 32 + 16 + 8 + 4 + 2 + 2) + 1 = 254,
+    # halfway between the codes of b8 = 0 (253) and b8 = 1 (255)
+    bits = [1, 1, 1, 1, 1, 1, 1, 0, 1]
+    high, low, last = clean_halves(bits)
+    assert model.decode(bits) == 253
+    assert model.decode_halves(high[:7] + [1], low, last) == 254
+    assert model.decode_halves(high, low[:7] + [0], last) == 254
+
+
+@pytest.mark.parametrize("value", [0x000, 0x1ff, 0x0aa, 0x155, 0x0f0, 0x10f])
+def test_both_or_neither_half_gives_the_array_move(value):
+    bits = [(value >> k) & 1 for k in range(9)]
+    for k in range(8):
+        up = bits[:k] + [1] + bits[k + 1:]
+        down = bits[:k] + [0] + bits[k + 1:]
+        high, low, last = clean_halves(bits)
+        both = model.decode_halves(high[:k] + [1] + high[k + 1:], low[:k] + [1] + low[k + 1:], last)
+        neither = model.decode_halves(high[:k] + [0] + high[k + 1:], low[:k] + [0] + low[k + 1:], last)
+        assert both == neither == (model.decode(up) + model.decode(down)) // 2
+        assert model.decode(up) - both == model.WEIGHTS[k] // 2
+
+
+def test_decode_halves_stays_in_range():
+    codes = [model.decode_halves([(high >> k) & 1 for k in range(8)], [(low >> k) & 1 for k in range(8)], last)
+             for high in range(0, 256, 17) for low in range(0, 256, 15) for last in (0, 1)]
+    assert min(codes) >= 0 and max(codes) <= 255
+    assert model.decode_halves([1] * 8, [0] * 8, 1) == 255
+    assert model.decode_halves([0] * 8, [1] * 8, 0) == 0
+
+
+@pytest.mark.parametrize("high, low, last", [
+    ([1, 0, 1, 0, 1, 0, 1], [0, 1, 0, 1, 0, 1, 0, 1], 0),
+    ([1, 0, 1, 0, 1, 0, 1, 0], [0, 1, 0, 1, 0, 1, 0, 1, 1], 0),
+    ([1, 0, 1, 0, 1, 0, 1, 2], [0, 1, 0, 1, 0, 1, 0, 1], 0),
+    ([1, 0, 1, 0, 1, 0, 1, 0], [0, 1, 0, 1, 0, 1, 0, -1], 0),
+    ([1, 0, 1, 0, 1, 0, 1, 0], [0, 1, 0, 1, 0, 1, 0, 1], 2),
+    ([1, 0, 1, 0, 1, 0, 1, 0], [0, 1, 0, 1, 0, 1, 0, 1], None),
+    ("10101010", [0, 1, 0, 1, 0, 1, 0, 1], 0),
+    (None, [0, 1, 0, 1, 0, 1, 0, 1], 0),
+    (170, [0, 1, 0, 1, 0, 1, 0, 1], 0),
+])
+def test_decode_halves_rejects_garbled_state(high, low, last):
+    with pytest.raises(model.ModelError):
+        model.decode_halves(high, low, last)
+
+
+def test_decode_halves_needs_even_split_weights():
+    with pytest.raises(model.ModelError):
+        model.decode_halves([1, 0, 0, 0], [0, 1, 1, 1], 1, (8, 3, 2, 1, 1))
+
+
 @pytest.mark.parametrize("weights", [model.WEIGHTS, (8, 3, 2, 1, 1)])
 def test_decoding_recovers_every_error_within_the_windows(weights):
     full = sum(weights)

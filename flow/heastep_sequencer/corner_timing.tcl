@@ -17,6 +17,10 @@ puts "max slew violation count [sta::max_slew_violation_count]"
 puts "max capacitance violation count [sta::max_capacitance_violation_count]"
 puts "max fanout violation count [sta::max_fanout_violation_count]"
 
+# the earliest STEP change against its own hold requirement
+puts "== step hold"
+report_checks -path_delay min -to [get_ports {STEP[*]}] -digits 4
+
 # The delay for the co-simulation model is the nominal one, so the derates are removed.
 unset_timing_derate
 puts "== clock to output"

@@ -12,14 +12,15 @@ module tb_heastep_model;
     logic       rst_n;
     logic       en;
     logic       force_high;
-    logic [9:1] decision = 'x;
+    logic [8:1] dh = 'x, dl = 'x;
+    logic       b9 = 'x;
     logic       sample, en_low, en_high, strobe_en, done;
     logic [9:1] step;
     logic [9:1] b;
     logic [7:0] d;
 
     heastep_sequencer dut (
-        .CLK(clk), .RST_N(rst_n), .EN(en), .FORCE_HIGH(force_high), .DECISION(decision),
+        .CLK(clk), .RST_N(rst_n), .EN(en), .FORCE_HIGH(force_high), .DH(dh), .DL(dl), .B9(b9),
         .SAMPLE(sample), .EN_LOW(en_low), .EN_HIGH(en_high), .STROBE_EN(strobe_en),
         .STEP(step), .B(b), .D(d), .DONE(done)
     );
@@ -53,19 +54,25 @@ module tb_heastep_model;
         $finish;
     endtask
 
-    // conversions in order: one warm-up, the 512 patterns, the random conversions
-    logic [9:1] record_bits [$];
+    // conversions in order: one warm-up, the 512 patterns, the split steps, the random conversions
+    logic [8:1] record_high [$];
+    logic [8:1] record_low [$];
+    logic       record_last [$];
     logic [7:0] record_code [$];
     int record_force [$];
     int record_force_at [$];
     int record_event [$];
     int record_fall [$];
     int record_rise [$];
+    int pattern_count = 0;
+    int split_count = 0;
     int random_count = 0;
 
-    task automatic add_record(input logic [9:1] bits, input logic [7:0] code, input int force_level,
-                              input int force_at, input int kind, input int fall, input int rise);
-        record_bits.push_back(bits);
+    task automatic add_record(input logic [8:1] high, input logic [8:1] low, input logic last, input logic [7:0] code,
+                              input int force_level, input int force_at, input int kind, input int fall, input int rise);
+        record_high.push_back(high);
+        record_low.push_back(low);
+        record_last.push_back(last);
         record_code.push_back(code);
         record_force.push_back(force_level);
         record_force_at.push_back(force_at);
@@ -75,8 +82,8 @@ module tb_heastep_model;
     endtask
 
     task automatic load(input string path, input bit timed, output int count);
-        int fd, fields, force_level, force_at, kind, fall, rise;
-        logic [9:1] bits;
+        int fd, fields, last, force_level, force_at, kind, fall, rise;
+        logic [8:1] high, low;
         logic [7:0] code;
         string line;
         count = 0;
@@ -91,14 +98,16 @@ module tb_heastep_model;
                     kind = 0;
                     fall = 0;
                     rise = 0;
+                    last = -1;
                     if (timed)
-                        fields = $sscanf(line, "%h %h %d %d %d %d %d", bits, code, force_level, force_at, kind, fall, rise);
+                        fields = $sscanf(line, "%h %h %d %h %d %d %d %d %d", high, low, last, code,
+                                         force_level, force_at, kind, fall, rise);
                     else
-                        fields = $sscanf(line, "%h %h", bits, code);
-                    if (fields != (timed ? 7 : 2) || unknown({bits, code})) begin
+                        fields = $sscanf(line, "%h %h %d %h", high, low, last, code);
+                    if (fields != (timed ? 9 : 4) || unknown({high, low, code}) || !(last == 0 || last == 1)) begin
                         check(0, {path, ": garbled line ", line});
                     end else begin
-                        add_record(bits, code, force_level, force_at, kind, fall, rise);
+                        add_record(high, low, last[0], code, force_level, force_at, kind, fall, rise);
                         count++;
                     end
                 end
@@ -113,7 +122,8 @@ module tb_heastep_model;
     int record = -1;
     int done_record = -1;
     bit finished = 1'b0;
-    logic [9:1] bits_now = '0;
+    logic [8:1] high_now = '0, low_now = '0;
+    logic       last_now = 1'b0;
     logic [7:0] code_now = '0;
     event started;
 
@@ -126,6 +136,7 @@ module tb_heastep_model;
 
     int forced_steps = 0;
     int pattern_codes = 0;
+    int split_codes = 0;
     int random_codes = 0;
     int warm_ups = 0;
     int stopped_by_enable = 0;
@@ -155,14 +166,15 @@ module tb_heastep_model;
             check(0, $sformatf("record %0d starts while an input change of record %0d is pending", record + 1, record));
         record++;
         forced_steps = 0;
-        if (record < record_bits.size()) begin
-            bits_now = record_bits[record];
+        if (record < record_code.size()) begin
+            high_now = record_high[record];
+            low_now = record_low[record];
+            last_now = record_last[record];
             code_now = record_code[record];
             -> started;
         end else begin
             finished = 1'b1;
-            bits_now = '0;
-            code_now = '0;
+            {high_now, low_now, last_now, code_now} = '0;
         end
     endtask
 
@@ -173,12 +185,13 @@ module tb_heastep_model;
             if (phase == 9) begin
                 expected_done = warm;
                 compare_code = warm;
-                expected_b = bits_now;
+                expected_b = {last_now, high_now};
                 expected_d = code_now;
                 done_record = record;
                 if (!warm) warm_ups++;
-                else if (record >= 1 && record <= PATTERNS) pattern_codes++;
-                else if (record > PATTERNS) random_codes++;
+                else if (record >= 1 && record <= pattern_count) pattern_codes++;
+                else if (record <= pattern_count + split_count) split_codes++;
+                else random_codes++;
                 if (warm && forced_steps == 9) forced_conversions++;
                 warm = 1'b1;
             end
@@ -202,17 +215,25 @@ module tb_heastep_model;
         else advance();
     end
 
-    // the core's steering: each step's decision is held from just after its falling edge, and the
-    // held decisions are cleared once the conversion has ended; a bit not yet decided is unknown,
-    // so a read at any other time than the edge that ends step 9 shows as X
+    // the core's steering: each step sets its halves, or B9, just after its falling edge, and they
+    // are held until the conversion has ended; a half not yet set is unknown, so a read at any other
+    // time than the edge that ends step 9 shows as X
     always @(negedge clk) begin
         #1;
-        if (phase >= 1 && phase <= 9) decision[phase] = bits_now[phase];
+        if (phase >= 1 && phase <= 8) begin
+            dh[phase] = high_now[phase];
+            dl[phase] = low_now[phase];
+        end
+        if (phase == 9) b9 = last_now;
     end
 
     always @(posedge clk) begin
         #1;
-        if (phase == 0 || phase == PARK) decision = 'x;
+        if (phase == 0 || phase == PARK) begin
+            dh = 'x;
+            dl = 'x;
+            b9 = 1'bx;
+        end
     end
 
     // input changes of the random conversions, timed from the edge that starts their phase 0
@@ -266,7 +287,7 @@ module tb_heastep_model;
             if (phase == PARK) source = "reset";
             else source = $sformatf("record %0d", done_record);
             check(b === expected_b, $sformatf("%s: B %b, expected %b", source, b, expected_b));
-            check(d === expected_d, $sformatf("%s: B %b gives D %0d, expected %0d", source, b, d, expected_d));
+            check(d === expected_d, $sformatf("%s: D %0d, expected %0d", source, d, expected_d));
         end
         if (cycles >= cycle_limit) begin
             check(0, $sformatf("cycle limit of %0d reached at record %0d", cycle_limit, record));
@@ -290,31 +311,38 @@ module tb_heastep_model;
 
     initial begin
         string folder;
-        int count;
         bit seen [PATTERNS];
         bit complete;
 
         $timeformat(-9, 3, " ns", 0);
         if (!$value$plusargs("cases=%s", folder)) folder = "tests/cases/logic";
 
-        load({folder, "/patterns.txt"}, 1'b0, count);
-        complete = count == PATTERNS;
+        load({folder, "/patterns.txt"}, 1'b0, pattern_count);
+        complete = pattern_count == PATTERNS;
         foreach (seen[i]) seen[i] = 1'b0;
-        for (int i = 0; i < count; i++) seen[record_bits[i]] = 1'b1;
+        for (int i = 0; i < pattern_count; i++) begin
+            seen[{record_last[i], record_high[i]}] = 1'b1;
+            complete &= record_low[i] === ~record_high[i];
+        end
         foreach (seen[i]) complete &= seen[i];
-        check(complete, $sformatf("patterns.txt holds %0d lines, not each of the %0d patterns once", count, PATTERNS));
-        if (count > 0) begin
-            record_bits.push_front(record_bits[count - 1]);
-            record_code.push_front(record_code[count - 1]);
+        check(complete, $sformatf("patterns.txt holds %0d lines, not each of the %0d patterns once with one half set",
+                                  pattern_count, PATTERNS));
+        if (pattern_count > 0) begin
+            record_high.push_front(record_high[pattern_count - 1]);
+            record_low.push_front(record_low[pattern_count - 1]);
+            record_last.push_front(record_last[pattern_count - 1]);
+            record_code.push_front(record_code[pattern_count - 1]);
             record_force.push_front(NO_FORCE);
             record_force_at.push_front(0);
             record_event.push_front(0);
             record_fall.push_front(0);
             record_rise.push_front(0);
         end
+        load({folder, "/split.txt"}, 1'b0, split_count);
+        check(split_count > 0, "split.txt holds no conversion");
         load({folder, "/random.txt"}, 1'b1, random_count);
         check(random_count > 0, "random.txt holds no conversion");
-        cycle_limit = 20 * record_bits.size() + 100;
+        cycle_limit = 20 * record_code.size() + 100;
 
         // power-up: reset from the first nanosecond with every other input unknown
         #1 rst_n = 1'b0;
@@ -331,13 +359,14 @@ module tb_heastep_model;
         repeat (3) @(posedge clk);
 
         check(pattern_codes == PATTERNS, $sformatf("%0d of the %0d patterns reached DONE", pattern_codes, PATTERNS));
+        check(split_codes == split_count, $sformatf("%0d of the %0d split cases reached DONE", split_codes, split_count));
         check(random_codes > 0, "no random conversion reached DONE");
         check(warm_ups > 1, "no warm-up conversion after an interruption");
         check(stopped_by_enable > 0, "no conversion was stopped by EN");
         check(stopped_by_reset > 0, "no conversion was stopped by RST_N");
         check(forced_conversions > 0, "no conversion ran with FORCE_HIGH on all nine steps");
-        $display("tb_heastep_model: %0d patterns and %0d of %0d random conversions reached DONE, %0d warm-ups, %0d stopped by EN, %0d by RST_N, %0d with FORCE_HIGH on all nine steps",
-                 pattern_codes, random_codes, random_count, warm_ups, stopped_by_enable, stopped_by_reset, forced_conversions);
+        $display("tb_heastep_model: %0d patterns, %0d split cases and %0d of %0d random conversions reached DONE, %0d warm-ups, %0d stopped by EN, %0d by RST_N, %0d with FORCE_HIGH on all nine steps",
+                 pattern_codes, split_codes, random_codes, random_count, warm_ups, stopped_by_enable, stopped_by_reset, forced_conversions);
         summary();
     end
 

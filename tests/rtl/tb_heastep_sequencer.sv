@@ -12,17 +12,29 @@ module tb_heastep_sequencer;
     logic [9:1] b;
     logic [7:0] d;
 
-    // the core's steering: the decision of the announced step moves its half at once and is held,
-    // as DECISION, until the strobe enable falls
-    logic [9:1] held = '0;
+    // the core's steering: the decision of the announced step sets its half at once, and the
+    // halves and B9 are held until the strobe enable falls
     logic [8:1] dh = '0, dl = '0;
+    logic       b9 = 1'b0;
+    logic [9:1] captured = '0;
+
+    // Near balance the model comparator can tie in the step tie_step: both of its pulses set their
+    // halves, or neither does, and the array does not move.
+    localparam int CLEAN = 0;
+    localparam int BOTH = 1;
+    localparam int NEITHER = 2;
+    localparam real TIE_BAND = 0.5;
+    real tie_bases [4] = '{-90.4, -20.7, 33.2, 101.6};
+    int tie_mode = CLEAN;
+    int tie_step = 0;
+    int ties [BOTH:NEITHER][1:8];
 
     int passed = 0;
     int failed = 0;
     real x = 0.0;
 
     heastep_sequencer dut (
-        .CLK(clk), .RST_N(rst_n), .EN(en), .FORCE_HIGH(force_high), .DECISION(held),
+        .CLK(clk), .RST_N(rst_n), .EN(en), .FORCE_HIGH(force_high), .DH(dh), .DL(dl), .B9(b9),
         .SAMPLE(sample), .EN_LOW(en_low), .EN_HIGH(en_high), .STROBE_EN(strobe_en),
         .STEP(step), .B(b), .D(d), .DONE(done)
     );
@@ -68,33 +80,51 @@ module tb_heastep_sequencer;
         return sum;
     endfunction
 
-    // model comparator and core: the decision at the falling edge moves the announced step's
+    // level that step k compares against on the path of a clean conversion of x0
+    function automatic real clean_level(real x0, int k);
+        real sum = 0.0;
+        for (int j = 1; j < k; j++) sum += (x0 > sum ? 1.0 : -1.0) * weight(j) / 2.0;
+        return sum;
+    endfunction
+
+    // model comparator and core: the decision at the falling edge sets the announced step's
     // half at once, and the halves return to tracking once the strobe enable falls
-    bit decision;
+    bit decision, tie;
+    real residue;
     always @(negedge clk) begin
         if (strobe_en) begin
-            decision = x - level() > 0.0;
-            for (int k = 1; k <= 9; k++)
-                if (step[k]) held[k] <= decision;
+            residue = x - level();
+            decision = residue > 0.0;
             for (int k = 1; k <= 8; k++)
                 if (step[k]) begin
-                    dh[k] <= decision;
-                    dl[k] <= !decision;
+                    tie = tie_mode != CLEAN && k == tie_step && residue > -TIE_BAND && residue < TIE_BAND;
+                    if (tie) ties[tie_mode][k]++;
+                    dh[k] <= tie ? tie_mode == BOTH : decision;
+                    dl[k] <= tie ? tie_mode == BOTH : !decision;
                 end
+            if (step[9]) begin
+                b9 <= decision;
+                captured = {decision, dh};
+            end
         end
     end
 
     always @(negedge strobe_en) begin
-        held <= '0;
         dh <= '0;
         dl <= '0;
+        b9 <= 1'b0;
     end
 
-    function automatic int code_of(logic [9:1] bits);
-        int sum = 0;
-        for (int k = 1; k <= 9; k++) if (bits[k]) sum += weight(k);
-        return sum;
+    function automatic string tie_name(input int mode);
+        if (mode == BOTH) return "both halves";
+        return "neither half";
     endfunction
+
+    // DONE, the code, and B as the halves and B9 stood at the edge that ended step 9
+    task automatic check_code(input int expected, input string what);
+        check(done && d == expected && b === captured,
+              $sformatf("%s: DONE %b D %0d B %b, expected D %0d B %b", what, done, d, b, expected, captured));
+    endtask
 
     // outputs are never unknown once reset has been applied
     always @(posedge clk) begin
@@ -144,19 +174,18 @@ module tb_heastep_sequencer;
         check(!done, "warm-up conversion reported DONE");
         repeat (9) @(posedge clk);
         #1 check(done, "first conversion after the warm-up reports DONE");
-        check(code_of(b) == 128 && d == 128, $sformatf("x=0.3 code %0d, D %0d", code_of(b), d));
+        check_code(128, "x=0.3");
 
         for (real value = -127.65; value < 128.0; value += 3.7) begin
             x = value;
             repeat (10) @(posedge clk);
-            #1 check(done && code_of(b) == $floor(value) + 128,
-                     $sformatf("x=%0.2f code %0d", value, code_of(b)));
+            #1 check_code($floor(value) + 128, $sformatf("x=%0.2f", value));
         end
 
         force_high = 1'b1;
         x = -45.6;
         repeat (20) @(posedge clk);
-        #1 check(done && code_of(b) == $floor(-45.6) + 128, "code with FORCE_HIGH");
+        #1 check_code($floor(-45.6) + 128, "x=-45.6 with FORCE_HIGH");
         force_high = 1'b0;
 
         // EN low parks at once; the first conversion afterwards is a warm-up again
@@ -168,7 +197,7 @@ module tb_heastep_sequencer;
         repeat (9) @(posedge clk);
         #1 check(!done, "warm-up after EN reported DONE");
         repeat (10) @(posedge clk);
-        #1 check(done && code_of(b) == 205, $sformatf("x=77.2 code %0d after re-enable", code_of(b)));
+        #1 check_code(205, "x=77.2 after re-enable");
 
         // reset in the middle of a conversion parks as well
         repeat (4) @(posedge clk);
@@ -178,7 +207,24 @@ module tb_heastep_sequencer;
         x = -3.4;
         end_of_track();
         repeat (19) @(posedge clk);
-        #1 check(done && code_of(b) == 124, $sformatf("x=-3.4 code %0d after reset", code_of(b)));
+        #1 check_code(124, "x=-3.4 after reset");
+
+        // ties near the level of every step, reached on the paths of several inputs; the code
+        // counts the array's own move, so it stays that of x
+        foreach (ties[mode, k]) ties[mode][k] = 0;
+        for (int mode = BOTH; mode <= NEITHER; mode++)
+            for (int k = 1; k <= 8; k++)
+                foreach (tie_bases[i])
+                    for (int side = -1; side <= 1; side += 2) begin
+                        tie_mode = mode;
+                        tie_step = k;
+                        x = clean_level(tie_bases[i], k) + side * 0.3;
+                        repeat (10) @(posedge clk);
+                        #1 check_code($floor(x) + 128, $sformatf("x=%0.2f, %s in step %0d", x, tie_name(mode), k));
+                    end
+        tie_mode = CLEAN;
+        foreach (ties[mode, k])
+            check(ties[mode][k] > 0, $sformatf("no conversion tied with %s in step %0d", tie_name(mode), k));
 
         $display("%0d passed, %0d failed", passed, failed);
         if (failed != 0) $fatal(1, "sequencer bench failed");
