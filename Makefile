@@ -10,7 +10,7 @@ KLAYOUT_TECH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 RTL := rtl/heastep_sequencer.sv rtl/heastep_sequencer_cosim.sv
 COMPARATOR_GDS := build/gds/heastep_comparator.gds
 
-.PHONY: all python-packages rtl cdac gds plots layout-png test test-python test-rtl logic convert-tt check-rules flow flow-table signoff crossings mismatch delay-check clean
+.PHONY: all python-packages rtl cdac gds plots layout-png test test-python test-rtl logic convert-tt check-rules flow flow-table signoff crossings mismatch delay-check memory-120 clean
 
 all: rtl
 
@@ -96,21 +96,30 @@ mismatch: rtl gds
 		build/signoff/heastep.sim.convert/spec/convert/$(MISMATCH_CORNER)_fclk_100000000.0 \
 		$(MISMATCH_CORNER) $(MISMATCH_NAMED_SEEDS) $(MISMATCH_LARGEST) $(MISMATCH_STRADDLING) | tee build/mismatch/convert.log
 
-# the convert bench at tt with the sequencer's output delay at both ends of its range, in ns;
-# the routed sequencer gives 0.38 ns to 0.91 ns over the corners
-DELAYS := 0.05 1.0
+# the memory bench at the 120 MHz clock of the stretch row, at each locked corner in turn
+memory-120: rtl gds
+	mkdir -p build/memory120
+	for corner in tt ss_cold ff_hot; do \
+		$(SIGNOFF) sim $(CONFIG) memory --corner $$corner --at fclk=120e6 | tee build/memory120/$$corner.log; \
+	done
+
+# the convert bench with every output of the sequencer at the earliest and a late delay, in ns, as
+# corner:delay; d_cosim takes no delay under 1 ps, which stands for a sequencer output at 0 ns
+DELAY_CASES := tt:0.001 ss_cold:0.001 ff_hot:0.001 tt:1.0
 
 delay-check: rtl gds
-	for delay in $(DELAYS); do \
-		( rm -rf build/delay/$$delay && mkdir -p build/delay/$$delay/build && \
-		git ls-files | tar -cf - -T - | tar -xf - -C build/delay/$$delay && \
-		cp -r build/rtl build/delay/$$delay/build/ && \
-		if [ -d build/gds ]; then cp -r build/gds build/delay/$$delay/build/; fi && \
-		sed -i -E "s/^(tt|ss_cold|ff_hot)( +)[0-9.]+$$/\1\2$$delay/" build/delay/$$delay/flow/heastep_sequencer/clock_to_output.txt && \
-		cd build/delay/$$delay && $(SIGNOFF) sim $(CONFIG) convert --corner tt --at fclk=100e6 > convert.log 2>&1 ) & \
+	for case in $(DELAY_CASES); do \
+		corner=$${case%%:*}; delay=$${case##*:}; folder=build/delay/$$corner-$$delay; \
+		( rm -rf $$folder && mkdir -p $$folder/build && \
+		git ls-files | tar -cf - -T - | tar -xf - -C $$folder && \
+		cp -r build/rtl $$folder/build/ && \
+		if [ -d build/gds ]; then cp -r build/gds $$folder/build/; fi && \
+		sed -i -E "s/^(tt|ss_cold|ff_hot)( +)[0-9.]+$$/\1\2$$delay/" $$folder/flow/heastep_sequencer/clock_to_output.txt && \
+		cd $$folder && $(SIGNOFF) sim $(CONFIG) convert --corner $$corner --at fclk=100e6 > convert.log 2>&1 ) & \
 	done; wait
-	for delay in $(DELAYS); do \
-		echo "sequencer delay $$delay ns:"; grep -E "^row|range_v|code_low_end|code_high_end" build/delay/$$delay/convert.log | tr ',' '\n' | grep -E "row|range_v|code_low_end|code_high_end"; \
+	for case in $(DELAY_CASES); do \
+		corner=$${case%%:*}; delay=$${case##*:}; \
+		echo "sequencer delay $$delay ns at $$corner:"; grep -E "^row|range_v|code_low_end|code_high_end" build/delay/$$corner-$$delay/convert.log | tr ',' '\n' | grep -E "row|range_v|code_low_end|code_high_end"; \
 	done
 
 clean:

@@ -28,18 +28,23 @@ rvin vin_src vin 50
 * the array floats while the switches are open; start it at VCMP
 .ic v(xcore.vtop)={vcmp} v(xcore.vcs)={vcmp}
 
-xseq clk rst_n en force dec1 dec2 dec3 dec4 dec5 dec6 dec7 dec8 dec9 sample en_low en_high strobe_en
+* the sequencer reads the array's held halves and step 9's decision (held9) at the edge that ends
+* step 9, and registers b1 to b9 and the code d7 to d0
+xseq clk rst_n en force
++ dh1 dh2 dh3 dh4 dh5 dh6 dh7 dh8 dl1 dl2 dl3 dl4 dl5 dl6 dl7 dl8 held9 sample en_low en_high strobe_en
 + step1 step2 step3 step4 step5 step6 step7 step8 step9
 + b1 b2 b3 b4 b5 b6 b7 b8 b9 d7 d6 d5 d4 d3 d2 d1 d0 done heastep_sequencer_cosim
 
 xcore vin vcmp vrefp vrefn clk sample en_low en_high strobe_en
-+ step1 step2 step3 step4 step5 step6 step7 step8 step9 dec1 dec2 dec3 dec4 dec5 dec6 dec7 dec8 dec9
++ step1 step2 step3 step4 step5 step6 step7 step8 step9
++ dh1 dh2 dh3 dh4 dh5 dh6 dh7 dh8 dl1 dl2 dl3 dl4 dl5 dl6 dl7 dl8 held9
 + vdda vdds vddd 0 heastep_core
 
 .control
 set wr_singlescale
 set wr_vecnames
 save v(vin_src) v(done) v(b1) v(b2) v(b3) v(b4) v(b5) v(b6) v(b7) v(b8) v(b9) v(xcore.vtop) v(xcore.vcs)
++ v(dh1) v(dh2) v(dh3) v(dh4) v(dh5) v(dh6) v(dh7) v(dh8) v(dl1) v(dl2) v(dl3) v(dl4) v(dl5) v(dl6) v(dl7) v(dl8) v(held9)
 + v(d0) v(d1) v(d2) v(d3) v(d4) v(d5) v(d6) v(d7)
 + i(vvdda) i(vvdds) i(vvddd) i(vvrefp) v(vdda) v(vrefp_src)
 * an XSPICE device makes ngspice lower trtol from 7 to 1; xtrtol puts the default back. A 245 ns
@@ -55,9 +60,11 @@ let q_vddd = integ(i(vvddd))
 let q_vrefp = integ(i(vvrefp))
 
 linearize v(vin_src) v(done) v(b1) v(b2) v(b3) v(b4) v(b5) v(b6) v(b7) v(b8) v(b9) v(xcore.vtop) v(xcore.vcs)
++ v(dh1) v(dh2) v(dh3) v(dh4) v(dh5) v(dh6) v(dh7) v(dh8) v(dl1) v(dl2) v(dl3) v(dl4) v(dl5) v(dl6) v(dl7) v(dl8) v(held9)
 + v(d0) v(d1) v(d2) v(d3) v(d4) v(d5) v(d6) v(d7)
 + v(vdda) v(vrefp_src) q_vdda q_vdds q_vddd q_vrefp
 wrdata convert.dat v(vin_src) v(done) v(b1) v(b2) v(b3) v(b4) v(b5) v(b6) v(b7) v(b8) v(b9) v(xcore.vtop) v(xcore.vcs)
++ v(dh1) v(dh2) v(dh3) v(dh4) v(dh5) v(dh6) v(dh7) v(dh8) v(dl1) v(dl2) v(dl3) v(dl4) v(dl5) v(dl6) v(dl7) v(dl8) v(held9)
 + v(d0) v(d1) v(d2) v(d3) v(d4) v(d5) v(d6) v(d7)
 + v(vdda) v(vrefp_src) q_vdda q_vdds q_vddd q_vrefp
 .endc

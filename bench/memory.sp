@@ -7,8 +7,7 @@ heastep comparator memory of the previous low-gain decision
 
 .param sign=1
 .param small=0
-.param fbench=100e6
-.param tper={1/fbench}
+.param tper={1/fclk}
 .param lsb=3.125m
 .param vrefp=0.91
 * one half of capacitor 1, 62 units of about 3.24 mV on VTOP - VCS
@@ -23,6 +22,10 @@ vsd vddd 0 {vdd}
 vref vrefp_src 0 {vrefp}
 rref vrefp_src vrefp 50
 vrefn vrefn 0 0
+
+* clock period as a node, for the control block
+vper per 0 {tper*1e9}
+rper per 0 1meg
 
 * CLK edges at 1 ns (end of tracking, step 1) and 1 ns + tper (step 2)
 vclk clk_src 0 pulse(0 {vdd} 1n 100p 100p {0.5*tper-100p} {tper})
@@ -63,9 +66,9 @@ xdac vtop vcs dh1 dh2 dh3 dh4 dh5 dh6 dh7 dh8 dl1 dl2 dl3 dl4 dl5 dl6 dl7 dl8 vr
 
 xdut vtop vcs strobe enl enh one zero vdda 0 heastep_comparator
 
-.save v(vdda) v(vtop) v(vcs) v(one) v(dh1) v(xdut.valid)
+.save v(vdda) v(per) v(vtop) v(vcs) v(one) v(dh1) v(xdut.valid)
 
-* For each clock and each sign of the first residue, the second residue is bisected over
+* For each sign of the first residue, the second residue is bisected over
 * +-4 LSB, eight comparisons. Its threshold is the mean of the input differences, sampled
 * just before the second strobe, of the last trials that gave 1 and 0. A first decision
 * against the sign of its residue, a comparison that did not resolve, or a search that
@@ -76,97 +79,79 @@ let half = v(vdda)/2
 set half = "$&half"
 set failed = 0
 
-* run 1 at 100 MHz, run 2 at 120 MHz
-foreach run 1 2
-  let clock = 80e6 + 20e6*$run
-  set clock = "$&clock"
-  alterparam fbench = $clock
-  let period = 1/clock
-  let tfirst = 1e-9 + 0.5*period - 0.1e-9
-  let tsecond = 1e-9 + 1.5*period - 0.1e-9
-  let tstop = 1e-9 + 1.5*period + 4e-9
-  set tfirst = "$&tfirst"
-  set tsecond = "$&tsecond"
-  set tstop = "$&tstop"
-  foreach sign 1 -1
-    alterparam sign = $sign
-    set low = -4
-    set high = 4
-    set seen0 = 0
-    set seen1 = 0
-    set dlow = 0
-    set dhigh = 0
-    repeat 8
-      let mid = ($low + $high)/2
-      set mid = "$&mid"
-      alterparam small = $mid
-      reset
-      tran 50p $tstop
-      let dif = v(vtop) - v(vcs)
-      meas tran dfirst find dif at=$tfirst
-      meas tran cfirst find v(dh1) at=$tsecond
-      meas tran dsecond find dif at=$tsecond
-      let wrong = (dfirst gt 0) ne (cfirst gt $half)
-      if wrong
-        set failed = 1
-      end
-      let last = length(v(one)) - 1
-      let c = v(one)[last]
-      let valid = v(xdut.valid)[last]
-      if valid < $half
-        set failed = 1
-      end
-      if c > $half
-        set high = $mid
-        set dhigh = "$&dsecond"
-        set seen1 = 1
-      else
-        set low = $mid
-        set dlow = "$&dsecond"
-        set seen0 = 1
-      end
-      let residue_lsb = dfirst/3.125e-3
-      set residue_lsb = "$&residue_lsb"
-      destroy tran1
-    end
-    if $seen0 = 0
+let period = v(per)*1e-9
+let tfirst = 1e-9 + 0.5*period - 0.1e-9
+let tsecond = 1e-9 + 1.5*period - 0.1e-9
+let tstop = 1e-9 + 1.5*period + 4e-9
+set tfirst = "$&tfirst"
+set tsecond = "$&tsecond"
+set tstop = "$&tstop"
+foreach sign 1 -1
+  alterparam sign = $sign
+  set low = -4
+  set high = 4
+  set seen0 = 0
+  set seen1 = 0
+  set dlow = 0
+  set dhigh = 0
+  repeat 8
+    let mid = ($low + $high)/2
+    set mid = "$&mid"
+    alterparam small = $mid
+    reset
+    tran 50p $tstop
+    let dif = v(vtop) - v(vcs)
+    meas tran dfirst find dif at=$tfirst
+    meas tran cfirst find v(dh1) at=$tsecond
+    meas tran dsecond find dif at=$tsecond
+    let wrong = (dfirst gt 0) ne (cfirst gt $half)
+    if wrong
       set failed = 1
     end
-    if $seen1 = 0
+    let last = length(v(one)) - 1
+    let c = v(one)[last]
+    let valid = v(xdut.valid)[last]
+    if valid < $half
       set failed = 1
     end
-    let threshold = ($dlow + $dhigh)/2/3.125e-3
-    if $sign > 0
-      set tpos = "$&threshold"
-      set rpos = "$residue_lsb"
+    if c > $half
+      set high = $mid
+      set dhigh = "$&dsecond"
+      set seen1 = 1
     else
-      set tneg = "$&threshold"
-      set rneg = "$residue_lsb"
+      set low = $mid
+      set dlow = "$&dsecond"
+      set seen0 = 1
     end
+    let residue_lsb = dfirst/3.125e-3
+    set residue_lsb = "$&residue_lsb"
+    destroy tran1
   end
-  let memory = $tpos - $tneg
-  set memory$run = "$&memory"
-  set after_pos$run = "$tpos"
-  set after_neg$run = "$tneg"
-  set first_pos$run = "$rpos"
-  set first_neg$run = "$rneg"
+  if $seen0 = 0
+    set failed = 1
+  end
+  if $seen1 = 0
+    set failed = 1
+  end
+  let threshold = ($dlow + $dhigh)/2/3.125e-3
+  if $sign > 0
+    set tpos = "$&threshold"
+    set rpos = "$residue_lsb"
+  else
+    set tneg = "$&threshold"
+    set rneg = "$residue_lsb"
+  end
 end
 
 if $failed = 0
-  let memory_lsb = $memory1
-  let memory_120_lsb = $memory2
-  let threshold_after_pos_lsb = $after_pos1
-  let threshold_after_neg_lsb = $after_neg1
-  let threshold_after_pos_120_lsb = $after_pos2
-  let threshold_after_neg_120_lsb = $after_neg2
-  let residue_pos_lsb = $first_pos1
-  let residue_neg_lsb = $first_neg1
+  let memory_lsb = $tpos - $tneg
+  let threshold_after_pos_lsb = $tpos
+  let threshold_after_neg_lsb = $tneg
+  let residue_pos_lsb = $rpos
+  let residue_neg_lsb = $rneg
   echo "memory_lsb = $&memory_lsb"
-  echo "memory_120_lsb = $&memory_120_lsb"
   echo "threshold_after_pos_lsb = $&threshold_after_pos_lsb"
   echo "threshold_after_neg_lsb = $&threshold_after_neg_lsb"
-  echo "threshold_after_pos_120_lsb = $&threshold_after_pos_120_lsb"
-  echo "threshold_after_neg_120_lsb = $&threshold_after_neg_120_lsb"
   echo "residue_pos_lsb = $&residue_pos_lsb"
   echo "residue_neg_lsb = $&residue_neg_lsb"
 else

@@ -39,7 +39,7 @@ vvcmp vcmp_src 0 {vcmp}
 rvcmp vcmp_src vcmp 1k
 
 xcore vin vcmp vrefp vrefn clk sample 0 0 0 0 0 0 0 0 0 0 0 0
-+ dec1 dec2 dec3 dec4 dec5 dec6 dec7 dec8 dec9 vdda vdds vddd 0 heastep_core
++ dh1 dh2 dh3 dh4 dh5 dh6 dh7 dh8 dl1 dl2 dl3 dl4 dl5 dl6 dl7 dl8 held9 vdda vdds vddd 0 heastep_core
 
 .save v(xcore.track) v(xcore.vtop) v(xcore.vcs) v(vin_src) v(vcmp_src)
 .ic v(xcore.vtop)=0.25 v(xcore.vcs)=0.65

@@ -2,11 +2,12 @@
 """Drive bench/convert.sp: the convert and energy benches of the whole converter.
 
 d_cosim loads the sequencer once per ngspice process, so every transient here is a
-process of its own: convert runs the ten inputs two or three times (placement, then
-measurement, and a second measurement where an input still lies off its level),
-energy runs them normally and with FORCE_HIGH in two transients side by side.
+process of its own: convert runs the seven boundary inputs once to place them on their
+levels, then the ten inputs once, or twice where an input still lies off its level,
+and energy runs the ten normally and with FORCE_HIGH in two transients side by side.
 """
 
+import math
 import os
 import re
 import subprocess
@@ -48,8 +49,12 @@ SCALE_PROBE = 2.0
 # warm-up conversion 0 samples at edge 4; conversion c samples at edge 4 + 10c
 FIRST_EDGE = 3
 
+HALVES = [f"v(dh{k})" for k in range(1, 9)] + [f"v(dl{k})" for k in range(1, 9)] + ["v(held9)"]
 COLUMNS = ["v(vin_src)", "v(done)"] + [f"v(b{k})" for k in range(1, 10)] + [f"v(d{i})" for i in range(8)] + [
-    "v(vdda)", "v(vrefp_src)", "q_vdda", "q_vdds", "q_vddd", "q_vrefp", "v(xcore.vtop)", "v(xcore.vcs)"]
+    "v(vdda)", "v(vrefp_src)", "q_vdda", "q_vdds", "q_vddd", "q_vrefp", "v(xcore.vtop)", "v(xcore.vcs)"] + HALVES
+
+# the array's halves are read this long before the edge at which the sequencer registers them
+HALVES_READ_LEAD = 20e-12
 
 
 class BenchError(Exception):
@@ -177,6 +182,24 @@ def conversions(table, period):
     return found
 
 
+def held_halves(table, period):
+    """The array's state at the edge that ends step 9 of each reported conversion: (H halves, L halves, step 9's bit).
+
+    That edge is the last rising CLK edge before DONE rises, since the sequencer's delay is under a period.
+    """
+    time = table["time"]
+    vdd = table["v(vdda)"][0]
+    found = []
+    for rise in measure.rising_edges(time, table["v(done)"], vdd / 2):
+        read = (math.floor(rise / period - 0.5) + 0.5) * period - HALVES_READ_LEAD
+
+        def bit(name):
+            return int(measure.at(time, table[name], read) > vdd / 2)
+
+        found.append(([bit(f"v(dh{k})") for k in range(1, 9)], [bit(f"v(dl{k})") for k in range(1, 9)], bit("v(held9)")))
+    return found
+
+
 def charge_power(table, start, stop):
     """Average power of each supply between two times, from the integrated source currents."""
     time = table["time"]
@@ -190,8 +213,8 @@ def convert(env, folder):
     """Place each boundary input on its level as this corner's circuit draws it, then convert the ten inputs.
 
     At the strobe of step k, VTOP - VCS is how far the input lies above that step's level, scaled by the
-    preamplifier's feedback onto the floating inputs. The placement run converts the inputs at the design
-    step, and the step 1 input once more 2 LSB higher to measure that scale. The next run moves each
+    preamplifier's feedback onto the floating inputs. The placement run converts the boundary inputs at
+    the design step, and the step 1 input once more 2 LSB higher to measure that scale. The next run moves each
     boundary input onto its level plus 0.3 LSB. Where one still lies off, a last run corrects it with the
     scale seen between the two runs, and the bench fails when an input then lies more than 0.5 LSB away.
     """
@@ -200,23 +223,31 @@ def convert(env, folder):
     stop = edge(FIRST_EDGE + 10 * (count + 1), period) + period
 
     volts = input_volts(vcmp, LSB_DESIGN)
-    probe = volts[1] + SCALE_PROBE * LSB_DESIGN
-    first = run(folder / "placement", env, inputs_deck(vcmp, period, [vcmp] + volts + [probe], None, stop + 10 * period,
-                                                          env["delay"]))
-    placed = conversions(first, period)
-    if len(placed) != count + 1:
-        raise BenchError(f"{len(placed)} conversions reported DONE in the placement run, {count + 1} expected")
-    _, gain, _ = measure.code_errors([vin for vin, _, _ in placed[:count]], [code for _, _, code in placed[:count]])
+    boundary = [conversion for conversion, entry in enumerate(INPUTS, start=1) if entry[1] == "level"]
+    steps = {conversion: INPUTS[conversion - 1][3] for conversion in boundary}
+    position = {conversion: number for number, conversion in enumerate(boundary, start=1)}
+    probed = boundary[0]
+    if steps[probed] != 1:
+        raise BenchError("the first boundary input is not the step 1 level")
+    probe = volts[probed - 1] + SCALE_PROBE * LSB_DESIGN
+    placement_stop = edge(FIRST_EDGE + 10 * (len(boundary) + 2), period) + period
+    first = run(folder / "placement", env, inputs_deck(vcmp, period, [vcmp] + [volts[c - 1] for c in boundary] + [probe],
+                                                          None, placement_stop, env["delay"]))
+    read = conversions(first, period)
+    if len(read) != len(boundary) + 1:
+        raise BenchError(f"{len(read)} conversions reported DONE in the placement run, {len(boundary) + 1} expected")
+    _, gain, _ = measure.code_errors([vin for vin, _, _ in read[:-1]], [code for _, _, code in read[:-1]])
     lsb = 1 / gain
     if not 0.8 * LSB_DESIGN < lsb < 1.2 * LSB_DESIGN:
         raise BenchError(f"converter step {lsb * 1e3:.4f} mV is far from its design value")
-    scale = (step_margin(first, period, count + 1, 1) - step_margin(first, period, 2, 1)) / (placed[count][0] - placed[1][0])
+    scale = ((step_margin(first, period, len(boundary) + 1, 1) - step_margin(first, period, position[probed], 1))
+             / (read[-1][0] - read[position[probed] - 1][0]))
     if not 0.5 < scale < 1.2:
         raise BenchError(f"VTOP - VCS moves {scale:.3f} V/V with the input at the strobe")
-    boundary = [conversion for conversion, entry in enumerate(INPUTS, start=1) if entry[1] == "level"]
-    steps = {conversion: INPUTS[conversion - 1][3] for conversion in boundary}
-    volts = [vin for vin, _, _ in placed[:count]]
-    margins = {conversion: step_margin(first, period, conversion, steps[conversion]) for conversion in boundary}
+    placed = {conversion: read[position[conversion] - 1] for conversion in boundary}
+    for conversion in boundary:
+        volts[conversion - 1] = placed[conversion][0]
+    margins = {conversion: step_margin(first, period, position[conversion], steps[conversion]) for conversion in boundary}
     scales = dict.fromkeys(boundary, scale)
 
     runs = 0
@@ -233,13 +264,13 @@ def convert(env, folder):
         if runs == PLACEMENT_RUNS or all(abs(d - BOUNDARY_OFFSET) <= PLACEMENT_SLACK for d in distances.values()):
             break
         for conversion in boundary:
-            shift = results[conversion - 1][0] - placed[conversion - 1][0]
+            shift = results[conversion - 1][0] - placed[conversion][0]
             if abs(shift) > 0.05 * lsb:
                 scales[conversion] = (moved[conversion] - margins[conversion]) / shift
                 if not 0.5 < scales[conversion] < 1.2:
                     raise BenchError(f"input {INPUTS[conversion - 1][0]}: VTOP - VCS at the strobe of step "
                                      f"{steps[conversion]} moves {scales[conversion]:.3f} V/V with the input")
-            placed[conversion - 1] = results[conversion - 1]
+            placed[conversion] = results[conversion - 1]
             margins[conversion] = moved[conversion]
             volts[conversion - 1] = results[conversion - 1][0]
 
@@ -256,11 +287,17 @@ def convert(env, folder):
         report[f"error_{name}"] = int(error)
     report["code_error_lsb"] = int(errors.max())
     report["corrections"] = measure.corrections([bits for _, bits, _ in results])
-    # the sequencer's D against the sum of its own decisions: any difference is a fault of the
-    # adder or of the d_cosim wiring, and no code of this run can then be trusted
-    report["code_mismatches"] = sum(code != measure.decode(bits) for _, bits, code in results)
+    # the sequencer's D against the array's halves read at the same edge: any difference is a fault
+    # of the adder or of the d_cosim wiring, and no code of this run can then be trusted
+    halves = held_halves(table, period)
+    if len(halves) != count:
+        raise BenchError(f"the array's halves were read for {len(halves)} conversions, {count} expected")
+    report["code_mismatches"] = sum(code != measure.decode_halves(high, low, last)
+                                    for (_, _, code), (high, low, last) in zip(results, halves))
+    report["steps_both_halves"] = sum(h and l for high, low, _ in halves for h, l in zip(high, low))
+    report["steps_neither_half"] = sum(not h and not l for high, low, _ in halves for h, l in zip(high, low))
     if report["code_mismatches"]:
-        raise BenchError(f"the sequencer's code differs from the sum of its decisions in "
+        raise BenchError(f"the sequencer's code differs from the array's halves in "
                          f"{report['code_mismatches']} of {count} conversions")
     report["range_v"] = 256 / gain
 

@@ -14,7 +14,7 @@ FIGURES = {
     "offset": ("offset_low_lsb", "offset_high_lsb", "offset_step_lsb"),
     "preamp": ("bias_ua", "tail_low_ua", "tail_high_ua", "cm_low_v", "cm_high_v", "gain_dc_low", "gain_dc_high",
                "gain_strobe_low", "gain_strobe_high", "gain_strobe_margin", "noise_low_lsb", "noise_high_lsb"),
-    "memory": ("memory_lsb", "memory_120_lsb"),
+    "memory": ("memory_lsb", "threshold_after_pos_lsb", "threshold_after_neg_lsb"),
     "sampled": ("sfdr_db", "pedestal_worst_lsb", "vgs_max_v", "vgd_max_v", "stress_over_vdd_v"),
 }
 # benches that judge no row at the crossings, and why

@@ -50,7 +50,6 @@ ROWS = (
     ("Input-referred noise, high gain (.noise estimate)", "LSB rms", ("preamp", "run.log", "noise_high_lsb"), "{:.3f}", "extracted"),
     ("kT/C noise of VTOP - VCS", "LSB rms", ("model", "command.log", "ktc_lsb"), "{:.3f}", "schematic"),
     ("Memory of the previous comparison, low gain, 100 MHz", "LSB", ("row", "memory", None), "{:+.3f}", "extracted"),
-    ("Memory of the previous comparison, low gain, 120 MHz", "LSB", ("memory", "run.log", "memory_120_lsb"), "{:+.3f}", "extracted"),
 )
 
 

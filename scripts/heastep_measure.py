@@ -10,7 +10,7 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "model"))
-from heastep_model import WEIGHTS, decode, ideal_code, search, windows  # noqa: E402,F401
+from heastep_model import WEIGHTS, decode, decode_halves, ideal_code, search, windows  # noqa: E402,F401
 
 REDUNDANT_STEPS = 5
 

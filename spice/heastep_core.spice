@@ -1,5 +1,6 @@
 .subckt heastep_core VIN VCMP VREFP VREFN CLK SAMPLE EN_LOW EN_HIGH STROBE_EN
-+ STEP1 STEP2 STEP3 STEP4 STEP5 STEP6 STEP7 STEP8 STEP9 B1 B2 B3 B4 B5 B6 B7 B8 B9 VDDA VDDS VDDD VSS
++ STEP1 STEP2 STEP3 STEP4 STEP5 STEP6 STEP7 STEP8 STEP9
++ DH1 DH2 DH3 DH4 DH5 DH6 DH7 DH8 DL1 DL2 DL3 DL4 DL5 DL6 DL7 DL8 B9 VDDA VDDS VDDD VSS
 
 * The comparator is the first instance, as in the offset bench, so a mismatch seed
 * draws the same comparator in both.
@@ -24,11 +25,12 @@ xscs VCMP VCS track VDDS VSS heastep_sampler
 
 * The array moves straight from the latch's decision, in the same half cycle, so the
 * preamplifier sees only the new residue when its tail turns on at the next rising edge. The
-* steering holds the decisions, and its H halves are the sequencer's B1 to B8.
+* steering holds the halves, and the sequencer decodes the code from them, so a step that set
+* both halves or neither counts as the array's own move.
 xclkwin clk_win CLK VDDD VSS sg13g2_buf_2
 xsteer one zero clk_win strobe_en_buf STEP1 STEP2 STEP3 STEP4 STEP5 STEP6 STEP7 STEP8 STEP9
-+ B1 B2 B3 B4 B5 B6 B7 B8 dl1 dl2 dl3 dl4 dl5 dl6 dl7 dl8 B9 VDDD VSS heastep_steering
-xdac VTOP VCS B1 B2 B3 B4 B5 B6 B7 B8 dl1 dl2 dl3 dl4 dl5 dl6 dl7 dl8 VREFP VREFN VDDD VSS heastep_cdac
++ DH1 DH2 DH3 DH4 DH5 DH6 DH7 DH8 DL1 DL2 DL3 DL4 DL5 DL6 DL7 DL8 B9 VDDD VSS heastep_steering
+xdac VTOP VCS DH1 DH2 DH3 DH4 DH5 DH6 DH7 DH8 DL1 DL2 DL3 DL4 DL5 DL6 DL7 DL8 VREFP VREFN VDDD VSS heastep_cdac
 
 * preamplifier tails held off until TRACK has fallen, so the tail's kick never lands
 * while the samplers open, whatever the sequencer's clock-to-output delay
@@ -66,14 +68,22 @@ xwenlc en_low_cmp VSS cparasitic c=10f
 xwenhc en_high_cmp VSS cparasitic c=10f
 xwref VREFP VSS cparasitic c=50f
 xwvcmp VCMP VSS cparasitic c=50f
-xwb1 B1 VSS cparasitic c=10f
-xwb2 B2 VSS cparasitic c=10f
-xwb3 B3 VSS cparasitic c=10f
-xwb4 B4 VSS cparasitic c=10f
-xwb5 B5 VSS cparasitic c=10f
-xwb6 B6 VSS cparasitic c=10f
-xwb7 B7 VSS cparasitic c=10f
-xwb8 B8 VSS cparasitic c=10f
+xwdh1 DH1 VSS cparasitic c=10f
+xwdh2 DH2 VSS cparasitic c=10f
+xwdh3 DH3 VSS cparasitic c=10f
+xwdh4 DH4 VSS cparasitic c=10f
+xwdh5 DH5 VSS cparasitic c=10f
+xwdh6 DH6 VSS cparasitic c=10f
+xwdh7 DH7 VSS cparasitic c=10f
+xwdh8 DH8 VSS cparasitic c=10f
+xwdl1 DL1 VSS cparasitic c=10f
+xwdl2 DL2 VSS cparasitic c=10f
+xwdl3 DL3 VSS cparasitic c=10f
+xwdl4 DL4 VSS cparasitic c=10f
+xwdl5 DL5 VSS cparasitic c=10f
+xwdl6 DL6 VSS cparasitic c=10f
+xwdl7 DL7 VSS cparasitic c=10f
+xwdl8 DL8 VSS cparasitic c=10f
 xwb9 B9 VSS cparasitic c=10f
 
 .ends heastep_core

@@ -13,9 +13,15 @@ VDD = 1.2
 LSB = 3.21e-3
 
 
-def conversion_table(bits_list, volts, step=0.1e-9, codes=None):
-    """A record as the deck writes it: DONE for each conversion after the warm-up, B and D held from DONE on."""
-    codes = codes or [measure.decode(bits) for bits in bits_list]
+def clean_halves(bits):
+    return bits[:8], [1 - bit for bit in bits[:8]], bits[8]
+
+
+def conversion_table(bits_list, volts, step=0.1e-9, codes=None, halves=None):
+    """A record as the deck writes it: DONE for each conversion after the warm-up, B and D held from DONE on,
+    and the array's halves held through the conversion until just after the edge that ends step 9."""
+    halves = halves or [clean_halves(bits) for bits in bits_list]
+    codes = codes or [measure.decode_halves(*state) for state in halves]
     count = len(bits_list)
     stop = bench.edge(bench.FIRST_EDGE + 10 * (count + 1), PERIOD) + PERIOD
     time = np.arange(0, stop, step)
@@ -25,7 +31,9 @@ def conversion_table(bits_list, volts, step=0.1e-9, codes=None):
         table[f"v(b{k})"] = np.zeros_like(time)
     for i in range(8):
         table[f"v(d{i})"] = np.zeros_like(time)
-    for c, (bits, vin, code) in enumerate(zip(bits_list, volts, codes), start=1):
+    for name in bench.HALVES:
+        table[name] = np.zeros_like(time)
+    for c, (bits, vin, code, state) in enumerate(zip(bits_list, volts, codes, halves), start=1):
         change = (10 * c - 1.5) * PERIOD
         table["v(vin_src)"][time >= change] = vin
         rise = bench.edge(bench.FIRST_EDGE + 10 * (c + 1), PERIOD) + 60e-12
@@ -34,6 +42,13 @@ def conversion_table(bits_list, volts, step=0.1e-9, codes=None):
             table[f"v(b{k})"][time >= rise] = bit * VDD
         for i in range(8):
             table[f"v(d{i})"][time >= rise] = (code >> i & 1) * VDD
+        read = rise - 60e-12
+        held = (time > read - 5e-9) & (time < read + 0.3e-9)
+        high, low, last = state
+        for k in range(8):
+            table[f"v(dh{k + 1})"][held] = high[k] * VDD
+            table[f"v(dl{k + 1})"][held] = low[k] * VDD
+        table["v(held9)"][held] = last * VDD
     return table
 
 
@@ -220,5 +235,50 @@ class WrongAdderConverter(FakeConverter):
 
 def test_convert_fails_when_the_sequencer_code_differs_from_its_decisions(monkeypatch, tmp_path):
     converter = WrongAdderConverter(3.3e-3, lambda step: 0.85)
-    with pytest.raises(bench.BenchError, match="differs from the sum of its decisions"):
+    with pytest.raises(bench.BenchError, match="differs from the array's halves"):
         run_convert(monkeypatch, tmp_path, converter)
+
+
+def test_held_halves_are_read_before_the_edge_that_ends_step_9():
+    bits = measure.search(40.3)
+    both = (bits[:6] + [1, 1], [1 - bit for bit in bits[:6]] + [1, 1], 0)
+    neither = ([0] * 8, [0] * 8, 1)
+    table = conversion_table([bits, bits], [0.7, 0.7], halves=[both, neither])
+    assert bench.held_halves(table, PERIOD) == [both, neither]
+    assert [code for _, _, code in bench.conversions(table, PERIOD)] == [measure.decode_halves(*both), 128]
+
+
+class BothHalvesConverter(FakeConverter):
+    """The same converter, whose array set both halves of capacitor 7 in the step 4 high input's conversion,
+    with the sequencer's code either decoded from both halves or from the H halves alone."""
+
+    def __init__(self, lsb, scale, high_halves_only):
+        super().__init__(lsb, scale)
+        self.high_halves_only = high_halves_only
+
+    def table(self, levels):
+        vcmp, volts = levels[0], levels[1:]
+        bits_list = [measure.search((v - vcmp) / self.lsb) for v in volts]
+        halves = [clean_halves(bits) for bits in bits_list]
+        if len(volts) == len(bench.INPUTS):
+            high, low, last = halves[4]
+            halves[4] = (high[:6] + [1] + high[7:], low[:6] + [1] + low[7:], last)
+        codes = [measure.decode(high + [last]) if self.high_halves_only else measure.decode_halves(high, low, last)
+                 for high, low, last in halves]
+        table = super().table(levels)
+        both = conversion_table(bits_list, volts, codes=codes, halves=halves)
+        for name in bench.HALVES + [f"v(d{i})" for i in range(8)]:
+            table[name] = both[name]
+        return table
+
+
+def test_convert_counts_both_halves_as_the_array_moved(monkeypatch, tmp_path):
+    report = run_convert(monkeypatch, tmp_path, BothHalvesConverter(3.3e-3, lambda step: 0.85, False))
+    assert report["steps_both_halves"] == 1
+    assert report["steps_neither_half"] == 0
+    assert report["code_mismatches"] == 0
+
+
+def test_convert_fails_when_the_code_counts_the_h_halves_alone(monkeypatch, tmp_path):
+    with pytest.raises(bench.BenchError, match="differs from the array's halves in 1 of 10"):
+        run_convert(monkeypatch, tmp_path, BothHalvesConverter(3.3e-3, lambda step: 0.85, True))

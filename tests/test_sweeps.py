@@ -94,8 +94,8 @@ def test_crossing_figures_missing_fail(tmp_path, monkeypatch):
     (folder / "run.log").write_text("memory_lsb = -0.08\n")
     with pytest.raises(crossings.TableError):
         crossings.figures("memory", "ss_hot_low")
-    (folder / "run.log").write_text("memory_lsb = -0.08\nmemory_120_lsb = -0.16\n")
-    assert crossings.figures("memory", "ss_hot_low")["memory_120_lsb"] == "-0.16"
+    (folder / "run.log").write_text("memory_lsb = -0.08\nthreshold_after_pos_lsb = 0.03\nthreshold_after_neg_lsb = 0.11\n")
+    assert crossings.figures("memory", "ss_hot_low")["threshold_after_neg_lsb"] == "0.11"
 
 
 def test_crossing_row_table_missing_fails(tmp_path, monkeypatch):
