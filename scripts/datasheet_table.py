@@ -27,7 +27,7 @@ ROWS = (
     ("ENOB", "bit", ("model", "command.log", "enob"), "{:.2f}", "model"),
     ("Model against transistors, 127/128 transition", "LSB", ("model", "command.log", "midscale_error_lsb"), "{:.2f}", "model and transistors"),
     ("Decision time, high gain, 0.5 LSB", "ns", ("decision", "run.log", "t_decision_ns"), "{:.2f}", "extracted"),
-    ("Array move after the strobe, 0.5 LSB", "ns", ("decision", "run.log", "t_move_ns"), "{:.2f}", "extracted"),
+    ("Array move, CLK falling edge to capacitor 1's half swing, 0.5 LSB", "ns", ("decision", "run.log", "t_move_ns"), "{:.2f}", "extracted"),
     ("Power, total at 10 MS/s", "uW", ("convert", "command.log", "power_uw"), "{:.1f}", "transistors"),
     ("Power, VDDA (comparator)", "uW", ("convert", "command.log", "power_vdda_uw"), "{:.1f}", "transistors"),
     ("Power, VDDS (samplers)", "uW", ("convert", "command.log", "power_vdds_uw"), "{:.1f}", "transistors"),
