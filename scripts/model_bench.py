@@ -2,9 +2,8 @@
 """Model bench: block runs at this corner give the behavioural model its parameters, the model
 converts a full-scale sine, and a transistor search checks its 127/128 transition.
 
-The five block runs are independent single-threaded ngspice processes and run side by side, as do
-the parts of each search round, each a converter transient of its own, so that the bench takes
-the wall time of its longest runs rather than of all of them.
+The six block runs are single-threaded ngspice processes and run three at a time. The search's
+converter transients depend on each other's codes and run one after another.
 """
 
 import itertools
@@ -41,15 +40,16 @@ SAMPLER_LEVELS = ((1, 0.25), (2, 0.65), (3, 1.05))
 SAMPLER_SINE_FIRST = 5
 SAMPLER_READ_DELAY = 5e-9
 
-# transistor search around the model's transition, in the specification's LSB. Rounds of 4 and then 3
-# inputs leave a bracket of 2 * 1.0 / (5 * 4) = 0.1 LSB. A transient holds at most three inputs after
-# its warm-up, at most three transients run at once, and a code more than 8 from 127/128 is no reading
-# near mid-scale.
+# transistor search around the model's transition, in the specification's LSB; a code more than 8
+# from 127/128 is no reading near mid-scale
 SEARCH_SPAN_LSB = 1.0
-SEARCH_ROUNDS = (4, 3)
-SEARCH_PART_INPUTS = 3
-SEARCH_PROCESSES = 3
+SEARCH_RESOLUTION_LSB = 0.1
+SEARCH_FIRST_LSB = (-0.05, 0.05)
+SEARCH_WIDENING_LSB = (0.15, 0.35, 0.6, SEARCH_SPAN_LSB)
 SEARCH_CODE_WINDOW = 8
+
+# at most three simulations of this bench at once
+BLOCK_PROCESSES = 3
 
 DAC_LOAD_ESTIMATE = ("xint vtop 0 cparasitic c=200f\n", "xinc vcs 0 cparasitic c=200f\n")
 DAC_REAL_LOAD = """vsa vdda 0 {vdd}
@@ -91,6 +91,10 @@ def run_deck(deck, folder, env, *, edit=None):
         log = convert_bench.ngspice(folder)
     except convert_bench.BenchError as error:
         raise BenchError(f"{deck}: {error}") from None
+    return printed_figures(log)
+
+
+def printed_figures(log):
     figures = {}
     for line in log.split("\n"):
         found = re.match(r"^\s*([a-z_][a-z0-9_]*)\s*=\s*([-+0-9.eE]+)\s*$", line)
@@ -116,6 +120,22 @@ def preamp_noise(figures):
                              f"its parts {preamp:g} and {latch:g}")
         totals.append(total * BENCH_LSB)
     return totals
+
+
+def move_lead(figures, period):
+    """Time from the array's slowest move, on a decision, to the next rising CLK edge.
+
+    The decision bench times the move from CLK's falling edge, half a period before that edge, so
+    the strobe's lag behind the falling edge is already part of t_move_ns.
+    """
+    move, lag = need(figures, ["t_move_ns", "t_strobe_lag_ns"], "decision")
+    if not 0 < lag < move:
+        raise BenchError(f"decision printed t_strobe_lag_ns = {lag:g} and t_move_ns = {move:g}, "
+                         "where the strobe must follow CLK's falling edge and the move the strobe")
+    lead = period / 2 - move * 1e-9
+    if lead <= 0:
+        raise BenchError(f"the array moves {move:.3f} ns after CLK's falling edge, past the next rising edge")
+    return lead
 
 
 def unit_sigma(netlist, statistics=KIT_CAPACITOR_STATISTICS):
@@ -215,15 +235,16 @@ def parameters(env, folder):
         return body.replace("let vd = v(vtop) - v(vcs)\n",
                             "let vd = v(vtop) - v(vcs)\nset wr_singlescale\nset wr_vecnames\nwrdata dac_record.dat vd\n", 1)
 
+    # longest first
     runs = {
-        "preamp": ("bench/preamp.sp", None),
+        "sampler": ("bench/model_sampler.sp", None),
         "decision": ("bench/decision.sp", None),
         "offset": ("bench/offset.sp", None),
         "dac": ("bench/dac.sp", real_load),
+        "preamp": ("bench/preamp.sp", None),
         "capacitance": ("bench/model_capacitance.sp", None),
-        "sampler": ("bench/model_sampler.sp", None),
     }
-    with ThreadPoolExecutor(max_workers=len(runs)) as pool:
+    with ThreadPoolExecutor(max_workers=BLOCK_PROCESSES) as pool:
         started = {name: pool.submit(run_deck, deck, folder / name, env, edit=edit) for name, (deck, edit) in runs.items()}
     # each result is read after all have ended, so a failed run raises its own error here
     figures = {name: future.result() for name, future in started.items()}
@@ -236,10 +257,7 @@ def parameters(env, folder):
     offset = figures["offset"]
     offset_low, offset_high = need(offset, ["offset_low_lsb", "offset_high_lsb"], "offset")
 
-    t_move, = need(figures["decision"], ["t_move_ns"], "decision")
-    move_lead = period / 2 - t_move * 1e-9
-    if move_lead <= 0:
-        raise BenchError(f"the array moves {t_move:.3f} ns after the strobe, past the next CLK edge")
+    lead = move_lead(figures["decision"], period)
 
     dac = figures["dac"]
     unit_mv, = need(dac, ["unit_mv"], "dac")
@@ -273,112 +291,104 @@ def parameters(env, folder):
         "preamp_tau_high_s": 1 / (2 * math.pi * bandwidth_high * 1e6),
         "dac_tau_s": dac_tau,
         "strobe_s": period / 2,
-        "move_lead_s": move_lead,
+        "move_lead_s": lead,
         "pedestal_v": pedestal,
         "tracking_s": tracking,
         "ktc_v": math.sqrt(model.BOLTZMANN * kelvin * (1 / c_top + 1 / c_cs)),
     }
-    notes = {"gain_dc_low": gain_low, "gain_dc_high": gain_high, "c_top_pf": c_top * 1e12,
-             "c_cs_pf": c_cs * 1e12, "sampler_fit_rms_lsb": fit_rms / BENCH_LSB}
+    notes = {"strobe_lag_ns": figures["decision"]["t_strobe_lag_ns"], "gain_dc_low": gain_low, "gain_dc_high": gain_high,
+             "c_top_pf": c_top * 1e12, "c_cs_pf": c_cs * 1e12, "sampler_fit_rms_lsb": fit_rms / BENCH_LSB}
     return model.check_parameters(params), notes
 
 
 # transistor search
 
 class Unbracketed(BenchError):
-    """Both ends of the span read the same side of 127/128."""
+    """Every input out to the end of the span reads the same side of 127/128."""
 
     def __init__(self, message, bound, conversions):
         super().__init__(message)
         self.bound, self.conversions = bound, conversions
 
 
-def staircase_part(env, folder, inputs):
-    """Codes of one converter transient: a warm-up conversion at VCMP, then these inputs in order."""
+def staircase(env, folder, inputs):
+    """Codes of ascending inputs in one converter transient, after its warm-up conversion.
+
+    The sequencer gives no DONE for the first conversion after EN rises, so every transient starts
+    with one at VCMP. At tt, a warm-up at the convert bench's low_end input took 42 s of CPU against
+    46 s at VCMP, gave the same codes after it, and moved VTOP - VCS of the next conversion by 87 uV
+    (0.03 LSB). One at high_end changed the code of an input 0.05 LSB from the transition.
+    """
     vcmp, period = float(env["vcmp"]), 1 / float(env["fclk"])
     stop = convert_bench.edge(convert_bench.FIRST_EDGE + 10 * (len(inputs) + 1), period) + period
+    deck = convert_bench.inputs_deck(vcmp, period, [vcmp] + list(inputs), None, stop, env["delay"])
     try:
-        table = convert_bench.run(folder, env, convert_bench.inputs_deck(vcmp, period, [vcmp] + inputs, None, stop, env["delay"]))
+        table = convert_bench.run(folder, env, deck)
         found = convert_bench.conversions(table, period)
     except (convert_bench.BenchError, measure.MeasureError) as error:
         raise BenchError(str(error)) from error
     if len(found) != len(inputs):
         raise BenchError(f"{len(found)} conversions reported DONE in {folder}, {len(inputs)} expected")
-    return [vin for vin, _, _ in found], [code for _, _, code in found]
+    for asked, (read, _, _) in zip(inputs, found):
+        if abs(read - asked) > 1e-3 * BENCH_LSB:
+            raise BenchError(f"the transient in {folder} converted {read:.6f} V where {asked:.6f} V was set")
+    return [code for _, _, code in found]
 
 
-def split(inputs):
-    """Consecutive parts of at most SEARCH_PART_INPUTS inputs, as even as they can be."""
-    count = -(-len(inputs) // SEARCH_PART_INPUTS)
-    bounds = [round(number * len(inputs) / count) for number in range(count + 1)]
-    return [list(inputs[first:last]) for first, last in zip(bounds, bounds[1:])]
-
-
-def staircase(env, folder, inputs):
-    """Codes of ascending inputs, converted in parts side by side, each part a transient of its own."""
-    parts = split(inputs)
-    with ThreadPoolExecutor(max_workers=min(len(parts), SEARCH_PROCESSES)) as pool:
-        started = [pool.submit(staircase_part, env, folder / f"part{number}", part) for number, part in enumerate(parts, start=1)]
-    codes = []
-    for future, part in zip(started, parts):
-        volts, part_codes = future.result()
-        for asked, read in zip(part, volts):
-            if abs(read - asked) > 1e-3 * BENCH_LSB:
-                raise BenchError(f"the transient in {folder} converted {read:.6f} V where {asked:.6f} V was set")
-        codes += part_codes
-    return codes
-
-
-def bracket(readings, ends):
-    """Inputs either side of the 127/128 transition after these readings, {volts: code}.
-
-    An end of the span that has not been read yet stands in for a reading on its own side.
-    """
+def bracket(readings):
+    """The highest input that read 127 or less and the lowest that read 128 or more, None where there is none."""
     volts = sorted(readings)
     codes = [readings[vin] for vin in volts]
     if any(not isinstance(code, (int, np.integer)) or abs(code - 127.5) > SEARCH_CODE_WINDOW for code in codes):
         raise BenchError(f"codes {codes} are not around 127/128")
     if any(later < earlier for earlier, later in zip(codes, codes[1:])):
         raise BenchError(f"codes {codes} over inputs {[round(vin, 6) for vin in volts]} V are not monotonic")
-    lower = max((vin for vin in volts if readings[vin] <= 127), default=ends[0])
-    upper = min((vin for vin in volts if readings[vin] >= 128), default=ends[1])
+    lower = max((vin for vin in volts if readings[vin] <= 127), default=None)
+    upper = min((vin for vin in volts if readings[vin] >= 128), default=None)
     return lower, upper
+
+
+def subdivision(lower, upper, resolution):
+    """Fewest evenly spaced inputs that cut the gap into parts of resolution or less."""
+    parts = math.ceil((upper - lower) / resolution * (1 - 1e-9))
+    return [lower + (upper - lower) * k / parts for k in range(1, parts)]
 
 
 def search(read, predicted, lsb):
     """127/128 transition within SEARCH_SPAN_LSB of predicted: (lower, upper, conversions).
 
-    read converts ascending inputs and returns their codes. Each round reads evenly spaced inputs
-    inside the bracket that the round before left, and an end of the span only once the bracket
-    reaches it. conversions counts every converted input and the warm-up of every transient.
+    read converts ascending inputs in one transient and returns their codes. The first transient
+    reads either side of predicted. Where both read the same side, the next widens out on that side
+    to the end of the span, and a last one cuts the gap that is left into SEARCH_RESOLUTION_LSB.
+    conversions counts every converted input and the warm-up of every transient.
     """
-    ends = (predicted - SEARCH_SPAN_LSB * lsb, predicted + SEARCH_SPAN_LSB * lsb)
+    resolution = SEARCH_RESOLUTION_LSB * lsb
     readings = {}
     conversions = 0
 
     def convert(inputs):
         nonlocal conversions
+        inputs = sorted(inputs)
         codes = list(read(inputs))
         if len(codes) != len(inputs):
             raise BenchError(f"{len(codes)} codes for {len(inputs)} inputs")
-        conversions += len(inputs) + len(split(inputs))
+        conversions += len(inputs) + 1
         readings.update(zip(inputs, codes))
-        lower, upper = bracket(readings, ends)
-        low, high = (readings.get(end) for end in ends)
-        if low is not None and low >= 128 or high is not None and high <= 127:
-            raise Unbracketed(f"the transistors' 127/128 transition lies {'below' if low is not None and low >= 128 else 'above'} "
+        return bracket(readings)
+
+    lower, upper = convert([predicted + offset * lsb for offset in SEARCH_FIRST_LSB])
+    if lower is None or upper is None:
+        side = 1 if upper is None else -1
+        lower, upper = convert([predicted + side * offset * lsb for offset in SEARCH_WIDENING_LSB])
+        if lower is None or upper is None:
+            raise Unbracketed(f"the transistors' 127/128 transition lies {'above' if side > 0 else 'below'} "
                               f"the span of +-{SEARCH_SPAN_LSB:g} LSB around the model's",
                               least_distance(list(readings), list(readings.values()), predicted), conversions)
-        return lower, upper
-
-    lower, upper = ends
-    unread = []
-    for count in SEARCH_ROUNDS:
-        step = (upper - lower) / (count + 1)
-        lower, upper = convert(sorted(unread + [lower + k * step for k in range(1, count + 1)]))
-        unread = [end for end in (lower, upper) if end in ends and end not in readings]
-    if unread:
-        lower, upper = convert(unread)
+    inputs = subdivision(lower, upper, resolution)
+    if inputs:
+        lower, upper = convert(inputs)
+    if upper - lower > resolution * (1 + 1e-9):
+        raise BenchError(f"the readings left a gap of {(upper - lower) / lsb:.3f} LSB")
     return lower, upper, conversions
 
 
@@ -444,7 +454,7 @@ def main():
 
     rounds = itertools.count(1)
     try:
-        lower, upper, conversions = search(lambda inputs: staircase(env, folder / "search" / f"round{next(rounds)}", inputs),
+        lower, upper, conversions = search(lambda inputs: staircase(env, folder / "search" / f"transient{next(rounds)}", inputs),
                                            predicted, BENCH_LSB)
     except Unbracketed as outside:
         # A transition outside the span fails the row model_agreement with the least error that the

@@ -177,52 +177,77 @@ def converter(transition, lsb=LSB):
 
 
 def logged(convert):
-    rounds = []
+    transients = []
 
     def read(inputs):
-        rounds.append(list(inputs))
+        transients.append(list(inputs))
         return convert(inputs)
 
-    return read, rounds
+    return read, transients
 
 
-@pytest.mark.parametrize("offset", [0.0, 0.23, -0.37, 0.049])
-def test_search_finds_a_known_transition(offset):
-    read, rounds = logged(converter(0.65 + offset * LSB))
+def spent(transients):
+    """Conversions of these transients, each with its warm-up."""
+    return sum(len(inputs) + 1 for inputs in transients)
+
+
+@pytest.mark.parametrize("offset, transients", [
+    (0.0, [2]),
+    (0.02, [2]),
+    (-0.049, [2]),
+    (0.3, [2, 4, 1]),
+    (-0.7, [2, 4, 3]),
+    (0.1, [2, 4]),
+    (-0.45, [2, 4, 2]),
+])
+def test_search_finds_a_known_transition(offset, transients):
+    transition = 0.65 + offset * LSB
+    read, seen = logged(converter(transition))
     lower, upper, conversions = bench.search(read, 0.65, LSB)
-    assert lower < 0.65 + offset * LSB <= upper
-    assert upper - lower == pytest.approx(0.1 * LSB)
-    assert abs((lower + upper) / 2 - (0.65 + offset * LSB)) <= 0.05 * LSB
-    # two transients of two inputs, then one of three, each with its warm-up
-    assert [len(inputs) for inputs in rounds] == [4, 3]
-    assert conversions == 10
-    assert all(abs(vin - 0.65) <= LSB + 1e-12 for inputs in rounds for vin in inputs)
+    assert lower - 1e-12 <= transition <= upper + 1e-12
+    assert upper - lower <= 0.1 * LSB * (1 + 1e-9)
+    assert abs((lower + upper) / 2 - transition) <= 0.05 * LSB + 1e-12
+    assert [len(inputs) for inputs in seen] == transients
+    assert conversions == spent(seen)
+
+
+def test_search_starts_either_side_of_the_prediction_and_widens_towards_the_transition():
+    read, seen = logged(converter(0.65 + 0.3 * LSB))
+    bench.search(read, 0.65, LSB)
+    assert seen[0] == pytest.approx([0.65 - 0.05 * LSB, 0.65 + 0.05 * LSB])
+    assert seen[1] == pytest.approx([0.65 + offset * LSB for offset in (0.15, 0.35, 0.6, 1.0)])
+    assert seen[2] == pytest.approx([0.65 + 0.25 * LSB])
+
+    read, seen = logged(converter(0.65 - 0.7 * LSB))
+    bench.search(read, 0.65, LSB)
+    assert seen[1] == pytest.approx([0.65 - offset * LSB for offset in (1.0, 0.6, 0.35, 0.15)])
+    assert seen[2] == pytest.approx([0.65 - offset * LSB for offset in (0.9, 0.8, 0.7)])
+
+
+@pytest.mark.parametrize("offset", np.linspace(-0.995, 0.995, 81))
+def test_search_brackets_every_transition_in_the_span(offset):
+    transition = 0.655 + offset * LSB
+    read, seen = logged(converter(transition))
+    lower, upper, conversions = bench.search(read, 0.655, LSB)
+    assert lower - 1e-12 <= transition <= upper + 1e-12 and upper - lower <= 0.1 * LSB * (1 + 1e-9)
+    assert conversions == spent(seen) <= 12 and len(seen) <= 3
+    assert all(inputs == sorted(inputs) for inputs in seen)
+    assert all(abs(vin - 0.655) <= LSB * (1 + 1e-9) for inputs in seen for vin in inputs)
 
 
 def test_search_resolves_the_transition_of_a_wider_step():
     # the converter's own step at the planted DAC fault, 2.0 mV
     lower, upper, _ = bench.search(converter(0.6512, 2.0e-3), 0.65, LSB)
-    assert lower < 0.6512 <= upper and upper - lower <= 0.1 * LSB + 1e-12
+    assert lower < 0.6512 <= upper and upper - lower <= 0.1 * LSB * (1 + 1e-9)
 
 
-@pytest.mark.parametrize("offset", [-0.98, -0.93, 0.93, 0.999])
-def test_search_near_the_ends_of_the_span(offset):
-    read, rounds = logged(converter(0.65 + offset * LSB))
-    lower, upper, conversions = bench.search(read, 0.65, LSB)
-    assert lower < 0.65 + offset * LSB <= upper
-    assert upper - lower <= 0.1 * LSB + 1e-12
-    end = 0.65 + math.copysign(LSB, offset)
-    # the end is read once the first round leaves the bracket against it, in two transients
-    assert any(vin == pytest.approx(end) for vin in rounds[1])
-    assert conversions == 12
-
-
-@pytest.mark.parametrize("offset", [1.3, -2.5, 6.0, -1.02])
+@pytest.mark.parametrize("offset", [1.3, -1.3, -2.5, 6.0, 1.02, -1.02])
 def test_search_outside_the_span_fails(offset):
+    read, seen = logged(converter(0.65 + offset * LSB))
     with pytest.raises(bench.Unbracketed) as outside:
-        bench.search(converter(0.65 + offset * LSB), 0.65, LSB)
+        bench.search(read, 0.65, LSB)
     assert outside.value.bound == pytest.approx(LSB)
-    assert outside.value.conversions == 12
+    assert outside.value.conversions == spent(seen) == 8
     assert ("above" if offset > 0 else "below") in str(outside.value)
 
 
@@ -234,7 +259,7 @@ def test_search_outside_the_span_of_a_moved_prediction():
 
 
 def test_search_with_codes_that_fall_fails():
-    ideal = converter(0.65)
+    ideal = converter(0.65 + 0.3 * LSB)
 
     def read(inputs):
         return [127 if vin > 0.65 + 0.5 * LSB else code for vin, code in zip(inputs, ideal(inputs))]
@@ -243,20 +268,33 @@ def test_search_with_codes_that_fall_fails():
         bench.search(read, 0.65, LSB)
 
 
-def test_search_with_a_later_round_that_contradicts_the_first_fails():
+def test_search_with_a_later_transient_that_contradicts_the_first_fails():
     calls = []
 
     def read(inputs):
         calls.append(inputs)
-        return [code - (len(calls) > 1) for code in converter(0.65 + 0.1 * LSB)(inputs)]
+        return [code - (len(calls) > 1) for code in converter(0.65 + 0.3 * LSB)(inputs)]
 
     with pytest.raises(bench.BenchError, match="monotonic"):
         bench.search(read, 0.65, LSB)
 
 
-def test_search_far_from_mid_scale_fails():
+@pytest.mark.parametrize("offset", [40.0, -40.0, 9.0])
+def test_search_far_from_mid_scale_fails(offset):
     with pytest.raises(bench.BenchError, match="not around 127/128"):
-        bench.search(converter(0.65 + 40 * LSB), 0.65, LSB)
+        bench.search(converter(0.65 + offset * LSB), 0.65, LSB)
+
+
+def test_search_with_a_code_outside_the_window_in_a_later_transient_fails():
+    calls = []
+
+    def read(inputs):
+        calls.append(inputs)
+        codes = converter(0.65 + 0.3 * LSB)(inputs)
+        return codes if len(calls) == 1 else codes[:-1] + [136]
+
+    with pytest.raises(bench.BenchError, match="not around 127/128"):
+        bench.search(read, 0.65, LSB)
 
 
 @pytest.mark.parametrize("garble", [
@@ -274,18 +312,17 @@ def test_search_with_a_garbled_reply_fails(garble):
         bench.search(lambda inputs: garble(ideal(inputs)), 0.65, LSB)
 
 
-def test_bracket_keeps_unread_ends():
-    ends = (0.64, 0.66)
-    assert bench.bracket({0.645: 127, 0.655: 128}, ends) == (0.645, 0.655)
-    assert bench.bracket({0.645: 128, 0.655: 129}, ends) == (0.64, 0.645)
-    assert bench.bracket({0.645: 126, 0.655: 127}, ends) == (0.655, 0.66)
+def test_bracket_of_readings_on_one_side_has_no_other_end():
+    assert bench.bracket({0.645: 127, 0.655: 128}) == (0.645, 0.655)
+    assert bench.bracket({0.645: 128, 0.655: 129}) == (None, 0.645)
+    assert bench.bracket({0.645: 126, 0.655: 127}) == (0.655, None)
 
 
-def test_split_keeps_the_order_in_even_parts():
-    assert bench.split([1, 2, 3, 4]) == [[1, 2], [3, 4]]
-    assert bench.split([1, 2, 3]) == [[1, 2, 3]]
-    assert bench.split([1, 2, 3, 4, 5]) == [[1, 2], [3, 4, 5]]
-    assert [len(part) for part in bench.split(list(range(9)))] == [3, 3, 3]
+def test_subdivision_cuts_the_gap_into_parts_no_wider_than_the_resolution():
+    assert bench.subdivision(0.0, 0.1, 0.1) == []
+    assert bench.subdivision(0.0, 0.2, 0.1) == pytest.approx([0.1])
+    assert bench.subdivision(0.0, 0.25, 0.1) == pytest.approx([0.25 / 3, 0.5 / 3])
+    assert bench.subdivision(0.6, 1.0, 0.1) == pytest.approx([0.7, 0.8, 0.9])
 
 
 def test_least_distance_beyond_the_readings():
@@ -302,34 +339,100 @@ def test_least_distance_inside_is_zero_and_crossed_readings_fail():
         bench.least_distance(volts, [128, 127], 0.65)
 
 
-def test_staircase_runs_in_parts_and_keeps_the_order(monkeypatch, tmp_path):
-    seen = {}
+def fake_transient(monkeypatch, reply):
+    """convert_bench's run and conversions replaced: reply(levels) gives the found (vin, bits, code)."""
+    decks = []
 
-    def part(env, folder, inputs):
-        seen[folder.name] = list(inputs)
-        return list(inputs), [127 if vin < 0.65 else 128 for vin in inputs]
+    def run(folder, env, deck):
+        decks.append(deck)
+        return deck
 
-    monkeypatch.setattr(bench, "staircase_part", part)
+    def conversions(deck, period):
+        lines = deck.split("\n")
+        values = [float(line.split()[2]) for line in lines if line.startswith("+ ") and len(line.split()) == 3]
+        levels = [values[0]] + values[2::2]
+        return reply(levels)
+
+    monkeypatch.setattr(bench.convert_bench, "run", run)
+    monkeypatch.setattr(bench.convert_bench, "conversions", conversions)
+    return decks
+
+
+ENV = {"vcmp": "0.65", "fclk": "100e6", "delay": 0.5e-9}
+
+
+def test_staircase_is_one_transient_after_its_warm_up(monkeypatch, tmp_path):
+    seen = []
+
+    def reply(levels):
+        seen.append(levels)
+        return [(vin, [0] * 9, 127 if vin < 0.65 else 128) for vin in levels[1:]]
+
+    decks = fake_transient(monkeypatch, reply)
     inputs = list(0.65 + LSB * np.array([-0.6, -0.2, 0.2, 0.6]))
-    assert bench.staircase({}, tmp_path, inputs) == [127, 127, 128, 128]
-    assert seen == {"part1": inputs[:2], "part2": inputs[2:]}
+    assert bench.staircase(ENV, tmp_path, inputs) == [127, 127, 128, 128]
+    assert len(decks) == 1
+    assert seen[0][0] == pytest.approx(0.65)
+    assert seen[0][1:] == pytest.approx(inputs, abs=1e-6)
 
 
-def test_staircase_part_that_fails_fails_the_staircase(monkeypatch, tmp_path):
-    def part(env, folder, inputs):
-        if folder.name == "part2":
-            raise bench.BenchError("ngspice failed")
-        return list(inputs), [127] * len(inputs)
-
-    monkeypatch.setattr(bench, "staircase_part", part)
-    with pytest.raises(bench.BenchError):
-        bench.staircase({}, tmp_path, [0.649, 0.6495, 0.65, 0.6505])
+def test_staircase_with_a_missing_conversion_fails(monkeypatch, tmp_path):
+    fake_transient(monkeypatch, lambda levels: [(vin, [0] * 9, 127) for vin in levels[1:-1]])
+    with pytest.raises(bench.BenchError, match="DONE"):
+        bench.staircase(ENV, tmp_path, [0.649, 0.6495, 0.65])
 
 
 def test_staircase_that_converted_other_inputs_fails(monkeypatch, tmp_path):
-    monkeypatch.setattr(bench, "staircase_part", lambda env, folder, inputs: ([vin + 0.01 * LSB for vin in inputs], [127] * len(inputs)))
+    fake_transient(monkeypatch, lambda levels: [(vin + 0.01 * LSB, [0] * 9, 127) for vin in levels[1:]])
     with pytest.raises(bench.BenchError):
-        bench.staircase({}, tmp_path, [0.649, 0.65])
+        bench.staircase(ENV, tmp_path, [0.649, 0.65])
+
+
+def test_staircase_whose_simulation_fails_fails(monkeypatch, tmp_path):
+    def run(folder, env, deck):
+        raise bench.convert_bench.BenchError("ngspice failed")
+
+    monkeypatch.setattr(bench.convert_bench, "run", run)
+    with pytest.raises(bench.BenchError, match="ngspice failed"):
+        bench.staircase(ENV, tmp_path, [0.649, 0.65])
+
+
+# decision bench figures, as its log prints them
+DECISION_LOG = """t_decision_ns = 0.9848
+t_valid_ns = 0.98397
+t_move_ns = {move}
+t_strobe_lag_ns = {lag}
+overdrive_lsb = 0.51257
+"""
+
+
+@pytest.mark.parametrize("move, lag, period, lead", [
+    (2.9, 0.39, 10e-9, 2.1e-9),
+    (1.8, 0.22, 10e-9, 3.2e-9),
+    (2.9, 0.39, 1 / 120e6, 1 / 240e6 - 2.9e-9),
+])
+def test_move_lead_counts_from_the_falling_edge(move, lag, period, lead):
+    figures = bench.printed_figures(DECISION_LOG.format(move=move, lag=lag))
+    assert bench.move_lead(figures, period) == pytest.approx(lead, rel=1e-9)
+
+
+def test_move_past_the_next_edge_fails():
+    figures = bench.printed_figures(DECISION_LOG.format(move=5.2, lag=0.39))
+    with pytest.raises(bench.BenchError, match="past the next rising edge"):
+        bench.move_lead(figures, 10e-9)
+
+
+@pytest.mark.parametrize("move, lag", [(0.3, 0.39), (2.9, -0.39), (2.9, 0.0), (2.9, "nan")])
+def test_move_before_the_strobe_or_a_strobe_before_the_edge_fails(move, lag):
+    figures = bench.printed_figures(DECISION_LOG.format(move=move, lag=lag))
+    with pytest.raises(bench.BenchError):
+        bench.move_lead(figures, 10e-9)
+
+
+def test_decision_log_without_the_strobe_lag_fails():
+    log = DECISION_LOG.format(move=1.43, lag=0.2).replace("t_strobe_lag_ns = 0.2\n", "")
+    with pytest.raises(bench.BenchError, match="t_strobe_lag_ns"):
+        bench.move_lead(bench.printed_figures(log), 10e-9)
 
 
 def bench_main(monkeypatch, tmp_path, capsys, convert):
@@ -349,6 +452,7 @@ def test_main_prints_the_error_and_its_resolution(monkeypatch, tmp_path, capsys)
     assert figures["midscale_error_lsb"] == pytest.approx(0.31, abs=0.05)
     assert figures["midscale_transistor_lsb"] == pytest.approx(0.31, abs=0.05)
     assert figures["midscale_resolution_lsb"] == pytest.approx(0.1)
+    # both first inputs below, 0.15 below and 0.35 above, then 0.25 below
     assert figures["midscale_bracketed"] == 1 and figures["midscale_conversions"] == 10
     assert figures["midscale_model_lsb"] == pytest.approx(0.0, abs=0.01)
 
