@@ -22,10 +22,15 @@ vsan vddan 0 {vdd}
 vsd vddd 0 {vdd}
 vref vrefp_src 0 {vrefp}
 rref vrefp_src vrefp 50
-* capacitor 1's halves draw from their own VREFP, through the same 50 ohm, so that their charge
-* reaches neither capacitor 8's halves nor the comparators' inputs
+* capacitor 1's halves draw from their own VREFP, through the same 50 ohm and with the core's
+* decoupling, so that their charge reaches neither capacitor 8's halves nor the comparators' inputs
 vref1 vrefp1_src 0 {vrefp}
 rref1 vrefp1_src vrefp1 50
+xdec1 vrefp1 0 cap_cmim w=58u l=58u
+xdec2 vrefp1 0 cap_cmim w=58u l=58u
+xdec3 vrefp1 0 cap_cmim w=58u l=58u
+xdec4 vrefp1 0 cap_cmim w=58u l=58u
+xwref1 vrefp1 0 cparasitic c=50f
 vrefn vrefn 0 0
 
 * clock period as a node, for the measures below
