@@ -317,7 +317,7 @@ def staircase(env, folder, inputs):
     The sequencer gives no DONE for the first conversion after EN rises, so every transient starts
     with one at VCMP. At tt, a warm-up at the convert bench's low_end input took 42 s of CPU against
     46 s at VCMP, gave the same codes after it, and moved VTOP - VCS of the next conversion by 87 uV
-    (0.03 LSB). One at high_end changed the code of an input 0.05 LSB from the transition.
+    (0.03 LSB). One at high_end changed the code of an input within 0.05 LSB of the transition.
     """
     vcmp, period = float(env["vcmp"]), 1 / float(env["fclk"])
     stop = convert_bench.edge(convert_bench.FIRST_EDGE + 10 * (len(inputs) + 1), period) + period
