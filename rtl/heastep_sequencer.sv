@@ -25,21 +25,31 @@ module heastep_sequencer (
     logic [3:0] phase;
     logic       warm;
 
-    // D = 127 + sum of (DH_k - DL_k) J_k/2 + B9, J_k/2 = 62, 32, 16, 8, 4, 2, 2, 1. Near balance a
-    // step can set both halves of its capacitor or neither, and that capacitor then has not moved.
-    // The J_k/2 sum to 127, so D is also the sum of J_k/2 over the high halves that are set and
-    // the low halves that are not (kept): each capacitor counts 0, 1 or 2 halves. The halves are
-    // added as words by bit position rather than one after the other, because they arrive late
-    // in the cycle and a chain of adders misses the slow library's setup time.
+    // J_k/2, the move of one half of capacitor k; the eight sum to 127
+    function automatic logic [7:0] half_weight(input int k);
+        case (k)
+            1:       return 8'd62;
+            2:       return 8'd32;
+            3:       return 8'd16;
+            4:       return 8'd8;
+            5:       return 8'd4;
+            6, 7:    return 8'd2;
+            default: return 8'd1;
+        endcase
+    endfunction
+
+    // D = 127 + sum of (DH_k - DL_k) J_k/2 + B9, the array's own move. Near balance a step can
+    // set both halves of its capacitor or neither, and that capacitor then has not moved.
+    // The sum always lies in 0..255, so the 8-bit wrap of the partial sums is harmless.
     function automatic logic [7:0] corrected(input logic [8:1] high, input logic [8:1] low, input logic last);
-        logic [8:1] kept, one, both;
-        kept = ~low;
-        one = high ^ kept;
-        both = high & kept;
-        return {1'b0, both[1], {4{high[1] | kept[1]}}, one[1], 1'b0}   // capacitor 1: 62 or 124
-             + {2'b0, high[2], high[3], high[4], high[5], high[6], high[8]}
-             + {2'b0, kept[2], kept[3], kept[4], kept[5], kept[6], kept[8]}
-             + {5'b0, both[7], one[7], last};                         // capacitor 7: 2 or 4
+        logic [7:0] sum;
+        sum = 8'd127;
+        for (int k = 1; k <= 8; k++) begin
+            if (high[k]) sum = sum + half_weight(k);
+            if (low[k])  sum = sum - half_weight(k);
+        end
+        // B9 is set in the last half cycle, so it enters last
+        return sum + 8'(last);
     endfunction
 
     logic [3:0] next_phase;

@@ -15,10 +15,10 @@ export CORNERS = slow fast
 export SLOW_LIB_FILES = $(PLATFORM_DIR)/lib/sg13g2_stdcell_slow_1p08V_125C.lib
 export FAST_LIB_FILES = $(PLATFORM_DIR)/lib/sg13g2_stdcell_fast_1p32V_m40C.lib
 
-# floorplan; the dense placement keeps the wires of the adder from DH, DL and B9 short
+# floorplan
 export CORE_UTILIZATION = 60
 export CORE_ASPECT_RATIO = 1
-export PLACE_DENSITY = 0.9
+export PLACE_DENSITY = 0.75
 
 # tracks on the cell grid, and the router's layer adjustment
 export MAKE_TRACKS = $(FLOW_DIR)/make_tracks.tcl
@@ -33,10 +33,6 @@ export SKIP_CTS_REPAIR_TIMING = 1
 export POST_CTS_TCL = $(FLOW_DIR)/post_cts.tcl
 export SETUP_SLACK_MARGIN = 0.05
 export HOLD_SLACK_MARGIN = 0.05
-
-# Setup repair leaves out buffer insertion, because its buffers landed on the adder's own path
-# and left it short of the slow library's setup time after routing.
-export SETUP_MOVE_SEQUENCE = unbuffer,sizeup,swap,clone,split
 
 # plain fill only, because the decap cells can break M1.b beside routed Metal1
 export FILL_CELLS = sg13g2_fill_1 sg13g2_fill_2

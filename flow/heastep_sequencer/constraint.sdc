@@ -41,6 +41,12 @@ set_input_delay -clock CLK -min 0.2 $register_inputs
 set_input_delay -clock CLK -clock_fall -max 3.0 $array_inputs
 set_input_delay -clock CLK -clock_fall -min 0.0 $array_inputs
 
+# Only the edge that ends step 9 registers D, and the halves are set in steps 1 to 8, so they
+# have settled by 3 ns after the falling edge of step 8, two rising edges before that read.
+# B9 is set in step 9 and keeps the single-cycle check.
+set_multicycle_path -setup 2 -from [get_ports {DH[*] DL[*]}]
+set_multicycle_path -hold 1 -from [get_ports {DH[*] DL[*]}]
+
 # The array, the preamplifier modes and the strobe enable must settle 3.5 ns before the
 # falling edge that strobes the comparator. They must also hold until CLK has risen,
 # because the track and strobe gates combine them with the inverted clock.
