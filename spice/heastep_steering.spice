@@ -1,6 +1,30 @@
 .subckt heastep_steering ONE ZERO CLK ARM STEP1 STEP2 STEP3 STEP4 STEP5 STEP6 STEP7 STEP8 STEP9
 + DH1 DH2 DH3 DH4 DH5 DH6 DH7 DH8 DL1 DL2 DL3 DL4 DL5 DL6 DL7 DL8 B9 VDDD VSS
 
+* The latch's pulse of a step is still up when the window shuts, one buffer and one gate after
+* CLK rises, so each step line reaches its set gates through a delay cell and a step announced
+* at that edge lands only once the window has shut. The cell is a chain of kit inverters, as the
+* window's buffer and gate are, so the two track over process, supply and temperature.
+* sd3 delays a rising step 0.38 ns at tt, a margin of 0.27 ns over the window (sd2 left 0.08 ns).
+* At ss_cold its 0.49 ns still puts a step from the sequencer's latest output on the set gates
+* 2.7 ns before the falling edge of a 120 MHz clock.
+xdly1 step1_late STEP1 VDDD VSS sg13g2_dlygate4sd3_1
+xdly2 step2_late STEP2 VDDD VSS sg13g2_dlygate4sd3_1
+xdly3 step3_late STEP3 VDDD VSS sg13g2_dlygate4sd3_1
+xdly4 step4_late STEP4 VDDD VSS sg13g2_dlygate4sd3_1
+xdly5 step5_late STEP5 VDDD VSS sg13g2_dlygate4sd3_1
+xdly6 step6_late STEP6 VDDD VSS sg13g2_dlygate4sd3_1
+xdly7 step7_late STEP7 VDDD VSS sg13g2_dlygate4sd3_1
+xdly8 step8_late STEP8 VDDD VSS sg13g2_dlygate4sd3_1
+xdly9 step9_late STEP9 VDDD VSS sg13g2_dlygate4sd3_1
+
+xloops ONE ZERO CLK ARM step1_late step2_late step3_late step4_late step5_late step6_late step7_late step8_late step9_late
++ DH1 DH2 DH3 DH4 DH5 DH6 DH7 DH8 DL1 DL2 DL3 DL4 DL5 DL6 DL7 DL8 B9 VDDD VSS heastep_steering_loops
+.ends heastep_steering
+
+.subckt heastep_steering_loops ONE ZERO CLK ARM STEP1 STEP2 STEP3 STEP4 STEP5 STEP6 STEP7 STEP8 STEP9
++ DH1 DH2 DH3 DH4 DH5 DH6 DH7 DH8 DL1 DL2 DL3 DL4 DL5 DL6 DL7 DL8 B9 VDDD VSS
+
 * The comparator's decision pulses move the half of the announced step's capacitor as soon as the
 * latch resolves, so the array has settled before the next rising edge turns the preamplifier on.
 * Each half is a set-reset loop: set by ONE or ZERO while its step is announced, held until ARM
@@ -8,8 +32,8 @@
 * are the conversion's nine decisions, which the sequencer reads at the edge that ends step 9.
 
 * Decision pulses pass only while CLK is low, one gate on each of the latch's inverters. They are
-* cut one gate delay after CLK rises, before the sequencer can announce the next step, so a
-* decision still held through the latch's reset never reaches the next capacitor.
+* cut one gate delay after CLK rises, and the step lines must not change here before then
+* (heastep_steering delays them).
 xbone onebuf CLK ONE VDDD VSS sg13g2_nor2b_1
 xbzero zerobuf CLK ZERO VDDD VSS sg13g2_nor2b_1
 
@@ -82,4 +106,4 @@ xwdh7 DH7 VSS cparasitic c=5f
 xwdl7 DL7 VSS cparasitic c=5f
 xwdh8 DH8 VSS cparasitic c=5f
 xwdl8 DL8 VSS cparasitic c=5f
-.ends heastep_steering
+.ends heastep_steering_loops
