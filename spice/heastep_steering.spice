@@ -27,7 +27,7 @@ xloops ONE ZERO CLK ARM step1_late step2_late step3_late step4_late step5_late s
 
 * The comparator's decision pulses move the half of the announced step's capacitor as soon as the
 * latch resolves, so the array has settled before the next rising edge turns the preamplifier on.
-* Each half is a set-reset loop: set by ONE or ZERO while its step is announced, held until ARM
+* Each half is a hold cell: set by ONE or ZERO while its step is announced, held until ARM
 * (the strobe enable) falls at the end of the conversion. The H halves and B9, which moves nothing,
 * are the conversion's nine decisions, which the sequencer reads at the edge that ends step 9.
 
@@ -37,43 +37,24 @@ xloops ONE ZERO CLK ARM step1_late step2_late step3_late step4_late step5_late s
 xbone onebuf CLK ONE VDDD VSS sg13g2_nor2b_1
 xbzero zerobuf CLK ZERO VDDD VSS sg13g2_nor2b_1
 
-* H halves: DH = (ONE and step) or (DH and ARM)
-xsh1 dhn1 onebuf STEP1 DH1 ARM VDDD VSS sg13g2_a22oi_1
-xsh2 dhn2 onebuf STEP2 DH2 ARM VDDD VSS sg13g2_a22oi_1
-xsh3 dhn3 onebuf STEP3 DH3 ARM VDDD VSS sg13g2_a22oi_1
-xsh4 dhn4 onebuf STEP4 DH4 ARM VDDD VSS sg13g2_a22oi_1
-xsh5 dhn5 onebuf STEP5 DH5 ARM VDDD VSS sg13g2_a22oi_1
-xsh6 dhn6 onebuf STEP6 DH6 ARM VDDD VSS sg13g2_a22oi_1
-xsh7 dhn7 onebuf STEP7 DH7 ARM VDDD VSS sg13g2_a22oi_1
-xsh8 dhn8 onebuf STEP8 DH8 ARM VDDD VSS sg13g2_a22oi_1
-xih1 DH1 dhn1 VDDD VSS sg13g2_inv_1
-xih2 DH2 dhn2 VDDD VSS sg13g2_inv_1
-xih3 DH3 dhn3 VDDD VSS sg13g2_inv_1
-xih4 DH4 dhn4 VDDD VSS sg13g2_inv_1
-xih5 DH5 dhn5 VDDD VSS sg13g2_inv_1
-xih6 DH6 dhn6 VDDD VSS sg13g2_inv_1
-xih7 DH7 dhn7 VDDD VSS sg13g2_inv_1
-xih8 DH8 dhn8 VDDD VSS sg13g2_inv_1
-xsh9 bn9 onebuf STEP9 B9 ARM VDDD VSS sg13g2_a22oi_1
-xih9 B9 bn9 VDDD VSS sg13g2_inv_1
-
-* L halves, the same on ZERO
-xsl1 dln1 zerobuf STEP1 DL1 ARM VDDD VSS sg13g2_a22oi_1
-xsl2 dln2 zerobuf STEP2 DL2 ARM VDDD VSS sg13g2_a22oi_1
-xsl3 dln3 zerobuf STEP3 DL3 ARM VDDD VSS sg13g2_a22oi_1
-xsl4 dln4 zerobuf STEP4 DL4 ARM VDDD VSS sg13g2_a22oi_1
-xsl5 dln5 zerobuf STEP5 DL5 ARM VDDD VSS sg13g2_a22oi_1
-xsl6 dln6 zerobuf STEP6 DL6 ARM VDDD VSS sg13g2_a22oi_1
-xsl7 dln7 zerobuf STEP7 DL7 ARM VDDD VSS sg13g2_a22oi_1
-xsl8 dln8 zerobuf STEP8 DL8 ARM VDDD VSS sg13g2_a22oi_1
-xil1 DL1 dln1 VDDD VSS sg13g2_inv_1
-xil2 DL2 dln2 VDDD VSS sg13g2_inv_1
-xil3 DL3 dln3 VDDD VSS sg13g2_inv_1
-xil4 DL4 dln4 VDDD VSS sg13g2_inv_1
-xil5 DL5 dln5 VDDD VSS sg13g2_inv_1
-xil6 DL6 dln6 VDDD VSS sg13g2_inv_1
-xil7 DL7 dln7 VDDD VSS sg13g2_inv_1
-xil8 DL8 dln8 VDDD VSS sg13g2_inv_1
+* one hold cell per half: H halves on ONE, L halves on ZERO, B9 on ONE in step 9
+xhh1 onebuf STEP1 ARM DH1 VDDD VSS heastep_steering_hold
+xhh2 onebuf STEP2 ARM DH2 VDDD VSS heastep_steering_hold
+xhh3 onebuf STEP3 ARM DH3 VDDD VSS heastep_steering_hold
+xhh4 onebuf STEP4 ARM DH4 VDDD VSS heastep_steering_hold
+xhh5 onebuf STEP5 ARM DH5 VDDD VSS heastep_steering_hold
+xhh6 onebuf STEP6 ARM DH6 VDDD VSS heastep_steering_hold
+xhh7 onebuf STEP7 ARM DH7 VDDD VSS heastep_steering_hold
+xhh8 onebuf STEP8 ARM DH8 VDDD VSS heastep_steering_hold
+xhl1 zerobuf STEP1 ARM DL1 VDDD VSS heastep_steering_hold
+xhl2 zerobuf STEP2 ARM DL2 VDDD VSS heastep_steering_hold
+xhl3 zerobuf STEP3 ARM DL3 VDDD VSS heastep_steering_hold
+xhl4 zerobuf STEP4 ARM DL4 VDDD VSS heastep_steering_hold
+xhl5 zerobuf STEP5 ARM DL5 VDDD VSS heastep_steering_hold
+xhl6 zerobuf STEP6 ARM DL6 VDDD VSS heastep_steering_hold
+xhl7 zerobuf STEP7 ARM DL7 VDDD VSS heastep_steering_hold
+xhl8 zerobuf STEP8 ARM DL8 VDDD VSS heastep_steering_hold
+xh9 onebuf STEP9 ARM B9 VDDD VSS heastep_steering_hold
 
 * estimated wire loads
 xwone ONE VSS cparasitic c=5f
@@ -107,3 +88,22 @@ xwdl7 DL7 VSS cparasitic c=5f
 xwdh8 DH8 VSS cparasitic c=5f
 xwdl8 DL8 VSS cparasitic c=5f
 .ends heastep_steering_loops
+
+* A set stack, a reset device and a latch of two inverters, seven devices where a kit a22oi and
+* inverter take ten: every converter transient evaluates all seventeen cells at each time point.
+* The keeper is long and narrow so that the stack sets it even from a pulse that rises only
+* part way near balance, and the reset device overrides it when ARM falls.
+.subckt heastep_steering_hold SET STEP ARM Q VDDD VSS
+* Set stack, the kit's a22oi pull-down. The step device sits on the hold node, so the node
+* shares charge with the stack only when its own step is announced, not at every pulse.
+xnstep hold STEP mid VSS sg13_lv_nmos w=0.74u l=0.13u as=0.2516p ad=0.2516p ps=2.16u pd=2.16u
+xnset mid SET VSS VSS sg13_lv_nmos w=0.74u l=0.13u as=0.2516p ad=0.2516p ps=2.16u pd=2.16u
+* reset, well over the keeper's drive
+xpreset hold ARM VDDD VDDD sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+* output, the kit's inv_1 sizes
+xpout Q hold VDDD VDDD sg13_lv_pmos w=1.12u l=0.13u as=0.3808p ad=0.3808p ps=2.92u pd=2.92u
+xnout Q hold VSS VSS sg13_lv_nmos w=0.74u l=0.13u as=0.2516p ad=0.2516p ps=2.16u pd=2.16u
+* weak keeper
+xpkeep hold Q VDDD VDDD sg13_lv_pmos w=0.3u l=1u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xnkeep hold Q VSS VSS sg13_lv_nmos w=0.3u l=1u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+.ends heastep_steering_hold
