@@ -75,7 +75,7 @@ signoff: python-packages rtl gds
 	$(SIGNOFF) run $(CONFIG)
 
 # sweeps outside CI; their figures are recorded in doc/crossings.md and doc/failures.md
-CROSSING_BENCHES := decision offset preamp memory sampled
+CROSSING_BENCHES := decision offset preamp memory sampled window steering
 
 crossings: rtl gds
 	mkdir -p build/crossings

@@ -16,6 +16,8 @@ FIGURES = {
                "gain_strobe_low", "gain_strobe_high", "gain_strobe_margin", "noise_low_lsb", "noise_high_lsb"),
     "memory": ("memory_lsb", "threshold_after_pos_lsb", "threshold_after_neg_lsb"),
     "sampled": ("sfdr_db", "pedestal_worst_lsb", "vgs_max_v", "vgd_max_v", "stress_over_vdd_v"),
+    "window": ("margin_ns", "window_shut_ns", "delay_rise_ns", "step_settled_ns"),
+    "steering": ("decode_error_lsb", "cases_both", "cases_neither", "cases_one", "loser_peak_v"),
 }
 # benches that judge no row at the crossings, and why
 NO_ROWS = {"offset": "No row judges the offset bench here: its rows take three sigma of mismatch samples, "
