@@ -119,7 +119,8 @@ delay-check: rtl gds
 	done; wait
 	for case in $(DELAY_CASES); do \
 		corner=$${case%%:*}; delay=$${case##*:}; \
-		echo "sequencer delay $$delay ns at $$corner:"; grep -E "^row|range_v|code_low_end|code_high_end" build/delay/$$corner-$$delay/convert.log | tr ',' '\n' | grep -E "row|range_v|code_low_end|code_high_end"; \
+		echo "sequencer delay $$delay ns at $$corner:"; grep -E "^row" build/delay/$$corner-$$delay/convert.log; \
+		grep -E "range_v|code_low_end|code_high_end" build/delay/$$corner-$$delay/convert.log | tr ',' '\n' | grep -E "range_v|code_low_end|code_high_end"; \
 	done
 
 clean:

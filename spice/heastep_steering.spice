@@ -5,9 +5,10 @@
 * CLK rises, so each step line reaches its set gates through a delay cell and a step announced
 * at that edge lands only once the window has shut. The cell is a chain of kit inverters, as the
 * window's buffer and gate are, so the two track over process, supply and temperature.
-* sd3 delays a rising step 0.38 ns at tt, a margin of 0.27 ns over the window (sd2 left 0.08 ns).
-* At ss_cold its 0.49 ns still puts a step from the sequencer's latest output on the set gates
-* 2.7 ns before the falling edge of a 120 MHz clock.
+* sd3 delays a rising step 0.36 ns at tt, 0.21 ns past the window (with the kit a22oi loops that
+* the hold cells replaced, sd2 left 0.08 ns and sd1 0.03 ns). At ss_cold its 0.47 ns still puts a
+* step from the sequencer's latest output on the set gates 2.6 ns before the falling edge of a
+* 120 MHz clock.
 xdly1 step1_late STEP1 VDDD VSS sg13g2_dlygate4sd3_1
 xdly2 step2_late STEP2 VDDD VSS sg13g2_dlygate4sd3_1
 xdly3 step3_late STEP3 VDDD VSS sg13g2_dlygate4sd3_1

@@ -1,6 +1,6 @@
 # Heastep
 
-Heastep is an 8-bit, 10 MS/s successive-approximation ADC hard macro on IHP SG13G2 for the supply-droop and thermal channels of a processor's power controller. It converts a single-ended input of 0.25 V to 1.05 V around the comparison level VCMP = 0.65 V (LSB 3.125 mV) in ten cycles of a 100 MHz clock: one cycle of tracking and nine comparisons. The DAC weights J = (124, 64, 32, 16, 8, 4, 4, 2, 1) make the search redundant, so the comparator's preamplifier runs at low gain and low current for the first five steps and at high gain for the last four, and the redundancy absorbs the offset step between the modes. The output code is D = sum of b_k J_k.
+Heastep is an 8-bit, 10 MS/s successive-approximation ADC hard macro on IHP SG13G2 for the supply-droop and thermal channels of a processor's power controller. It converts a single-ended input of 0.25 V to 1.05 V around the comparison level VCMP = 0.65 V (LSB 3.125 mV) in ten cycles of a 100 MHz clock: one cycle of tracking and nine comparisons. The DAC weights J = (124, 64, 32, 16, 8, 4, 4, 2, 1) make the search redundant, so the comparator's preamplifier runs at low gain and low current for the first five steps and at high gain for the last four, and the redundancy absorbs the offset step between the modes. The sequencer decodes the code from the array's held halves, D = 127 + sum over k <= 8 of (DH_k - DL_k) J_k/2 + B9, which equals sum b_k J_k when every step sets one half and counts the array's own move when a step near balance sets both halves or neither.
 
 The analog blocks are hand-written SPICE on the kit's devices. The sequencer is synthesisable SystemVerilog, simulated inside ngspice through d_cosim with Icarus Verilog, and placed and routed by the kit's OpenROAD flow. A behavioural model in Python takes its parameters from block runs at each corner. The datasheet is doc/datasheet.md.
 
@@ -12,16 +12,16 @@ The analog blocks are hand-written SPICE on the kit's devices. The sequencer is 
                   (replica, same edge)        └────────────────────┘       StrongARM latch                 │
                           ▲                      ▲ DH[1:8], DL[1:8]           ▲ STROBE, EN_LOW/HIGH         │
                           │                      └──── heastep_steering ◄─────┼──────────────────────────────┘
-                          │ TRACK = SAMPLE·!CLK        holds B[1:9] ◄─ STEP   │ STROBE = STROBE_EN·!CLK
+                          │ TRACK = SAMPLE·!CLK     holds DH, DL, B9 ◄─ STEP  │ STROBE = STROBE_EN·!CLK
     CLK ──► kit gates ────┴───────────────────────────────┬──────▲──────────┘
-              ▲                                            B[1:9] │ STEP[1:9], STROBE_EN
+              ▲                                        DH, DL, B9 │ STEP[1:9], STROBE_EN
               └── heastep_sequencer (SystemVerilog, d_cosim) ◄── CLK, RST_N, EN, FORCE_HIGH
                   SAMPLE, STROBE_EN, EN_LOW, EN_HIGH, STEP[1:9], B[9:1], D[7:0], DONE
 ```
 
 ## Results
 
-Every figure below comes from one run, `.ci/run` on a clean clone of commit 38c8b22 on 2026-12-26 with an empty HOME, which ran `signoff run` on both configurations. Both heastep and heastep_comparator ended with SIGNOFF PASS, and signoff/pending holds a 'tool:' row, the DAC and the sampler as cells not built yet, the CI budget below and the steering's margin against an early STEP line (see Use). The comparator is simulated from its extracted layout (capacitance only) in every bench, while the sampler, the DAC, the steering and the core's gates and buffers are schematic with estimated wire loads, and the model rows come from the behavioural model with its parameters from block runs at the same corner. The worst corner is given with each figure. The datasheet (doc/datasheet.md) gives the figures of every corner.
+Every figure below comes from one run, `.ci/run` on a clean clone of commit 866ab28 on 2026-12-26 with an empty HOME, which ran `signoff run` on both configurations. Both heastep and heastep_comparator ended with SIGNOFF PASS, every row met, and signoff/pending holds a 'tool:' row, the DAC and the sampler as cells not built yet, and the CI budget below. The comparator is simulated from its extracted layout (capacitance only) in every bench, while the sampler, the DAC, the steering and the core's gates and buffers are schematic with estimated wire loads, and the model rows come from the behavioural model with its parameters from block runs at the same corner. The worst corner is given with each figure. The datasheet (doc/datasheet.md) gives the figures of every corner.
 
 | Row | Limit | Figure |
 |---|---|---|
@@ -35,44 +35,48 @@ Every figure below comes from one run, `.ci/run` on a clean clone of commit 38c8
 | memory (project), low gain at 100 MHz, steps 1 and 2 on the array | within 0.25 LSB | 0.014 LSB at tt |
 | memory_hot_low_supply (project), 1.08 V and 105 C | within 0.25 LSB | 0.030 LSB at ss_cold |
 | gain_order (project), high minus low gain at the strobe | at least 0 | 2.24 at ff_hot |
-| sfdr_sampled | at least 55 dB | 69.3 dB at ss_cold |
+| sfdr_sampled | at least 55 dB | 69.4 dB at ss_cold |
 | pedestal_residual (project) | at most 1.5 LSB | 0.94 LSB at ff_hot |
 | device_stress (project) | at most 0 V | -0.012 V at ss_cold |
 | dac_step_error (project), 30 samples | at most 0.25 LSB | 0.127 LSB at tt (sample 7) |
+| step_window_margin (project), STEP at 0 ns against the steering's window | at least 0.1 ns | 0.209 ns at ff_hot |
+| decode_error (project), decoded against the array's move | at most 0.25 LSB | 0.0039 LSB at ss_cold |
 | energy_ratio | at most 0.70 | 0.692 at tt |
-| power | at most 250 uW | 109.9 uW at tt |
+| power | at most 250 uW | 113.9 uW at tt |
 | model_sndr (model) | at least 45 dB | 49.18 dB at ff_hot |
 | model_sndr_47 (stretch, model) | at least 47 dB | 49.18 dB at ff_hot |
-| model_agreement (model against transistors) | at most 0.5 LSB | 0.15 LSB at every corner |
-| logic_bench | 0 failures | 0 of 47755 checks |
+| model_agreement (model against transistors) | at most 0.5 LSB | 0.2 LSB at tt and ff_hot, 0.1 LSB at ss_cold |
+| logic_bench | 0 failures | 0 of 56685 checks |
 | flow_violations | 0 | 0 |
-| flow_slack | at least 0 ns | 0.123 ns (hold, fast library) |
+| flow_slack | at least 0 ns | 0.103 ns (hold, slow library) |
 | cosim_delay (project) | at most 20 ps | 0 ps |
 
-The one-code errors are the input 2.3 LSB above 0.25 V at ff_hot at both clocks and at tt at 120 MHz, and the mid-range input at ff_hot at 120 MHz. The same run's convert bench printed a range of 0.834 V, 0.828 V and 0.822 V at ss_cold, tt and ff_hot with VREFP at 0.91 V, and no corrections at any corner, since without mismatch no decision of steps 1 to 5 left the final code's path. The memory at 120 MHz was at most 0.031 LSB (ss, 1.08 V and 105 C). The array moved 1.43 ns, 2.23 ns and 1.24 ns after the strobe at tt, ss_cold and ff_hot (decision bench), which leaves it 2.77 ns or more to settle before the next edge at 100 MHz and 1.94 ns at 120 MHz. The model bench brackets the transistors' 127/128 transition to 0.1 LSB, at -0.32 LSB to -0.34 LSB from VCMP. The drawn comparator is 5767 um2. The three planted faults (a dropped DAC unit, a DAC unit typed a tenth of its length, a wrong weight in the correction adder) and the comparator's layout fault were each caught.
+The one-code errors are the input 2.3 LSB above 0.25 V at ff_hot at both clocks and at tt at 120 MHz, and the mid-range input at ff_hot at 120 MHz. The same run's convert bench printed a range of 0.834 V, 0.828 V and 0.822 V at ss_cold, tt and ff_hot with VREFP at 0.91 V, no corrections and no step that set both halves or neither at any corner, since without mismatch or noise no decision of the ten inputs lay near enough to balance. The steering bench bisected step 1 to the comparator's balance point to 1e-6 LSB at every corner: both halves of capacitor 1 were set there at tt and ff_hot, where the losing pulse rose to 0.94 V and 1.10 V, and one at ss_cold, where it rose to 0.38 V. Overlapping pulses set both halves or, at 0.65 V and ff_hot, neither. In every case the decoding and the bottom plates agreed to 0.004 LSB. Without the delay cells the steering's window shuts 0.120 ns, 0.163 ns and 0.247 ns after CLK at ff_hot, tt and ss_cold (the latest STEP at the core's pin that still sets the next half), and the delay cells put 0.209 ns to 0.251 ns of margin after it. The array moved 1.43 ns, 1.71 ns and 2.69 ns after CLK's falling edge at ff_hot, tt and ss_cold (decision bench, capacitor 1's half), which leaves it 2.31 ns or more to settle before the next edge at 100 MHz. The model bench brackets the transistors' 127/128 transition to 0.1 LSB, at -0.27 LSB to -0.39 LSB from VCMP. The drawn comparator is 5767 um2. The four planted faults of the models configuration (a dropped DAC unit, a DAC unit typed a tenth of its length, a wrong weight in the correction adder, and an adder that decodes from the H halves alone) and the comparator's layout fault were each caught.
 
-CI's own budget is missed. The run printed 298.6 core-minutes of CPU time and took 54 minutes on 8 cores, alone on the machine, against the 200 core-minutes that it must stay under and the 30 minutes that it aims at; the rows took 2075 s and the planted faults 1003 s. The model bench takes about 20 CPU-minutes a corner (its transistor search near mid-scale is about 12) and runs six times with its planted fault, the converter transients run about a quarter slower with the steering's cells, and the memory bench simulates the array. The item stands in signoff/pending, and doc/failures.md gives the causes.
+CI's own budget is missed. The run printed 223.9 core-minutes of CPU time and took 42.5 minutes on 8 cores, alone on the machine, against the 200 core-minutes that it must stay under, the 150 that it must come under before the DAC and samplers are drawn, and the 30 minutes that it aims at; the rows took 1557 s and the planted faults 937 s. About two thirds of it is converter transients (the convert bench's twelve, the energy bench's two and the model bench's search at three corners and again for its planted fault), and a converter transient costs about a fifth more with the delay cells on the step lines, which the leaner hold cells pay back only in part. The item stands in signoff/pending, and doc/failures.md gives the measurements and the changes tried.
 
-The plan's block budgets that no bench measures on their own: the sampler's on-resistance (at most 120 ohm, spread at most 40 ohm, at ss_cold) and its hold droop over 90 ns (under 0.05 LSB at ff_hot). Only the convert bench, which holds each sample through the nine steps of its conversion, includes the droop, and only as part of its code error. The sweeps outside CI: make crossings ran on commit 38c8b22 (doc/crossings.md, every row judged there met at all seven crossings) and make delay-check on the same commit (doc/design_review.rst, R12); make mismatch was last run on commit 4c49824, before the steering (doc/mismatch.md), and has not been rerun on the current circuit.
+The plan's block budgets that no bench measures on their own: the sampler's on-resistance (at most 120 ohm, spread at most 40 ohm, at ss_cold) and its hold droop over 90 ns (under 0.05 LSB at ff_hot). Only the convert bench, which holds each sample through the nine steps of its conversion, includes the droop, and only as part of its code error. The sweeps outside CI ran on commit 17212bb, whose circuit is that of 866ab28: make delay-check met every row with the sequencer's outputs at 1 ps at the three corners and at 1.0 ns at tt (doc/design_review.rst, R23), make memory-120 gave at most 0.035 LSB (doc/datasheet.md), make mismatch converted with seven comparator seeds at ss_cold with at most 1 LSB of code error and up to seven corrections a seed (doc/mismatch.md), and make crossings met every row judged there, the window margin and the decoding among them, at all seven crossings (doc/crossings.md).
 
 ## Layout
 
-The comparator (preamplifier, latch and their gates) is drawn by scripts/draw_comparator.py, which places the kit's PCells and standard cells from a placement table and joins them with straight wires. The input pair is a common-centroid quad with a dummy at each end, and every other pair is mirrored about the cell's axis. The decision pulses ONE and ZERO leave the latch's inverters on two Metal2 tracks mirrored about that axis, and the comparator holds no decision of its own. It passes the kit's DRC deck and LVS, and every bench simulates its extracted netlist (capacitance only). scripts/check_rules.py measures LU.b and the wide-metal spacing on it in CI, where it printed an LU.b margin of 7.68 um in the clean-clone run of 38c8b22. The sampler and the DAC stay schematic with estimated wire loads.
+The comparator (preamplifier, latch and their gates) is drawn by scripts/draw_comparator.py, which places the kit's PCells and standard cells from a placement table and joins them with straight wires. The input pair is a common-centroid quad with a dummy at each end, and every other pair is mirrored about the cell's axis. The decision pulses ONE and ZERO leave the latch's inverters on two Metal2 tracks mirrored about that axis, and the comparator holds no decision of its own. It passes the kit's DRC deck and LVS, and every bench simulates its extracted netlist (capacitance only). scripts/check_rules.py measures LU.b and the wide-metal spacing on it in CI, where it printed an LU.b margin of 7.68 um in the clean-clone run of 866ab28. The sampler and the DAC stay schematic with estimated wire loads.
 
 ![Layout of heastep_comparator](doc/heastep_comparator_layout.png)
 
 ## Sequencer layout
 
-The sequencer is placed and routed by the kit's stock OpenROAD flow (ORFS, in $FLOW_HOME) from flow/heastep_sequencer/config.mk and constraint.sdc. Yosys reads the SystemVerilog with read_slang. The flow repairs timing at the slow and fast libraries with 50 ps of setup and hold margin, builds the clock tree in clusters of at most 8 sinks, and fills the rows with sg13g2_fill_1 and sg13g2_fill_2. The core is 60% utilised, and the die is 117.5 um square, most of its margin being the platform's TopMetal power ring. The figures of this section come from the flow bench of the clean-clone CI run of 38c8b22: no violation, a worst slack of 0.123 ns (hold at the fast library), and clock-to-output delays of 0.58 ns, 0.92 ns and 0.38 ns at the typical, slow and fast libraries.
+The sequencer is placed and routed by the kit's stock OpenROAD flow (ORFS, in $FLOW_HOME) from flow/heastep_sequencer/config.mk and constraint.sdc. Yosys reads the SystemVerilog with read_slang. The flow repairs timing at the slow and fast libraries with 50 ps of setup and hold margin, builds the clock tree in clusters of at most 8 sinks, and fills the rows with sg13g2_fill_1 and sg13g2_fill_2. The core is 60% utilised, and the die is 117.5 um square, most of its margin being the platform's TopMetal power ring. The figures of this section come from the flow bench of the clean-clone CI run of 866ab28: no violation, a worst slack of 0.103 ns (hold at the slow library), a setup slack of 0.297 ns at the slow library, clock-to-output delays of 0.61 ns, 0.96 ns and 0.40 ns at the typical, slow and fast libraries, and the earliest STEP change 0.328 ns after CLK at the fast library (with the early derate), 0.128 ns after its 0.2 ns hold requirement.
 
 | Port | Reference edge | Delay | Driver or load |
 |---|---|---|---|
 | CLK | 100 MHz, uncertainty 0.2 ns (setup) and 0.05 ns (hold) | | sg13g2_buf_4 |
 | RST_N, EN, FORCE_HIGH | rising CLK | 0.2 ns to 2.5 ns | sg13g2_buf_2 |
-| DECISION[9:1] | falling CLK | 0 ns to 3.0 ns, held until STROBE_EN falls after the edge that ends step 9 | sg13g2_inv_1 of the core's steering |
-| every output | falling CLK | valid 3.5 ns before it, held until CLK has risen | 3 fF of pin and 15 fF of wire |
+| DH[8:1], DL[8:1] | falling CLK | 0 ns to 3.0 ns, a two-cycle path: set in steps 1 to 8 and read at the edge that ends step 9, held until STROBE_EN falls after it | the steering's hold cells, whose output inverter has sg13g2_inv_1's sizes |
+| B9 | falling CLK | 0 ns to 3.0 ns, held as DH and DL | the steering's hold cells, whose output inverter has sg13g2_inv_1's sizes |
+| STEP[9:1] | falling CLK, rising CLK | valid 3.5 ns before the falling edge, changing no earlier than 0.15 ns after the rising edge | 3 fF of pin and 15 fF of wire |
+| every other output | falling CLK | valid 3.5 ns before it, held until CLK has risen | 3 fF of pin and 15 fF of wire |
 
-Every cell and net is derated by 0.95 early and 1.05 late. The budgets count from CLK at the pin, not from the clock tree, because the core's track, strobe and steering gates take CLK from the same pin. The outputs must reach the core before the falling edge that strobes the comparator. The array does not wait for them: it moves on the comparator's own decision in the core, and the sequencer only announces the step (STEP) whose capacitor that decision moves.
+Every cell and net is derated by 0.95 early and 1.05 late. The budgets count from CLK at the pin, not from the clock tree, because the core's track, strobe and steering gates take CLK from the same pin. The outputs must reach the core before the falling edge that strobes the comparator. The array does not wait for them: it moves on the comparator's own decision in the core, and the sequencer only announces the step (STEP) whose capacitor that decision moves. STEP must not change while the core's steering still passes the previous decision, which it does until one buffer and one gate after CLK rises, so the flow holds STEP at least 0.15 ns after CLK (a minimum output delay of -0.15 ns), on top of the delay cell that each STEP line passes in the core.
 
 After the flow, flow/heastep_sequencer/run.sh checks the GDS with the kit's main and extra KLayout decks, counts unrouted nets and antenna violations on the routed database in OpenROAD, and times the routed netlist in OpenSTA with the flow's extracted wiring, once for each library. The kit's density rules are not run, because they hold over the whole chip after its fill. On the macro alone, the flow's own minimal deck finds 15 density markers and nothing else. The wiring is extracted once with the flow's rules and used at every library. The project's corner names stand for the kit's libraries as below, since the kit has no Liberty at -10 C or 105 C.
 
@@ -103,10 +107,10 @@ The clock-to-output table is generated by `make flow-table` and committed for th
 
 | Path | Contents |
 |---|---|
-| spice/ | one subcircuit per block: heastep_sampler, heastep_cdac (generated by scripts/gen_cdac.py), heastep_preamp, heastep_latch, heastep_comparator, heastep_steering (the kit cells that move and hold the array's halves), heastep_core, and the d_cosim wrapper heastep_sequencer_cosim |
+| spice/ | one subcircuit per block: heastep_sampler, heastep_cdac (generated by scripts/gen_cdac.py), heastep_preamp, heastep_latch, heastep_comparator, heastep_steering (the delay cells on the step lines, the gates of the decision pulses and the hold cells that move and hold the array's halves), heastep_core, and the d_cosim wrapper heastep_sequencer_cosim |
 | rtl/ | heastep_sequencer.sv (sequencer and correction adder) and its d_cosim container |
 | model/ | heastep_model.py, the behavioural model of one conversion, its decoding and spectrum measurement |
-| bench/ | ngspice testbenches: convert (run by scripts/convert_bench.py for the convert and energy benches), decision, offset, memory, preamp, dac, sampled, and the model bench's short sampler and array capacitance decks |
+| bench/ | ngspice testbenches: convert (run by scripts/convert_bench.py for the convert and energy benches), decision, offset, memory, preamp, dac, sampled, window (the steering's window against an early STEP), steering (the decoding against the array's move at the comparator's balance point and with overlapping pulses), and the model bench's short sampler and array capacitance decks |
 | flow/ | the sequencer's ORFS configuration, constraints, hooks and run script in heastep_sequencer/, with its generated clock-to-output table and the same delays as ngspice parameters for the block benches |
 | requirements.txt | the Python packages that the scripts and tests import, pinned |
 | scripts/ | measurement code (code fit and record reading; the decoding is the model's), the DAC netlist generator, the model bench (model_bench.py), the logic bench (logic_bench.py), the flow bench (flow_bench.py), the datasheet's table and plots (datasheet_table.py, plots.py), the comparator's layout script (draw_comparator.py) and its picture (plot_layout.py), the layout rule check (check_rules.py), the check of the pinned Python packages (requirements_met.py), and the drivers of the sweeps below |
@@ -130,15 +134,16 @@ Both first install the Python packages pinned in requirements.txt with pip, into
 
 `make gds` draws the comparator into build/gds/heastep_comparator.gds, and every target that simulates builds it first.
 
-The sequencer's outputs reach the core through d_cosim with the routed sequencer's clock-to-output delay at each corner, which the convert, energy and model benches read from flow/heastep_sequencer/clock_to_output.txt. The memory and decision benches, plain decks, take the same delays from flow/heastep_sequencer/clock_to_output.spice, choosing the library by the run's supply. In each step the comparator's decision pulse (ONE or ZERO) moves one half of the announced step's capacitor through heastep_steering in the same half cycle, and the steering holds the nine decisions, which the sequencer reads at the edge that ends step 9 and registers as B and D. The convert bench and the model bench's search take each code from the sequencer's D, and the convert bench fails when a D differs from the sum of that conversion's decisions B_k J_k. The core enables the preamplifier's tails only after TRACK has fallen, and the array moves on the comparator's decision, so the conversion does not depend on how late the sequencer's outputs come. It does depend on STEP changing only after the steering's window has shut, about 0.1 ns after CLK. `make delay-check` runs the convert bench at tt with the delay set to 0.05 ns and 1.0 ns: on commit 38c8b22 it met every row at 1.0 ns and failed at 0.05 ns, which is listed in signoff/pending (doc/design_review.rst, R12).
+The sequencer's outputs reach the core through d_cosim with the routed sequencer's clock-to-output delay at each corner, which the convert, energy and model benches read from flow/heastep_sequencer/clock_to_output.txt. The memory, decision, window and steering benches, plain decks, take the same delays from flow/heastep_sequencer/clock_to_output.spice, choosing the library by the run's supply. In each step the comparator's decision pulse (ONE or ZERO) moves one half of the announced step's capacitor through heastep_steering in the same half cycle, and the steering holds the halves (DH, DL) and step 9's decision (B9), which the sequencer reads at the edge that ends step 9 and decodes into D. The convert bench and the model bench's search take each code from the sequencer's D, and the convert bench fails when a D differs from the decoding of the halves that it reads from the core at the same edge. The core enables the preamplifier's tails only after TRACK has fallen, and the array moves on the comparator's decision, so the conversion does not depend on how late the sequencer's outputs come. It does depend on STEP changing only after the steering's window has shut, and each STEP line reaches the steering's set gates through a kit delay cell, so that even a sequencer output at 0 ns lands after the window. bench/window.sp prints that margin at every corner, and `make delay-check` runs the convert bench with the sequencer's delay at 1 ps at the three corners.
 
-Three sweeps run outside CI, and their results are recorded in doc/:
+Four sweeps run outside CI, and their results are recorded in doc/:
 
 | Target | Runs | Record |
 |---|---|---|
-| make crossings | decision, offset (no mismatch), preamp, memory and sampled at the crossings of supply, temperature and passives that the locked corners leave out | doc/crossings.md |
+| make crossings | decision, offset (no mismatch), preamp, memory, sampled, window and steering at the crossings of supply, temperature and passives that the locked corners leave out | doc/crossings.md |
 | make mismatch | the offset bench with 30 mismatch samples at ss_cold, then the convert bench with the comparator of two named seeds, of the two seeds with the largest offset step, and of the first three seeds whose high- and low-gain thresholds straddle the boundary inputs | doc/mismatch.md |
-| make delay-check | the convert bench at tt with the sequencer's output delay at 0.05 ns and 1.0 ns | doc/design_review.rst |
+| make delay-check | the convert bench with every output of the sequencer at 1 ps (the least that d_cosim takes) at tt, ss_cold and ff_hot, and at 1.0 ns at tt | doc/design_review.rst |
+| make memory-120 | the memory bench at the 120 MHz clock at tt, ss_cold and ff_hot | doc/datasheet.md |
 
 `make check-rules` measures two kit layout rules on the comparator's GDS (build/gds/heastep_comparator.gds) with scripts/check_rules.py, which takes a GDS file and optionally the cell to check. The cell is flattened, and one line is printed for each rule:
 

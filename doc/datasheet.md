@@ -4,7 +4,7 @@
 
 Heastep is an 8-bit, 10 MS/s successive-approximation ADC hard macro on IHP SG13G2. It digitizes a single-ended input of 0.25 V to 1.05 V around the comparison level VCMP = 0.65 V, for the supply-droop and thermal channels of a power controller. A conversion takes ten cycles of a 100 MHz clock: one cycle of tracking and nine comparisons.
 
-The DAC weights J = (124, 64, 32, 16, 8, 4, 4, 2, 1) sum to 255, so each of the first six steps tolerates a decision error (4 LSB at step 1 and 2 LSB at steps 2 to 6). The preamplifier runs at low gain and low current for steps 1 to 5 and at high gain for steps 6 to 9, and the redundancy absorbs the offset step between the modes. The sequencer registers the code D = sum of b_k J_k at DONE.
+The DAC weights J = (124, 64, 32, 16, 8, 4, 4, 2, 1) sum to 255, so each of the first six steps tolerates a decision error (4 LSB at step 1 and 2 LSB at steps 2 to 6). The preamplifier runs at low gain and low current for steps 1 to 5 and at high gain for steps 6 to 9, and the redundancy absorbs the offset step between the modes. At DONE the sequencer registers the code that the array's halves hold, D = 127 + sum over k <= 8 of (DH_k - DL_k) J_k/2 + B9. It equals sum b_k J_k when every step sets one half, and when a step near balance sets both halves of its capacitor or neither, the capacitor has not moved and the code counts it so.
 
 ```
             VIN ──┤ heastep_sampler ├── VTOP ─┬────────────────────┐
@@ -14,9 +14,9 @@ The DAC weights J = (124, 64, 32, 16, 8, 4, 4, 2, 1) sum to 255, so each of the 
                   (replica, same edge)        └────────────────────┘       StrongARM latch                 │
                           ▲                      ▲ DH[1:8], DL[1:8]           ▲ STROBE, EN_LOW/HIGH         │
                           │                      └──── heastep_steering ◄─────┼──────────────────────────────┘
-                          │ TRACK = SAMPLE·!CLK        holds B[1:9] ◄─ STEP   │ STROBE = STROBE_EN·!CLK
+                          │ TRACK = SAMPLE·!CLK     holds DH, DL, B9 ◄─ STEP  │ STROBE = STROBE_EN·!CLK
     CLK ──► kit gates ────┴───────────────────────────────┬──────▲──────────┘
-              ▲                                            B[1:9] │ STEP[1:9], STROBE_EN
+              ▲                                        DH, DL, B9 │ STEP[1:9], STROBE_EN
               └── heastep_sequencer (SystemVerilog, d_cosim) ◄── CLK, RST_N, EN, FORCE_HIGH
                   SAMPLE, STROBE_EN, EN_LOW, EN_HIGH, STEP[1:9], B[9:1], D[7:0], DONE
 ```
@@ -36,7 +36,7 @@ Two bootstrapped NMOS switches sample VIN onto the DAC's top plate VTOP and VCMP
 | EN | in | conversions run while EN is high; low parks the converter with the switch open and the preamplifier off |
 | FORCE_HIGH | in | high gain on all nine steps, for characterisation and the energy comparison |
 | D[7:0] | out | corrected code, registered at the end of each conversion and valid from DONE until the next conversion ends |
-| B[9:1] | out | raw decisions b_1 to b_9, registered with D |
+| B[9:1] | out | decisions registered with D: b_k is the H half of capacitor k for k of 8 or less, b_9 step 9's decision |
 | DONE | out | one-cycle pulse when D is new |
 | VDDA | supply | comparator, 1.08 V to 1.32 V |
 | VDDS | supply | both samplers and their phase drivers |
@@ -63,36 +63,43 @@ The characterisation drives VIN and CLK through 50 ohm with 100 ps edges, VREFP 
 | 0 | track | both switches on, DAC halves in their tracking state, preamplifier off |
 | 1 to 9 | step k | rising edge: the preamplifier turns on in its mode; falling edge: latch strobe, and once the latch has decided, one half of capacitor k moves (k of 8 or less) |
 
-The sampling instant is the rising edge that ends phase 0. The preamplifier's tails turn on only after TRACK has fallen. In each step the latch's decision pulse (ONE or ZERO) moves one half of the capacitor of the step that the sequencer announces (STEP), through kit cells in the core, in the same half cycle, so the array has moved before the next rising edge turns the preamplifier on and the preamplifier sees only the new residue. The same cells hold the nine decisions until the conversion ends. A comparison that has not resolved by the next rising edge moves neither half and is read as 0; at 0.5 LSB the latch resolves within the decision time given below, far inside the half period. D, B and DONE are registered from the held decisions at the edge that ends phase 9, nine cycles (90 ns at 100 MHz) after the sampling instant, and a new conversion starts tracking in the same cycle, so the converter delivers one code every ten cycles. The first conversion after EN rises gives no DONE, although it updates D and B. The routed sequencer's outputs follow the CLK pin by 0.58 ns at tt, 0.92 ns at the slow library and 0.38 ns at the fast library (flow/heastep_sequencer/clock_to_output.txt, routed layout, equal to the flow bench's figures in the clean-clone CI run of 38c8b22), and the transistor benches model its outputs with that delay at each corner.
+The sampling instant is the rising edge that ends phase 0. The preamplifier's tails turn on only after TRACK has fallen. In each step the latch's decision pulse (ONE or ZERO) moves one half of the capacitor of the step that the sequencer announces (STEP), through the steering's cells in the core, in the same half cycle, so the array has moved before the next rising edge turns the preamplifier on and the preamplifier sees only the new residue. The same cells hold the halves until the conversion ends. Near balance both pulses rise part way before the latch splits them, and a step can set both halves of its capacitor, or neither if it has not resolved by the next rising edge. Either way the capacitor has not moved, a valid midpoint that the later steps resolve, and the code counts it so. D, B and DONE are registered from the held halves at the edge that ends phase 9, nine cycles (90 ns at 100 MHz) after the sampling instant, and a new conversion starts tracking in the same cycle, so the converter delivers one code every ten cycles. The first conversion after EN rises gives no DONE, although it updates D and B.
+
+The steering passes a decision pulse while CLK is low and until one buffer and one gate after CLK rises. A STEP line that changed before then would set a half of the next capacitor with the old decision, so each STEP line reaches the steering through a kit delay cell, and the sequencer also holds STEP at least 0.15 ns after CLK at its fast library. The table gives the window as measured at the core's CLK pin without the delay cells, the delay cell's own delay and the margin that is left against a sequencer output at 0 ns after CLK. The routed sequencer's outputs follow the CLK pin by 0.61 ns at tt, 0.96 ns at the slow library and 0.40 ns at the fast library (flow/heastep_sequencer/clock_to_output.txt, routed layout, equal to the flow bench's figures in the clean-clone CI run of 866ab28), and the transistor benches model its outputs with that delay at each corner. Its earliest STEP change comes 0.33 ns after CLK at the fast library.
 
 ## Electrical characteristics
 
-Transistor figures come from whole-converter and block runs with every analog block on transistors, the comparator from its extracted layout (capacitance only), and the samplers, the DAC, the steering and the core's gates and buffers from their schematics with estimated wire loads. Model figures come from the behavioural model (model/heastep_model.py), whose parameters are taken from block runs at the same corner. Noise figures are estimates from ngspice's .noise analysis, since transient device noise is not simulated.
+Transistor figures come from whole-converter and block runs with every analog block on transistors, the comparator from its extracted layout (capacitance only), and the samplers, the DAC, the steering and the core's gates and buffers from their schematics with estimated wire loads. The window and decoding figures come from the steering's schematic, the decoding at the balance point with the extracted comparator. Model figures come from the behavioural model (model/heastep_model.py), whose parameters are taken from block runs at the same corner. Noise figures are estimates from ngspice's .noise analysis, since transient device noise is not simulated.
 
 <!-- electrical characteristics: generated by scripts/datasheet_table.py, do not edit -->
-Figures of the clean-clone CI run of commit 38c8b22, by corner. The last column says what each figure is simulated on.
+Figures of the clean-clone CI run of commit 866ab28, by corner. The last column says what each figure is simulated on.
 
 | Parameter | Unit | tt | ss_cold | ff_hot | From |
 |---|---|---|---|---|---|
 | Full-scale range (VREFP 0.91 V) | V | 0.828 | 0.834 | 0.822 | transistors |
-| Gain error against 0.8 V | % | +3.5 | +4.2 | +2.8 | transistors |
-| Offset, 127/128 transition less VCMP | LSB | -0.32 | -0.34 | -0.33 | transistors |
+| Gain error against 0.8 V | % | +3.5 | +4.3 | +2.8 | transistors |
+| Offset, 127/128 transition less VCMP | LSB | -0.27 | -0.39 | -0.28 | transistors |
 | Code error, ten DC inputs, 10 MS/s | LSB | 0 | 0 | 1 | transistors |
 | Code error, 12 MS/s (120 MHz clock) | LSB | 1 | 0 | 1 | transistors |
-| SFDR of the sampled top plate, 4.84375 MHz | dB | 71.4 | 69.3 | 71.4 | transistors |
+| SFDR of the sampled top plate, 4.84375 MHz | dB | 71.4 | 69.4 | 71.4 | transistors |
 | Pedestal residual, worst of 0.25, 0.65, 1.05 V | LSB | 0.83 | 0.80 | 0.94 | transistors |
-| SNDR, 4.84 MHz full scale, worst of 10 seeds | dB | 49.31 | 49.40 | 49.18 | model |
+| SNDR, 4.84 MHz full scale, worst of 10 seeds | dB | 49.30 | 49.40 | 49.18 | model |
 | ENOB | bit | 7.90 | 7.91 | 7.88 | model |
-| Model against transistors, 127/128 transition | LSB | 0.15 | 0.15 | 0.15 | model and transistors |
+| Model against transistors, 127/128 transition | LSB | 0.20 | 0.10 | 0.20 | model and transistors |
 | Decision time, high gain, 0.5 LSB | ns | 0.69 | 0.98 | 0.72 | extracted |
-| Array move after the strobe, 0.5 LSB | ns | 1.43 | 2.23 | 1.24 | extracted |
-| Power, total at 10 MS/s | uW | 109.9 | 82.2 | 144.7 | transistors |
-| Power, VDDA (comparator) | uW | 57.1 | 38.0 | 80.3 | transistors |
+| Array move, CLK falling edge to capacitor 1's half swing, 0.5 LSB | ns | 1.71 | 2.69 | 1.43 | extracted |
+| Strobe after CLK's falling edge | ns | 0.22 | 0.35 | 0.16 | extracted |
+| Steering window, latest STEP after CLK that still sets the next half, without the delay cells | ns | 0.163 | 0.247 | 0.120 | schematic |
+| STEP delay cell, rising | ns | 0.362 | 0.471 | 0.324 | schematic |
+| STEP margin over the window, sequencer output at 0 ns | ns | 0.210 | 0.251 | 0.209 | schematic |
+| Decoding against the array's move, balance point and overlapping pulses | LSB | 0.0014 | 0.0039 | 0.0015 | extracted and schematic |
+| Power, total at 10 MS/s | uW | 113.9 | 85.5 | 150.0 | transistors |
+| Power, VDDA (comparator) | uW | 57.1 | 38.1 | 80.3 | transistors |
 | Power, VDDS (samplers) | uW | 9.5 | 7.1 | 12.2 | transistors |
-| Power, VDDD (buffers, DAC drivers) | uW | 38.6 | 31.9 | 47.9 | transistors |
-| Power, VREFP (reference charge) | uW | 4.7 | 5.1 | 4.3 | transistors |
+| Power, VDDD (buffers, DAC drivers) | uW | 42.5 | 35.2 | 53.1 | transistors |
+| Power, VREFP (reference charge) | uW | 4.8 | 5.2 | 4.4 | transistors |
 | Comparator energy ratio, normal against FORCE_HIGH |  | 0.692 |  |  | transistors |
-| Comparator energy a conversion, normal | pJ | 5.70 |  |  | transistors |
+| Comparator energy a conversion, normal | pJ | 5.71 |  |  | transistors |
 | Preamplifier gain at the strobe, low gain |  | 6.85 | 4.78 | 6.89 | extracted |
 | Preamplifier gain at the strobe, high gain |  | 9.34 | 8.17 | 9.13 | extracted |
 | Preamplifier DC gain, low gain |  | 9.65 | 8.92 | 9.07 | extracted |
@@ -108,16 +115,15 @@ Figures of the clean-clone CI run of commit 38c8b22, by corner. The last column 
 | Input-referred noise, high gain (.noise estimate) | LSB rms | 0.051 | 0.049 | 0.060 | extracted |
 | kT/C noise of VTOP - VCS | LSB rms | 0.025 | 0.022 | 0.029 | schematic |
 | Memory of the previous comparison, low gain, 100 MHz | LSB | +0.014 | +0.011 | +0.003 | extracted |
-| Memory of the previous comparison, low gain, 120 MHz | LSB | +0.016 | -0.017 | +0.005 | extracted |
 <!-- end of generated table -->
 
-The energy ratio and the energy are given at tt, where the specification sets the row. The code error is the worst integer distance of ten DC inputs (the ends 2.3 LSB inside the input range, decision levels of steps 1 to 5 plus 0.3 LSB, and one mid input) from an ideal quantizer with the fitted gain and offset. The gain error is that of the full-scale range against the specified 0.8 V span. The range is made 3 LSB or more wider at each end by design, so that a full-scale input never clips. The model's SNDR is the lowest of ten fixed seeds (1 to 10) of capacitor mismatch and noise, for 16384 samples of a full-scale sine at 4.84314 MHz, the coherent frequency nearest 4.84375 MHz with an odd cycle count. The model-against-transistor figure brackets the transistors' transition to 0.1 LSB. The array's move is timed from the strobe to the bottom plate's half swing after a decision at about 0.5 LSB.
+The energy ratio and the energy are given at tt, where the specification sets the row. The memory at 120 MHz is not in the table: make memory-120 on commit 17212bb, the circuit of 866ab28, gave at most 0.016 LSB at the three corners and 0.035 LSB at 1.08 V and 105 C. The code error is the worst integer distance of ten DC inputs (the ends 2.3 LSB inside the input range, decision levels of steps 1 to 5 plus 0.3 LSB, and one mid input) from an ideal quantizer with the fitted gain and offset. The gain error is that of the full-scale range against the specified 0.8 V span. The range is made 3 LSB or more wider at each end by design, so that a full-scale input never clips. The model's SNDR is the lowest of ten fixed seeds (1 to 10) of capacitor mismatch and noise, for 16384 samples of a full-scale sine at 4.84314 MHz, the coherent frequency nearest 4.84375 MHz with an odd cycle count. The model-against-transistor figure brackets the transistors' transition to 0.1 LSB. The array's move is timed from CLK's falling edge to the half swing of the bottom plate of a half of capacitor 1, the largest, after a decision at about 0.5 LSB. The decoding figure is the largest difference, over step 1 bisected to the comparator's balance point and over overlapping decision pulses of full height and 0.65 V skewed by up to 100 ps, between the move that the decoding counts and the move of the halves' bottom plates.
 
 ## Behavioural model
 
 model/heastep_model.py follows one conversion. The sampled value VTOP - VCS is VIN - VCMP plus the pedestal residual (a cubic in VIN - VCMP), less a tracking delay times the input's slope, plus kT/C noise. Each step compares it, less the DAC level, with the offset of its mode plus Gaussian noise of that mode's rms, after the share of the last DAC move that the DAC and the preamplifier have not settled at the strobe. The array moves on the previous decision, a lead before the CLK edge at which the preamplifier starts from reset, so the DAC's part of that share is reduced by exp(-lead / tau). The noise of each mode is the .noise estimate of the preamplifier's output through a window that starts from reset at the edge and ends at the strobe, with the latch pair's own noise over its integration window, both referred through the gain at the strobe. The DAC moves are the half moves measured on transistors with the comparator as their load, plus one draw of the unit capacitor's mismatch from the kit's cap_cmim statistics (0.56% rms for the 1.8 um unit).
 
-The model bench (scripts/model_bench.py) runs, at its corner, the preamplifier, decision, offset, DAC, array capacitance and a short sampler testbench for the parameters, side by side, and converts the sine. It then searches for the transistors' 127/128 transition within 1 LSB of the model's in two rounds of converter transients, four inputs and then three inside the bracket that the first round leaves, which brackets it to 0.1 LSB in ten conversions. A transition outside that span prints the least error that the readings allow, at least 1 LSB.
+The model bench (scripts/model_bench.py) runs, at its corner, the preamplifier, decision, offset, DAC, array capacitance and a short sampler testbench for the parameters, three at a time, and converts the sine. It then searches for the transistors' 127/128 transition from the model's, in converter transients one after another: 0.05 LSB either side of the model's transition, then out to 1 LSB on the side that the codes point to, then across the gap that is left, so that the transition is bracketed to 0.1 LSB. A transition outside 1 LSB prints the least error that the readings allow, at least 1 LSB. The array's lead on the next edge is half a period less the move's time after CLK's falling edge.
 
 ![Model output spectrum at the worst corner](heastep_model_spectrum.png)
 
@@ -131,8 +137,8 @@ The comparator's VDDA energy of each phase, averaged over the ten DC inputs, is 
 
 ## Layout
 
-The comparator (preamplifier, latch and their gates) is drawn by scripts/draw_comparator.py. It is DRC- and LVS-clean with the kit's decks, and every comparator figure above comes from its extracted netlist. The input pair is a common-centroid quad with a dummy at each end. The decision pulses ONE and ZERO leave it on Metal2 tracks mirrored about its axis. In the clean-clone CI run of 38c8b22 the cell measured 5767 um2, and the sequencer, placed and routed by the kit's OpenROAD flow, had no violation and a worst slack of 0.123 ns (hold at the fast library) with a 5% derate. The sampler, the DAC, the steering and the core's gates and buffers are not drawn.
+The comparator (preamplifier, latch and their gates) is drawn by scripts/draw_comparator.py. It is DRC- and LVS-clean with the kit's decks, and every comparator figure above comes from its extracted netlist. The input pair is a common-centroid quad with a dummy at each end. The decision pulses ONE and ZERO leave it on Metal2 tracks mirrored about its axis. In the clean-clone CI run of 866ab28 the cell measured 5767 um2, and the sequencer, placed and routed by the kit's OpenROAD flow, had no violation and a worst slack of 0.103 ns (hold at the slow library) with a 5% derate. The sampler, the DAC, the steering and the core's gates and buffers are not drawn.
 
 ![Layout of heastep_comparator](heastep_comparator_layout.png)
 
-The plots are generated files: scripts/plots.py (`make plots`) drew the model and energy plots from the run folders of the clean-clone CI run of 38c8b22, and `make layout-png` (scripts/plot_layout.py) drew the layout of that commit.
+The plots are generated files: scripts/plots.py (`make plots`) drew the model and energy plots from the run folders of the clean-clone CI run of 866ab28, and `make layout-png` (scripts/plot_layout.py) drew the comparator's layout of commit 38c8b22, which scripts/draw_comparator.py has drawn unchanged since.

@@ -162,7 +162,7 @@ Its cost, from the clean-clone CI run of 38c8b22:
 - Energy: each decision pulse charges one more gate and its route on VDDA, which raised the energy ratio from 0.697 to 0.7006 (energy bench at tt on the circuits of commit c688bb2), over its row. It was paid back as described under the next entry, and the ratio is now 0.692.
 - Power: the steering's kit cells now drive the array's halves from VDDD, where the sequencer's bridges drove them before, so the power row reads 109.9 uW at tt against 94.0 uW.
 
-A comparison that has not resolved by the next rising edge moves neither half of its capacitor, and the sequencer then reads that decision as 0. At the decision bench's 0.5 LSB the latch resolves within 1.6 ns of the strobe at every corner, against the 4.17 ns half period of the 120 MHz clock, so such a residue lies many regeneration time constants below the comparator's noise.
+A comparison that has not resolved by the next rising edge moves neither half of its capacitor. The sequencer at first read that decision as 0, which the entry on both halves set near balance mends.
 
 ## Energy of the decision pulses
 
@@ -184,13 +184,49 @@ With the array in the memory bench, VTOP is precharged one half of capacitor 1 a
 
 ## CI over its CPU budget with the steering
 
-The clean-clone CI run of 38c8b22 signed off both configurations but printed 298.6 core-minutes and took 54 minutes on 8 cores (rows 2075 s, planted faults 1003 s), against the 200 core-minutes that CI must stay under and the 30 minutes that it aims at. The run of 4744991 had printed 126.5 core-minutes. Its run folders show where the time went, read from the first and last file of each run with up to eight runs at once:
-- The model bench took about 20 minutes a corner, of which about 12 in the transistor search (ten conversions near mid-scale, where every step decides on a small residue and the latch takes long) and 3 in the short sampler run. It runs at three corners for its rows and again at three for the planted DAC fault.
-- Each converter transient runs about a fifth to a quarter slower with the steering's 36 kit cells: in one 100 ns transient of the converter deck, run side by side with the circuit of a340454, the steering's first two variants took 61 s and 58 s of analysis against 48 s. The convert bench's twelve transients took 7 to 10 minutes each.
-- The memory bench simulates the array, about 5 minutes for each of its five runs.
+The clean-clone CI run of 38c8b22 signed off both configurations but printed 298.6 core-minutes and took 54 minutes on 8 cores, and the one of 7b8f1de printed 203.7 core-minutes and took 36.6 minutes, against the 200 core-minutes that CI must stay under and the 30 minutes that it aims at. Single benches through signoff sim at tt on this machine, with other runs beside them, show where the time goes (commit b1fead7, before the delay cells, and for the model bench 7b8f1de). A conversion of the whole converter costs about 32 s of CPU wherever its input lies, and every transient adds about 12 s of set-up and a warm-up conversion. The convert bench at tt took 1264 s for its two clocks, the energy bench about 15 minutes, the model bench 7.7 CPU-minutes (its search of ten conversions 345 s of that), the offset bench 678 s for its 30 samples, the sampled bench 220 s and the memory bench 96 s a run.
 
-This is not mended yet, and the item stands in signoff/pending. The next steps are a leaner steering cell (a set stack, a reset device and a keeper per half instead of two kit cells), warm-up conversions away from mid-scale in the model bench's search, and fewer bisection steps in the memory and offset benches where their resolution allows.
+Changes made, none of which weakens a check:
+- The convert bench's placement run converts the seven boundary inputs and the scale probe alone, nine conversions instead of twelve.
+- The memory bench runs at the corner's clock, so the rows take 100 MHz only, and `make memory-120` records the 120 MHz figure outside CI. Each run of the bench halves, to 96 s at tt.
+- The model bench's search starts at the model's transition. It does not save CPU at tt, because the model lies 0.1 LSB to 0.2 LSB from the transistors and the search still needs eight to ten conversions (7.7 CPU-minutes before and 8.1 to 8.6 after, three runs). It does save the fault's runs, which stop after eight conversions where the transition lies outside the span.
+- The steering holds each half in a cell of seven devices instead of a kit a22oi and inverter (ten). In a three-conversion converter transient at tt run side by side (the circuits of commits 6b2db48 and bc97750), that took 126.0 s against 139.1 s, with the same codes.
+
+Changes tried and rejected, each on a three-conversion transient of the converter deck at tt (warm-up, an input 0.31 LSB above VCMP and the step 4 boundary input) on the circuit of commit 7b8f1de, measured against that deck unchanged. A change was to be kept only where every code stayed the same and VTOP - VCS at every strobe moved by less than 0.001 LSB:
+
+| Change | CPU | Codes | Largest move of VTOP - VCS |
+|---|---|---|---|
+| none (sparse solver, tran 0.1n, reltol 1e-4) | 109.6 s | 128, 238 | |
+| `option sparse` | 104.9 s | same | 0 LSB |
+| `option klu` | 109.2 s | same | 0.0014 LSB |
+| time-step ceiling 0.2 ns | 104.9 s | same | 0.012 LSB |
+| KLU and 0.2 ns | 102.9 s | same | 0.018 LSB |
+| reltol 3e-4 | 81.1 s | same | 0.0088 LSB |
+| reltol 1e-3 | 59.6 s | same | 0.020 LSB |
+
+ngspice's default solver is already the sparse one, KLU is no faster on this netlist, and the time-step ceiling is not what limits the steps. Only reltol saves time, and it moves VTOP - VCS by more than the 0.001 LSB allowed, as does KLU alone, whose figures differ from the sparse solver's by rounding. The device models take most of the time (110 s of the 125 s of one run in matrix loading), so the cost of a transient follows its device count.
+
+The delay cells on the step lines, which the window against an early step line needs (below), add 72 devices to every converter transient and cost about a fifth more CPU in each (125.5 s against 104.9 s in the same three-conversion transient, the steering of commit 6b2db48 against that of 7b8f1de, side by side). The lean hold cells pay back about half of that.
+
+The clean-clone CI run of 866ab28, with all of the above, signed off both configurations with every row met, but printed 223.9 core-minutes and took 42.5 minutes on 8 cores (rows 1557 s, planted faults 937 s). Its run folders give, from each run's deck to its log, about 76 minutes to the convert bench's twelve transients, 34 to the model bench's rows and 27 to its planted fault, 33 to the 90 offset runs, 17 each to the energy and sampled benches, 11 to the steering bench and 11 to the memory bench. Eight runs of one converter deck side by side took as much CPU each as one alone, so the figure is work and not contention. The CI budget is not met: against the 150 core-minutes asked for before the DAC and samplers are drawn it is 74 over, and against the 200 that CI must stay under 24 over, and the item stays in signoff/pending. The three recorded attempts are the solver and time-step measurements, the search from the model's transition and the lean hold cells above. What is left without dropping a row is fewer devices in every converter transient or fewer transients: a first search round of six inputs would save about five of the model rows' minutes, and the delay cell on STEP1, which no decision pulse can race, eight devices.
 
 ## Steering window against an early step line
 
-make delay-check on commit 38c8b22 runs the convert bench at tt with the sequencer's output delay at 0.05 ns and at 1.0 ns. At 1.0 ns every row was met. At 0.05 ns the placement run stopped: VTOP - VCS at the strobe of step 5 moved 0.25 V/V with the input. The steering passes a decision pulse only while CLK is low, and its window shuts one buffer and one gate after CLK rises, about 0.1 ns at tt. The latch's pulse of step k is still high then, so a STEP line that changes before the window shuts sets a half of capacitor k+1 with decision k. The routed sequencer's outputs change no earlier than about 0.17 ns after CLK at the fast library (its hold slack of 0.123 ns is taken against a minimum output delay of 0 ns and 0.05 ns of uncertainty), so the converter works with its own sequencer at every corner, as the CI run shows. With every output of the sequencer at 0.17 ns, the convert bench met every row at tt (0 LSB) and at ff_hot (1 LSB, as with the routed delays), in two runs of signoff sim convert --at fclk=100e6 on a copy of commit 1492b0c. The margin is thin, though, and nothing constrains it. This is not mended yet. The fix is a minimum output delay on STEP in the sequencer's constraints that covers the window with margin, so that the flow holds it at every corner, or a delay on the step lines in the core, and make delay-check's lower end then set to that bound.
+make delay-check on commit 38c8b22 ran the convert bench at tt with the sequencer's output delay at 0.05 ns and at 1.0 ns. At 0.05 ns the placement run stopped: VTOP - VCS at the strobe of step 5 moved 0.25 V/V with the input. The steering passes a decision pulse only while CLK is low, and its window shuts one buffer and one gate after CLK rises. The latch's pulse of step k is still high then, so a STEP line that changes before the window shuts sets a half of capacitor k+1 with decision k. The routed sequencer's outputs happened to change no earlier than about 0.17 ns after CLK at the fast library, but nothing constrained that, and d_cosim gives every output the slowest one's delay, so no CI row could see the race.
+
+Each step line now reaches its set gates through a kit delay cell (sg13g2_dlygate4sd3_1), a chain of inverters like the window's buffer and gate, so the two track over process, supply and temperature. sd2 left 0.08 ns of margin at tt and sd1 0.03 ns. The sequencer's constraints also hold STEP at least 0.15 ns after CLK at the fast library (a minimum output delay of -0.15 ns), and the flow meets that with 0.12 ns of slack. bench/window.sp bisects the latest step edge that still sets the next half, with and without the delay cells, and the project row step_window_margin holds the margin against a sequencer output at 0 ns to 0.1 ns at every corner, room for the clock skew of a top cell.
+
+## Both halves set near balance
+
+ONE and ZERO are kit inverters on the StrongARM's two precharged nodes, and near balance both nodes fall together before they split, so both pulses rise part way. Each half's loop latched on its own pulse, and with the comparator's set-reset latch gone nothing made the two exclusive. The array's net move was then zero, a valid midpoint, but the sequencer read b_k = DH_k = 1, J_k/2 away from the array's move (62 LSB at step 1), and a step that had not resolved by the next edge set neither half and was read as 0. A converter ramp at tt showed it in step 7, where a slow, near-balanced regeneration set both halves of capacitors 7 and 8.
+
+The sequencer now decodes what the array did: D = 127 + sum over k <= 8 of (DH_k - DL_k) J_k/2 + B9, which equals sum b_k J_k for clean decisions and counts the array's own move when both halves or neither are set, so the later steps finish the code. The core brings out both halves, the convert bench checks D against the halves it reads at the same edge, the logic bench checks both and neither halves at every step, and bench/steering.sp bisects step 1 to the comparator's balance point on transistors and drives overlapping pulses into the steering and array, holding the decoded move against the bottom plates' move (row decode_error).
+
+## Correction adder against the slow library
+
+The first adder of the halves added B9 first and then each half in turn, and it missed setup at the slow library by 1.27 ns under the constraints that the single DECISION input had: every input arrives 3 ns after the falling edge and is read at the next rising edge. A rewrite that added the halves as words by bit position, with denser placement and setup repair without buffers, met it by 0.017 ns, too little to rely on. The constraint was the fault, not the adder. The halves are set in steps 1 to 8 and settled by 3 ns after the falling edge of step 8, two rising edges before the edge that reads them, so the constraints now give DH and DL a two-cycle path, and B9, set in step 9, enters the adder last. The flow then met setup at the slow library by 0.30 ns with the plain adder (make flow-table on the working tree of commit d069667).
+
+## Settling lead counted from the strobe
+
+The model bench took the array's lead on the next edge as half a period less t_move, and the decision bench timed t_move from the strobe to the bottom plate of capacitor 8's one-unit half. The strobe lags CLK's falling edge through the core's buffer, gate and buffer, and capacitor 1's 62-unit half moves later than capacitor 8's, so the lead was overstated. The decision bench now moves a half of capacitor 1 with the same first decision, on a top plate of its own, and times t_move from CLK's falling edge to that half's bottom plate. It also prints the strobe's lag. At tt the move now reads 1.84 ns against 1.43 ns before and the lag 0.22 ns, and at ss_cold 2.89 ns against 2.23 ns and 0.35 ns (signoff sim decision on commit 5a7b80d). The model's 127/128 transition does not move with the lead, since the DAC's time constant is about 0.06 ns.
+
