@@ -47,10 +47,12 @@ save v(vin_src) v(done) v(b1) v(b2) v(b3) v(b4) v(b5) v(b6) v(b7) v(b8) v(b9) v(
 + v(dh1) v(dh2) v(dh3) v(dh4) v(dh5) v(dh6) v(dh7) v(dh8) v(dl1) v(dl2) v(dl3) v(dl4) v(dl5) v(dl6) v(dl7) v(dl8) v(held9)
 + v(d0) v(d1) v(d2) v(d3) v(d4) v(d5) v(d6) v(d7)
 + i(vvdda) i(vvdds) i(vvddd) i(vvrefp) v(vdda) v(vrefp_src)
-* an XSPICE device makes ngspice lower trtol from 7 to 1; xtrtol puts the default back. A 245 ns
-* run of this deck at tt took 41 s instead of 69 s with VTOP - VCS at every strobe within 4 uV
-* (0.001 LSB) and the supply charges within 0.2% of the trtol = 1 run
-set xtrtol=7
+* An XSPICE device makes ngspice lower trtol from 7 to 1, and xtrtol sets it. At 7, a 245 ns run of
+* this deck at tt took 41 s instead of 69 s with VTOP - VCS at every strobe within 4 uV (0.001 LSB)
+* and the supply charges within 0.2% of the trtol = 1 run. At 10, the same run took 7%, 10% and 9%
+* fewer Newton iterations than at 7 at tt, ss_cold and ff_hot, with VTOP - VCS at every strobe
+* within 2.7 uV and the supply charges within 0.1%; at 14 it moved 6.4 uV at ss_cold.
+set xtrtol=10
 tran 0.1n $&tstop
 
 * charges are integrated on the simulator's own time points, before resampling
