@@ -68,11 +68,13 @@ xdut vtop vcs strobe enl enh one zero vdda 0 heastep_comparator
 
 .save v(vdda) v(per) v(vtop) v(vcs) v(one) v(dh1) v(xdut.valid)
 
-* For each sign of the first residue, the second residue is bisected over
-* +-4 LSB, eight comparisons. Its threshold is the mean of the input differences, sampled
-* just before the second strobe, of the last trials that gave 1 and 0. A first decision
-* against the sign of its residue, a comparison that did not resolve, or a search that
-* never saw both decisions prints nothing.
+* For each sign of the first residue, the second residue is bisected over +-1 LSB, six
+* comparisons, and where those never saw both decisions, again over +-4 LSB, eight comparisons:
+* the same 0.03 LSB either way, and the thresholds lay within 0.18 LSB at every crossing that make
+* crossings ran. The threshold is the mean of the input differences, sampled just before the
+* second strobe, of the last trials that gave 1 and 0. A first decision against the sign of its
+* residue, a comparison that did not resolve, or a search that never saw both decisions prints
+* nothing.
 .control
 op
 let half = v(vdda)/2
@@ -88,44 +90,57 @@ set tsecond = "$&tsecond"
 set tstop = "$&tstop"
 foreach sign 1 -1
   alterparam sign = $sign
-  set low = -4
-  set high = 4
   set seen0 = 0
   set seen1 = 0
-  set dlow = 0
-  set dhigh = 0
-  repeat 8
-    let mid = ($low + $high)/2
-    set mid = "$&mid"
-    alterparam small = $mid
-    reset
-    tran 50p $tstop
-    let dif = v(vtop) - v(vcs)
-    meas tran dfirst find dif at=$tfirst
-    meas tran cfirst find v(dh1) at=$tsecond
-    meas tran dsecond find dif at=$tsecond
-    let wrong = (dfirst gt 0) ne (cfirst gt $half)
-    if wrong
-      set failed = 1
+  foreach span 1 4
+    if ($seen0 = 0) | ($seen1 = 0)
+      set low = -$span
+      set high = $span
+      set comparisons = 6
+      if $span > 2
+        set comparisons = 8
+      end
+      set seen0 = 0
+      set seen1 = 0
+      set dlow = 0
+      set dhigh = 0
+      set done = 0
+      while $done < $comparisons
+        let mid = ($low + $high)/2
+        set mid = "$&mid"
+        alterparam small = $mid
+        reset
+        tran 50p $tstop
+        let dif = v(vtop) - v(vcs)
+        meas tran dfirst find dif at=$tfirst
+        meas tran cfirst find v(dh1) at=$tsecond
+        meas tran dsecond find dif at=$tsecond
+        let wrong = (dfirst gt 0) ne (cfirst gt $half)
+        if wrong
+          set failed = 1
+        end
+        let last = length(v(one)) - 1
+        let c = v(one)[last]
+        let valid = v(xdut.valid)[last]
+        if valid < $half
+          set failed = 1
+        end
+        if c > $half
+          set high = $mid
+          set dhigh = "$&dsecond"
+          set seen1 = 1
+        else
+          set low = $mid
+          set dlow = "$&dsecond"
+          set seen0 = 1
+        end
+        let residue_lsb = dfirst/3.125e-3
+        set residue_lsb = "$&residue_lsb"
+        destroy tran1
+        let next = $done + 1
+        set done = "$&next"
+      end
     end
-    let last = length(v(one)) - 1
-    let c = v(one)[last]
-    let valid = v(xdut.valid)[last]
-    if valid < $half
-      set failed = 1
-    end
-    if c > $half
-      set high = $mid
-      set dhigh = "$&dsecond"
-      set seen1 = 1
-    else
-      set low = $mid
-      set dlow = "$&dsecond"
-      set seen0 = 1
-    end
-    let residue_lsb = dfirst/3.125e-3
-    set residue_lsb = "$&residue_lsb"
-    destroy tran1
   end
   if $seen0 = 0
     set failed = 1

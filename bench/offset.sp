@@ -56,9 +56,11 @@ xccb inn fixed cap_cmim w=5.7u l=5.7u
 
 .save v(per) v(vdda) v(inp) v(inn) v(one) v(xdut.valid)
 
-* The coupling step is bisected over about +-5 LSB, nine comparisons a mode. The offset is the mean of the
-* input differences, sampled just before the strobe, of the last comparisons that gave 1 and 0.
-* A search that never saw both decisions, or a comparison that did not resolve, prints nothing.
+* The coupling step is bisected over about +-1.25 LSB, seven comparisons a mode, and where those never
+* saw both decisions, again over about +-5 LSB, nine comparisons: the same 0.02 LSB either way, and
+* the 3 sigma offset of either mode is about 1.2 LSB. The offset is the mean of the input differences,
+* sampled just before the strobe, of the last comparisons that gave 1 and 0. A search that never saw
+* both decisions, or a comparison that did not resolve, prints nothing.
 .control
 op
 let tstop = (1 + 0.5*v(per) + 4)*1e-9
@@ -71,36 +73,49 @@ set failed = 0
 
 foreach mode 0 1
   alterparam hi = $mode
-  set low = -0.5
-  set high = 0.5
   set seen0 = 0
   set seen1 = 0
-  set dlow = 0
-  set dhigh = 0
-  repeat 9
-    let mid = ($low + $high)/2
-    set mid = "$&mid"
-    alterparam step = $mid
-    reset
-    tran 50p $tstop
-    let dif = v(inp) - v(inn)
-    meas tran dsample find dif at=$tsample
-    let last = length(v(one)) - 1
-    let c = v(one)[last]
-    let valid = v(xdut.valid)[last]
-    if valid < $half
-      set failed = 1
+  foreach span 0.125 0.5
+    if ($seen0 = 0) | ($seen1 = 0)
+      set low = -$span
+      set high = $span
+      set comparisons = 7
+      if $span > 0.2
+        set comparisons = 9
+      end
+      set seen0 = 0
+      set seen1 = 0
+      set dlow = 0
+      set dhigh = 0
+      set done = 0
+      while $done < $comparisons
+        let mid = ($low + $high)/2
+        set mid = "$&mid"
+        alterparam step = $mid
+        reset
+        tran 50p $tstop
+        let dif = v(inp) - v(inn)
+        meas tran dsample find dif at=$tsample
+        let last = length(v(one)) - 1
+        let c = v(one)[last]
+        let valid = v(xdut.valid)[last]
+        if valid < $half
+          set failed = 1
+        end
+        if c > $half
+          set high = $mid
+          set dhigh = "$&dsample"
+          set seen1 = 1
+        else
+          set low = $mid
+          set dlow = "$&dsample"
+          set seen0 = 1
+        end
+        destroy tran1
+        let next = $done + 1
+        set done = "$&next"
+      end
     end
-    if c > $half
-      set high = $mid
-      set dhigh = "$&dsample"
-      set seen1 = 1
-    else
-      set low = $mid
-      set dlow = "$&dsample"
-      set seen0 = 1
-    end
-    destroy tran1
   end
   if $seen0 = 0
     set failed = 1
