@@ -1,7 +1,8 @@
 model_sampler: both samplers into the DAC and comparator, three DC pedestals then 16 samples of a full-scale sine
 
 .include spice/heastep_core.spice
-.include spice/heastep_steering.spice
+* the steering stands reset through these runs, and its idle outputs stand in for it
+.include bench/steering_idle.spice
 
 .param tclk={1/fclk}
 .param tconv={10*tclk}
