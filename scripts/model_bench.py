@@ -41,11 +41,12 @@ SAMPLER_SINE_FIRST = 5
 SAMPLER_READ_DELAY = 5e-9
 
 # transistor search around the model's transition, in the specification's LSB; a code more than 8
-# from 127/128 is no reading near mid-scale
-SEARCH_SPAN_LSB = 1.0
+# from 127/128 is no reading near mid-scale. A transition beyond the span fails the 0.5 LSB row
+# model_agreement wherever it lies, so the span ends one resolution step past the limit.
+SEARCH_SPAN_LSB = 0.6
 SEARCH_RESOLUTION_LSB = 0.1
 SEARCH_FIRST_LSB = (-0.05, 0.05)
-SEARCH_WIDENING_LSB = (0.15, 0.35, 0.6, SEARCH_SPAN_LSB)
+SEARCH_WIDENING_LSB = (0.15, 0.35, SEARCH_SPAN_LSB)
 SEARCH_CODE_WINDOW = 8
 
 # at most three simulations of this bench at once

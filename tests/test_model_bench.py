@@ -195,10 +195,10 @@ def spent(transients):
     (0.0, [2]),
     (0.02, [2]),
     (-0.049, [2]),
-    (0.3, [2, 4, 1]),
-    (-0.7, [2, 4, 3]),
-    (0.1, [2, 4]),
-    (-0.45, [2, 4, 2]),
+    (0.3, [2, 3, 1]),
+    (-0.55, [2, 3, 2]),
+    (0.1, [2, 3]),
+    (-0.45, [2, 3, 2]),
 ])
 def test_search_finds_a_known_transition(offset, transients):
     transition = 0.65 + offset * LSB
@@ -215,24 +215,24 @@ def test_search_starts_either_side_of_the_prediction_and_widens_towards_the_tran
     read, seen = logged(converter(0.65 + 0.3 * LSB))
     bench.search(read, 0.65, LSB)
     assert seen[0] == pytest.approx([0.65 - 0.05 * LSB, 0.65 + 0.05 * LSB])
-    assert seen[1] == pytest.approx([0.65 + offset * LSB for offset in (0.15, 0.35, 0.6, 1.0)])
+    assert seen[1] == pytest.approx([0.65 + offset * LSB for offset in (0.15, 0.35, 0.6)])
     assert seen[2] == pytest.approx([0.65 + 0.25 * LSB])
 
-    read, seen = logged(converter(0.65 - 0.7 * LSB))
+    read, seen = logged(converter(0.65 - 0.55 * LSB))
     bench.search(read, 0.65, LSB)
-    assert seen[1] == pytest.approx([0.65 - offset * LSB for offset in (1.0, 0.6, 0.35, 0.15)])
-    assert seen[2] == pytest.approx([0.65 - offset * LSB for offset in (0.9, 0.8, 0.7)])
+    assert seen[1] == pytest.approx([0.65 - offset * LSB for offset in (0.6, 0.35, 0.15)])
+    assert seen[2] == pytest.approx([0.65 - offset * LSB for offset in (0.6 - 0.25 / 3, 0.6 - 0.5 / 3)])
 
 
-@pytest.mark.parametrize("offset", np.linspace(-0.995, 0.995, 81))
+@pytest.mark.parametrize("offset", np.linspace(-0.595, 0.595, 81))
 def test_search_brackets_every_transition_in_the_span(offset):
     transition = 0.655 + offset * LSB
     read, seen = logged(converter(transition))
     lower, upper, conversions = bench.search(read, 0.655, LSB)
     assert lower - 1e-12 <= transition <= upper + 1e-12 and upper - lower <= 0.1 * LSB * (1 + 1e-9)
-    assert conversions == spent(seen) <= 12 and len(seen) <= 3
+    assert conversions == spent(seen) <= 10 and len(seen) <= 3
     assert all(inputs == sorted(inputs) for inputs in seen)
-    assert all(abs(vin - 0.655) <= LSB * (1 + 1e-9) for inputs in seen for vin in inputs)
+    assert all(abs(vin - 0.655) <= 0.6 * LSB * (1 + 1e-9) for inputs in seen for vin in inputs)
 
 
 def test_search_resolves_the_transition_of_a_wider_step():
@@ -241,20 +241,20 @@ def test_search_resolves_the_transition_of_a_wider_step():
     assert lower < 0.6512 <= upper and upper - lower <= 0.1 * LSB * (1 + 1e-9)
 
 
-@pytest.mark.parametrize("offset", [1.3, -1.3, -2.5, 6.0, 1.02, -1.02])
+@pytest.mark.parametrize("offset", [1.3, -1.3, -2.5, 6.0, 0.62, -0.62])
 def test_search_outside_the_span_fails(offset):
     read, seen = logged(converter(0.65 + offset * LSB))
     with pytest.raises(bench.Unbracketed) as outside:
         bench.search(read, 0.65, LSB)
-    assert outside.value.bound == pytest.approx(LSB)
-    assert outside.value.conversions == spent(seen) == 8
+    assert outside.value.bound == pytest.approx(0.6 * LSB)
+    assert outside.value.conversions == spent(seen) == 7
     assert ("above" if offset > 0 else "below") in str(outside.value)
 
 
 def test_search_outside_the_span_of_a_moved_prediction():
     with pytest.raises(bench.Unbracketed) as outside:
         bench.search(converter(0.65), 0.65 + 1.6 * LSB, LSB)
-    assert outside.value.bound == pytest.approx(LSB)
+    assert outside.value.bound == pytest.approx(0.6 * LSB)
     assert "below" in str(outside.value)
 
 
@@ -453,21 +453,21 @@ def test_main_prints_the_error_and_its_resolution(monkeypatch, tmp_path, capsys)
     assert figures["midscale_transistor_lsb"] == pytest.approx(0.31, abs=0.05)
     assert figures["midscale_resolution_lsb"] == pytest.approx(0.1)
     # both first inputs below, 0.15 below and 0.35 above, then 0.25 below
-    assert figures["midscale_bracketed"] == 1 and figures["midscale_conversions"] == 10
+    assert figures["midscale_bracketed"] == 1 and figures["midscale_conversions"] == 9
     assert figures["midscale_model_lsb"] == pytest.approx(0.0, abs=0.01)
 
 
 def test_main_below_the_prediction_prints_a_positive_error(monkeypatch, tmp_path, capsys):
-    _, figures, _ = bench_main(monkeypatch, tmp_path, capsys, converter(0.65 - 0.62 * LSB))
-    assert figures["midscale_error_lsb"] == pytest.approx(0.62, abs=0.05)
-    assert figures["midscale_transistor_lsb"] == pytest.approx(-0.62, abs=0.05)
+    _, figures, _ = bench_main(monkeypatch, tmp_path, capsys, converter(0.65 - 0.52 * LSB))
+    assert figures["midscale_error_lsb"] == pytest.approx(0.52, abs=0.05)
+    assert figures["midscale_transistor_lsb"] == pytest.approx(-0.52, abs=0.05)
 
 
 def test_main_outside_the_span_prints_a_failing_bound(monkeypatch, tmp_path, capsys):
     code, figures, err = bench_main(monkeypatch, tmp_path, capsys, converter(0.65 - 3 * LSB))
     # the model's figures still reach the rows, and the agreement row fails
     assert code == 0 and "sndr_db" in figures
-    assert figures["midscale_error_lsb"] >= 1.0 and figures["midscale_bracketed"] == 0
+    assert figures["midscale_error_lsb"] >= 0.6 and figures["midscale_bracketed"] == 0
     assert "midscale_transistor_lsb" not in figures and "error:" not in err
 
 
