@@ -2,9 +2,9 @@
 """Drive bench/convert.sp: the convert and energy benches of the whole converter.
 
 d_cosim loads the sequencer once per ngspice process, so every transient here is a
-process of its own: convert runs the seven boundary inputs once to place them on their
-levels, then the ten inputs once, or twice where an input still lies off its level,
-and energy runs the ten normally and with FORCE_HIGH in two transients side by side.
+process of its own: convert runs five of the seven boundary inputs once to place them and
+the other two on their levels, then the ten inputs once, or twice where an input still lies
+off its level, and energy runs the ten normally and with FORCE_HIGH in two transients side by side.
 """
 
 import math
@@ -14,6 +14,8 @@ import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
+
+import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import heastep_measure as measure  # noqa: E402
@@ -45,6 +47,12 @@ PLACEMENT_LIMIT = 0.5
 PLACEMENT_SLACK = 0.12
 PLACEMENT_RUNS = 2
 SCALE_PROBE = 2.0
+# The placement run converts these boundary inputs; the levels of steps 2 and 3, which lie between
+# them, are interpolated in each level's distance from its design value. On the placement runs of
+# commit e66b555 at the three corners and both clocks, that missed the measured levels of steps 2 and
+# 3 by at most 0.040 LSB (ss_cold at 120 MHz), against 0.083 to 0.172 LSB from step 1 and step 4's
+# ends alone; an input that still lies off its level is placed again by the next run.
+PLACEMENT_MEASURED = ("step1", "step4_high", "step4_low", "step5_high", "step5_low")
 
 # warm-up conversion 0 samples at edge 4; conversion c samples at edge 4 + 10c
 FIRST_EDGE = 3
@@ -213,10 +221,12 @@ def convert(env, folder):
     """Place each boundary input on its level as this corner's circuit draws it, then convert the ten inputs.
 
     At the strobe of step k, VTOP - VCS is how far the input lies above that step's level, scaled by the
-    preamplifier's feedback onto the floating inputs. The placement run converts the boundary inputs at
-    the design step, and the step 1 input once more 2 LSB higher to measure that scale. The next run moves each
-    boundary input onto its level plus 0.3 LSB. Where one still lies off, a last run corrects it with the
-    scale seen between the two runs, and the bench fails when an input then lies more than 0.5 LSB away.
+    preamplifier's feedback onto the floating inputs. The placement run converts the boundary inputs of
+    PLACEMENT_MEASURED at the design step, and the step 1 input once more 2 LSB higher to measure that
+    scale; the levels of the other boundary inputs are interpolated between them. The next run moves each
+    boundary input onto its level plus 0.3 LSB and measures where it lies. Where one still lies off, a last
+    run corrects it with the scale seen between the two runs, and the bench fails when an input then lies
+    more than 0.5 LSB away.
     """
     vcmp, period = float(env["vcmp"]), 1 / float(env["fclk"])
     count = len(INPUTS)
@@ -225,29 +235,43 @@ def convert(env, folder):
     volts = input_volts(vcmp, LSB_DESIGN)
     boundary = [conversion for conversion, entry in enumerate(INPUTS, start=1) if entry[1] == "level"]
     steps = {conversion: INPUTS[conversion - 1][3] for conversion in boundary}
-    position = {conversion: number for number, conversion in enumerate(boundary, start=1)}
-    probed = boundary[0]
+    measured = [conversion for conversion in boundary if INPUTS[conversion - 1][0] in PLACEMENT_MEASURED]
+    if len(measured) != len(PLACEMENT_MEASURED):
+        raise BenchError("a boundary input that the placement run is to convert is not among the inputs")
+    position = {conversion: number for number, conversion in enumerate(measured, start=1)}
+    probed = measured[0]
     if steps[probed] != 1:
         raise BenchError("the first boundary input is not the step 1 level")
     probe = volts[probed - 1] + SCALE_PROBE * LSB_DESIGN
-    placement_stop = edge(FIRST_EDGE + 10 * (len(boundary) + 2), period) + period
-    first = run(folder / "placement", env, inputs_deck(vcmp, period, [vcmp] + [volts[c - 1] for c in boundary] + [probe],
+    placement_stop = edge(FIRST_EDGE + 10 * (len(measured) + 2), period) + period
+    first = run(folder / "placement", env, inputs_deck(vcmp, period, [vcmp] + [volts[c - 1] for c in measured] + [probe],
                                                           None, placement_stop, env["delay"]))
     read = conversions(first, period)
-    if len(read) != len(boundary) + 1:
-        raise BenchError(f"{len(read)} conversions reported DONE in the placement run, {len(boundary) + 1} expected")
+    if len(read) != len(measured) + 1:
+        raise BenchError(f"{len(read)} conversions reported DONE in the placement run, {len(measured) + 1} expected")
     _, gain, _ = measure.code_errors([vin for vin, _, _ in read[:-1]], [code for _, _, code in read[:-1]])
     lsb = 1 / gain
     if not 0.8 * LSB_DESIGN < lsb < 1.2 * LSB_DESIGN:
         raise BenchError(f"converter step {lsb * 1e3:.4f} mV is far from its design value")
-    scale = ((step_margin(first, period, len(boundary) + 1, 1) - step_margin(first, period, position[probed], 1))
+    scale = ((step_margin(first, period, len(measured) + 1, 1) - step_margin(first, period, position[probed], 1))
              / (read[-1][0] - read[position[probed] - 1][0]))
     if not 0.5 < scale < 1.2:
         raise BenchError(f"VTOP - VCS moves {scale:.3f} V/V with the input at the strobe")
-    placed = {conversion: read[position[conversion] - 1] for conversion in boundary}
+    placed = {conversion: read[position[conversion] - 1] for conversion in measured}
+    margins = {conversion: step_margin(first, period, position[conversion], steps[conversion]) for conversion in measured}
+    # each measured level's distance from its design value, and the others' interpolated in it
+    design = {conversion: vcmp + INPUTS[conversion - 1][2] * LSB_DESIGN for conversion in boundary}
+    drift = {conversion: placed[conversion][0] - margins[conversion] / scale - design[conversion] for conversion in measured}
+    ends = sorted(measured, key=lambda conversion: design[conversion])
     for conversion in boundary:
-        volts[conversion - 1] = placed[conversion][0]
-    margins = {conversion: step_margin(first, period, position[conversion], steps[conversion]) for conversion in boundary}
+        if conversion in measured:
+            volts[conversion - 1] = placed[conversion][0]
+            continue
+        if not design[ends[0]] < design[conversion] < design[ends[-1]]:
+            raise BenchError(f"input {INPUTS[conversion - 1][0]} lies outside the levels that the placement run measured")
+        volts[conversion - 1] = design[conversion] + float(np.interp(design[conversion], [design[c] for c in ends],
+                                                                     [drift[c] for c in ends]))
+        margins[conversion] = 0.0
     scales = dict.fromkeys(boundary, scale)
 
     runs = 0
@@ -264,7 +288,8 @@ def convert(env, folder):
         if runs == PLACEMENT_RUNS or all(abs(d - BOUNDARY_OFFSET) <= PLACEMENT_SLACK for d in distances.values()):
             break
         for conversion in boundary:
-            shift = results[conversion - 1][0] - placed[conversion][0]
+            # an interpolated level has no earlier reading to take a scale from
+            shift = results[conversion - 1][0] - placed[conversion][0] if conversion in placed else 0.0
             if abs(shift) > 0.05 * lsb:
                 scales[conversion] = (moved[conversion] - margins[conversion]) / shift
                 if not 0.5 < scales[conversion] < 1.2:

@@ -136,14 +136,18 @@ def test_environment_missing_fails(monkeypatch):
 
 class FakeConverter:
     """An ideal split-array converter whose VTOP - VCS at the strobe of step k is scale(k) times the input's
-    distance from that step's level, plus a fixed error on the inputs of one step where given."""
+    distance from that step's level, plus a fixed error on the inputs of one step where given, and with the
+    levels of the steps in shifted, in LSB, where given."""
 
-    def __init__(self, lsb, scale, stuck_step=None):
+    def __init__(self, lsb, scale, stuck_step=None, shifted=None):
         self.lsb, self.scale, self.stuck_step = lsb, scale, stuck_step
+        self.shifted = shifted or {}
         self.runs = 0
+        self.levels = []
 
     def table(self, levels):
         self.runs += 1
+        self.levels.append(list(levels))
         vcmp = levels[0]
         volts = levels[1:]
         table = conversion_table([measure.search((v - vcmp) / self.lsb) for v in volts], volts)
@@ -155,7 +159,7 @@ class FakeConverter:
             for k, bit in enumerate(measure.search(x), start=1):
                 start = (bench.FIRST_EDGE + 10 * c + k) * PERIOD
                 span = (time >= start) & (time < start + PERIOD)
-                diff[span] = self.scale(k) * (x - level) * self.lsb
+                diff[span] = self.scale(k) * (x - level - self.shifted.get(k, 0.0)) * self.lsb
                 if k == self.stuck_step:
                     diff[span] = 1.5 * self.lsb
                 if k < 9:
@@ -194,6 +198,25 @@ def test_convert_corrects_a_scale_that_changes_with_the_step(monkeypatch, tmp_pa
     report = run_convert(monkeypatch, tmp_path, converter)
     assert report["placement_runs"] == 2
     assert converter.runs == 3
+    assert margins(report) == pytest.approx([bench.BOUNDARY_OFFSET] * 7, abs=bench.PLACEMENT_SLACK)
+
+
+def test_convert_places_five_boundary_inputs_and_interpolates_the_other_two(monkeypatch, tmp_path):
+    converter = FakeConverter(3.3e-3, lambda step: 0.85)
+    run_convert(monkeypatch, tmp_path, converter)
+    placement = converter.levels[0]
+    # warm-up, the five measured boundary inputs and the scale probe
+    assert len(placement) == 7
+    designs = [(vin - 0.65) / bench.LSB_DESIGN for vin in placement[1:6]]
+    assert designs == pytest.approx([0.3, 110.3, -45.7, 38.3, -85.7], abs=1e-6)
+    assert converter.runs == 2
+
+
+def test_convert_places_again_a_level_that_the_interpolation_misses(monkeypatch, tmp_path):
+    # step 2's level lies 0.4 LSB above the line through its measured neighbours
+    converter = FakeConverter(3.2e-3, lambda step: 0.9, shifted={2: 0.4})
+    report = run_convert(monkeypatch, tmp_path, converter)
+    assert report["placement_runs"] == 2
     assert margins(report) == pytest.approx([bench.BOUNDARY_OFFSET] * 7, abs=bench.PLACEMENT_SLACK)
 
 
