@@ -65,7 +65,7 @@ Each finding against the plan is listed with the case that fails without its fix
    * - S1
      - The boundary inputs were placed in LSB of 3.125 mV while the DAC steps in range/256 (3.24 mV at 0.83 V), so step 4's input at +110 lay about 4 LSB from its level, outside the 2 LSB window, and the row could not see the redundancy act.
      - serious
-     - The convert bench measures the DAC step at the corner from the warm-up conversion, places every boundary input 0.3 LSB above its level in that step, and fails when an input lies more than 0.5 LSB from its level.
+     - The convert bench measures the DAC step at the corner from the warm-up conversion, places every boundary input 0.3 LSB above its level in that step, and fails when an input lies more than 0.5 LSB from its level. Since R24 its placement run measures the levels of steps 1, 4 and 5 and interpolates those of steps 2 and 3 between them; the measurement run then reads every boundary input's distance from its own level, and places again any input more than 0.12 LSB off.
      - convert bench (scripts/convert_bench.py), whose inputs lay 0.22 LSB to 0.36 LSB above their levels at every corner and clock; tests/test_convert_bench.py.
    * - S2
      - The plan did not define idle and reset. A sequencer that parks with SAMPLE high leaves the boost capacitor uncharged after power-up or a long idle, and the first conversion samples through a switch without boost.
@@ -145,7 +145,7 @@ Each finding against the plan is listed with the case that fails without its fix
    * - R24
      - CI took 203.7 core-minutes in the clean-clone run of 7b8f1de and 298.6 in that of 38c8b22, against 200, and drawing the DAC and samplers will add to it.
      - serious
-     - Placement runs convert the boundary inputs alone; the memory rows run at 100 MHz and make memory-120 records 120 MHz; the model bench's search starts at the model's transition; the steering holds each half in seven devices instead of ten. The locked rows model_sndr and model_agreement both take their figures from the bench model, so it stays one bench and the planted DAC fault reruns its search. The solver, the time-step ceiling and reltol were measured and rejected, because each moved VTOP - VCS by more than 0.001 LSB (doc/failures.md). The delay cells of R23 add about a fifth to every converter transient.
+     - Placement runs convert the boundary inputs alone, and since the second round five of the seven, the levels of steps 2 and 3 interpolated; the memory rows run at 100 MHz and make memory-120 records 120 MHz; the model bench's search starts at the model's transition and spans 0.6 LSB; the steering holds each half in seven devices instead of ten. Second round: the converter deck's xtrtol is 10, the one solver setting that kept VTOP - VCS within 0.001 LSB at the three corners (chgtol, trap and a higher xtrtol did not); the sampled and model sampler decks take the steering's idle outputs in place of its transistors; the offset and memory benches bisect a narrow span first; the DAC bench holds each move 2 ns. The locked rows model_sndr and model_agreement both take their figures from the bench model, so it stays one bench and the planted DAC fault reruns its search. The solver, the time-step ceiling and reltol were measured and rejected, because each moved VTOP - VCS by more than 0.001 LSB (doc/failures.md). The delay cells of R23 add about a fifth to every converter transient.
      - the CPU time that .ci/run prints: 223.9 core-minutes and 42.5 minutes on 8 cores in the clean-clone run of 866ab28, with every row met and SIGNOFF PASS on both configurations. The budget is not met, and ci_cpu_budget stays in signoff/pending with its measurements and attempts in doc/failures.md.
    * - R25
      - The model's settling lead counted from the strobe, which lags CLK's falling edge by about 0.35 ns at ss_cold, and on capacitor 8's one-unit half rather than on capacitor 1.

@@ -210,6 +210,41 @@ The delay cells on the step lines, which the window against an early step line n
 
 The clean-clone CI run of 866ab28, with all of the above, signed off both configurations with every row met, but printed 223.9 core-minutes and took 42.5 minutes on 8 cores (rows 1557 s, planted faults 937 s). Its run folders give, from each run's deck to its log, about 76 minutes to the convert bench's twelve transients, 34 to the model bench's rows and 27 to its planted fault, 33 to the 90 offset runs, 17 each to the energy and sampled benches, 11 to the steering bench and 11 to the memory bench. Eight runs of one converter deck side by side took as much CPU each as one alone, so the figure is work and not contention. The CI budget is not met: against the 150 core-minutes asked for before the DAC and samplers are drawn it is 74 over, and against the 200 that CI must stay under 24 over, and the item stays in signoff/pending. The three recorded attempts are the solver and time-step measurements, the search from the model's transition and the lean hold cells above. What is left without dropping a row is fewer devices in every converter transient or fewer transients: a first search round of six inputs would save about five of the model rows' minutes, and the delay cell on STEP1, which no decision pulse can race, eight devices.
 
+## CI over its CPU budget, second round
+
+The CPU time of one transient is not a steady measure on this machine: the same 245 ns converter transient, with the same 28646 Newton iterations, took 92 s to 135 s of CPU depending on the runs beside it. Settings that change the work are compared below by their iteration counts, and CPU times are given only where the work itself differs. A converter transient takes about 280 accepted time points a clock cycle: about 70 at the 0.1 ns ceiling in the quiet parts of the cycle and the rest around the two edges, at about 3.5 iterations each. The device models take nine tenths of the time.
+
+Solver settings, each measured on a 245 ns run of the converter deck (warm-up and the step 1 boundary input of the placement run) at tt, and where it looked useful at ss_cold and ff_hot too, on the circuit of commit e66b555. As in the first round, a setting was to be kept only where every code stayed the same and VTOP - VCS at every strobe moved by less than 0.001 LSB:
+
+| Setting | Iterations against the deck as it was | Largest move of VTOP - VCS |
+|---|---|---|
+| xtrtol 10 (was 7) | -7%, -10%, -9% at tt, ss_cold, ff_hot | 0.0009, 0.0006, 0.0005 LSB: kept |
+| xtrtol 14 | -16%, -19%, -16% | 0.0006, 0.0020, 0.0015 LSB |
+| chgtol 2e-14 (default 1e-14) | -14% at tt | 0.0013 LSB |
+| chgtol 3e-14 | -21%, -25%, -21% | 0.0008, 0.0021, 0.0008 LSB |
+| chgtol 5e-14 | -30% at tt | 0.0017 LSB |
+| chgtol 1e-13 | -42% at tt | 0.0040 LSB |
+| method trap | -21% at tt | 0.0037 LSB |
+| abstol 1e-10 | -1% at tt | 0.0004 LSB |
+| maxord 3 | the same iterations | none |
+| chgtol 5e-15, tighter | +16% at tt | 0.0006 LSB |
+
+The tighter run shows that at tt the deck as it was lies within 0.0006 LSB of a finer solution, so the 0.001 LSB rule sits just above the solution's own spread. Every code was the same in every run. The supply charges moved by at most 0.1% at xtrtol 10.
+
+Bench changes, each judged by the figures of the bench before and after at tt (signoff sim on commit e66b555 and on the change):
+- The sampled and model sampler decks take the steering's idle outputs (bench/steering_idle.spice, each half and B9 held low through the on-resistance of its output inverter's nmos) in place of its 203 transistors, which stand reset through runs that never compare. The sampled bench took 188 s of CPU against 365 s; the SFDR moved from 71.362 dB to 71.354 dB, the pedestals by at most 0.0009 LSB and the device stress not at all. The model's sampler run took 62 s against 140 s of wall time, and its pedestal moved by 0.00004 LSB.
+- The offset bench bisects over about +-1.25 LSB in seven comparisons a mode and over +-5 LSB in nine only where the first search saw one decision, and the memory bench over +-1 LSB in six and +-4 LSB in eight. The narrow search lies on the wide one's grid, so the figures are the same where the threshold lies inside it: offset_low_lsb 0.14528 and offset_high_lsb -0.13961 for seed 1 at tt before and after, and memory 0.0143 LSB at tt. Two samples of the offset bench took 53.5 s against 60.1 s, since each run also starts ngspice and reads the kit.
+- The DAC bench holds each move 2 ns instead of 6 ns, 35 time constants of the largest half at tt. Over the 30 seeds at tt the worst step error moved from 0.126542 to 0.126521 LSB, the parasitic share not at all, for 131 s of CPU against 212 s.
+- The model bench's search spans 0.6 LSB instead of 1 LSB around the model's transition, one resolution step past the 0.5 LSB row, which any transition beyond fails wherever it lies. The widening transient converts three inputs instead of four. At tt the search took nine conversions and gave 0.2 LSB (tt before: 0.2 LSB in the CI run of 866ab28).
+- The convert bench's placement run converts five of the seven boundary inputs (steps 1, 4 and 5) and interpolates the levels of steps 2 and 3, each level's distance from its design value taken as a straight line between its measured neighbours. On the placement runs of e66b555 at the three corners and both clocks, each of which measured all seven levels, that missed the levels of steps 2 and 3 by at most 0.040 LSB (ss_cold at 120 MHz), well inside the 0.12 LSB within which the bench accepts a placement; interpolating from steps 1 and 4 alone missed by up to 0.172 LSB. An input that still lies off its level is placed again by a second run, as before.
+
+Tried and dropped:
+- A search that estimates the transition from the residue at step 9's strobe. At tt both first inputs read 127 with step 9 deciding 1 on a residue of +0.8 LSB, while the code changes where step 7, 0.01 LSB from its threshold, flips: the estimate pointed 0.8 LSB the wrong way and cost a transient more.
+- A scale for the placement from the warm-up conversion instead of the probe: the warm-up, the first conversion after EN, gave 1.38 V/V against the probe's 0.897 V/V at tt.
+- Solver settings beyond xtrtol 10, which the table above rejects.
+
+The model bench stays one bench, so its planted DAC fault still reruns the transistor search at every corner: the locked rows model_sndr and model_agreement both take their figures from the bench model, and splitting the block runs from the search, as the plan's CPU budget section asks, needs the second row's figure renamed in the lock.
+
 ## Steering window against an early step line
 
 make delay-check on commit 38c8b22 ran the convert bench at tt with the sequencer's output delay at 0.05 ns and at 1.0 ns. At 0.05 ns the placement run stopped: VTOP - VCS at the strobe of step 5 moved 0.25 V/V with the input. The steering passes a decision pulse only while CLK is low, and its window shuts one buffer and one gate after CLK rises. The latch's pulse of step k is still high then, so a STEP line that changes before the window shuts sets a half of capacitor k+1 with decision k. The routed sequencer's outputs happened to change no earlier than about 0.17 ns after CLK at the fast library, but nothing constrained that, and d_cosim gives every output the slowest one's delay, so no CI row could see the race.
