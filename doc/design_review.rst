@@ -1,7 +1,7 @@
 Design review
 =============
 
-Each finding against the plan is listed with the case that fails without its fix, its severity, the fix or the reason for none, and the run or test that covers it. R1 to R10 come from the first review of the architecture. S1 to S3 come from a second review of the plan and the specification, made by reading, and were checked here against the circuits as built. R11 to R15 come from the review of the first converter on transistors. R16 comes from a review, by reading, of the changes that added the model, the correction adder and its flow. R17 to R21 come from the review of the drawn comparator, the model and the correction logic, and R22 to R25 from the review of the steering that moves the array from the decision. Unless a row says otherwise, its runs were made in the clean-clone CI run of commit 866ab28 on 2026-12-26, with the extracted comparator, whose figures the README's results table gives. A run marked "not made" exists as a bench or row but has not produced the figure yet.
+Each finding against the plan is listed with the case that fails without its fix, its severity, the fix or the reason for none, and the run or test that covers it. R1 to R10 come from the first review of the architecture. S1 to S3 come from a second review of the plan and the specification, made by reading, and were checked here against the circuits as built. R11 to R15 come from the review of the first converter on transistors. R16 comes from a review, by reading, of the changes that added the model, the correction adder and its flow. R17 to R21 come from the review of the drawn comparator, the model and the correction logic, and R22 to R25 from the review of the steering that moves the array from the decision. Unless a row says otherwise, its runs were made in the clean-clone CI run of commit 866ab28 on 2026-12-26, with the extracted comparator. The README's results table gives the figures of the later clean-clone CI run of 6eaf718, which changed benches and scripts only (the second round of R24); the rows that quote it say so. A run marked "not made" exists as a bench or row but has not produced the figure yet.
 
 .. list-table::
    :header-rows: 1
@@ -121,7 +121,7 @@ Each finding against the plan is listed with the case that fails without its fix
      - The model bench's staircase spanned +-0.625 LSB in 0.25 LSB steps, so a true difference of 0.5 to 0.625 LSB printed 0.5 and passed the 0.5 LSB row.
      - minor
      - A search over +-1 LSB around the model's transition in two rounds of converter transients side by side (four inputs, then three) brackets the transistors' transition to 0.1 LSB. A transition outside the span prints the least error that the readings allow, at least 1 LSB, so the row fails; garbled or falling codes fail the bench.
-     - tests/test_model_bench.py (a known transition found within 0.1 LSB, transitions near both ends, one outside the span on each side, garbled and falling codes); model bench (row model_agreement, midscale_resolution_lsb printed): 0.2 LSB at tt and ff_hot and 0.1 LSB at ss_cold, in ten and eight conversions; since R24 the search starts at the model's transition and widens out to the same span.
+     - tests/test_model_bench.py (a known transition found within 0.1 LSB, transitions near both ends, one outside the span on each side, garbled and falling codes); model bench (row model_agreement, midscale_resolution_lsb printed): 0.2 LSB at tt and ff_hot and 0.1 LSB at ss_cold, in ten and eight conversions; since R24 the search starts at the model's transition and widens out to 0.6 LSB, one resolution step past the row's limit, beyond which a transition prints at least 0.6 LSB and fails the row: 0.2 LSB at tt and ff_hot and 0.1 LSB at ss_cold in nine, seven and nine conversions in the clean-clone CI run of 6eaf718.
    * - R20
      - The review table described R11's fix as the high-gain loads off only during a low-gain comparison, while the netlist keeps them off through steps 1 to 5; and figures in the README and doc/ named commits that are not in the history.
      - minor
@@ -146,7 +146,7 @@ Each finding against the plan is listed with the case that fails without its fix
      - CI took 203.7 core-minutes in the clean-clone run of 7b8f1de and 298.6 in that of 38c8b22, against 200, and drawing the DAC and samplers will add to it.
      - serious
      - Placement runs convert the boundary inputs alone, and since the second round five of the seven, the levels of steps 2 and 3 interpolated; the memory rows run at 100 MHz and make memory-120 records 120 MHz; the model bench's search starts at the model's transition and spans 0.6 LSB; the steering holds each half in seven devices instead of ten. Second round: the converter deck's xtrtol is 10, the one solver setting that kept VTOP - VCS within 0.001 LSB at the three corners (chgtol, trap and a higher xtrtol did not); the sampled and model sampler decks take the steering's idle outputs in place of its transistors; the offset and memory benches bisect a narrow span first; the DAC bench holds each move 2 ns. The locked rows model_sndr and model_agreement both take their figures from the bench model, so it stays one bench and the planted DAC fault reruns its search. The solver, the time-step ceiling and reltol were measured and rejected, because each moved VTOP - VCS by more than 0.001 LSB (doc/failures.md). The delay cells of R23 add about a fifth to every converter transient.
-     - the CPU time that .ci/run prints: 223.9 core-minutes and 42.5 minutes on 8 cores in the clean-clone run of 866ab28, with every row met and SIGNOFF PASS on both configurations. The budget is not met, and ci_cpu_budget stays in signoff/pending with its measurements and attempts in doc/failures.md.
+     - the CPU time that .ci/run prints: 223.9 core-minutes and 42.5 minutes on 8 cores in the clean-clone run of 866ab28, and after the second round 211.6 core-minutes and 42 minutes in that of 6eaf718, each with every row met and SIGNOFF PASS on both configurations. The budget is not met, and ci_cpu_budget stays in signoff/pending with its measurements and attempts in doc/failures.md.
    * - R25
      - The model's settling lead counted from the strobe, which lags CLK's falling edge by about 0.35 ns at ss_cold, and on capacitor 8's one-unit half rather than on capacitor 1.
      - minor

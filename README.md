@@ -21,7 +21,7 @@ The analog blocks are hand-written SPICE on the kit's devices. The sequencer is 
 
 ## Results
 
-Every figure below comes from one run, `.ci/run` on a clean clone of commit 866ab28 on 2026-12-26 with an empty HOME, which ran `signoff run` on both configurations. Both heastep and heastep_comparator ended with SIGNOFF PASS, every row met, and signoff/pending holds a 'tool:' row, the DAC and the sampler as cells not built yet, and the CI budget below. The comparator is simulated from its extracted layout (capacitance only) in every bench, while the sampler, the DAC, the steering and the core's gates and buffers are schematic with estimated wire loads, and the model rows come from the behavioural model with its parameters from block runs at the same corner. The worst corner is given with each figure. The datasheet (doc/datasheet.md) gives the figures of every corner.
+Every figure below comes from one run, `.ci/run` on a clean clone of commit 6eaf718 on 2026-12-26 with an empty HOME, which ran `signoff run` on both configurations. Both heastep and heastep_comparator ended with SIGNOFF PASS, every row met, and signoff/pending holds a 'tool:' row, the DAC and the sampler as cells not built yet, and the CI budget below. The comparator is simulated from its extracted layout (capacitance only) in every bench, while the sampler, the DAC, the steering and the core's gates and buffers are schematic with estimated wire loads, and the model rows come from the behavioural model with its parameters from block runs at the same corner. The sampling rows (sfdr_sampled, pedestal_residual, device_stress) come from runs of the core in which the steering, reset throughout, is replaced by its idle outputs. The worst corner is given with each figure. The datasheet (doc/datasheet.md) gives the figures of every corner.
 
 | Row | Limit | Figure |
 |---|---|---|
@@ -42,7 +42,7 @@ Every figure below comes from one run, `.ci/run` on a clean clone of commit 866a
 | step_window_margin (project), STEP at 0 ns against the steering's window | at least 0.1 ns | 0.209 ns at ff_hot |
 | decode_error (project), decoded against the array's move | at most 0.25 LSB | 0.0039 LSB at ss_cold |
 | energy_ratio | at most 0.70 | 0.692 at tt |
-| power | at most 250 uW | 113.9 uW at tt |
+| power | at most 250 uW | 113.8 uW at tt |
 | model_sndr (model) | at least 45 dB | 49.18 dB at ff_hot |
 | model_sndr_47 (stretch, model) | at least 47 dB | 49.18 dB at ff_hot |
 | model_agreement (model against transistors) | at most 0.5 LSB | 0.2 LSB at tt and ff_hot, 0.1 LSB at ss_cold |
@@ -53,19 +53,19 @@ Every figure below comes from one run, `.ci/run` on a clean clone of commit 866a
 
 The one-code errors are the input 2.3 LSB above 0.25 V at ff_hot at both clocks and at tt at 120 MHz, and the mid-range input at ff_hot at 120 MHz. The same run's convert bench printed a range of 0.834 V, 0.828 V and 0.822 V at ss_cold, tt and ff_hot with VREFP at 0.91 V, no corrections and no step that set both halves or neither at any corner, since without mismatch or noise no decision of the ten inputs lay near enough to balance. The steering bench bisected step 1 to the comparator's balance point to 1e-6 LSB at every corner: both halves of capacitor 1 were set there at tt and ff_hot, where the losing pulse rose to 0.94 V and 1.10 V, and one at ss_cold, where it rose to 0.38 V. Overlapping pulses set both halves or, at 0.65 V and ff_hot, neither. In every case the decoding and the bottom plates agreed to 0.004 LSB. Without the delay cells the steering's window shuts 0.120 ns, 0.163 ns and 0.247 ns after CLK at ff_hot, tt and ss_cold (the latest STEP at the core's pin that still sets the next half), and the delay cells put 0.209 ns to 0.251 ns of margin after it. The array moved 1.43 ns, 1.71 ns and 2.69 ns after CLK's falling edge at ff_hot, tt and ss_cold (decision bench, capacitor 1's half), which leaves it 2.31 ns or more to settle before the next edge at 100 MHz. The model bench brackets the transistors' 127/128 transition to 0.1 LSB, at -0.27 LSB to -0.39 LSB from VCMP. The drawn comparator is 5767 um2. The four planted faults of the models configuration (a dropped DAC unit, a DAC unit typed a tenth of its length, a wrong weight in the correction adder, and an adder that decodes from the H halves alone) and the comparator's layout fault were each caught.
 
-CI's own budget is missed. The run printed 223.9 core-minutes of CPU time and took 42.5 minutes on 8 cores, alone on the machine, against the 200 core-minutes that it must stay under, the 150 that it must come under before the DAC and samplers are drawn, and the 30 minutes that it aims at; the rows took 1557 s and the planted faults 937 s. About two thirds of it is converter transients (the convert bench's twelve, the energy bench's two and the model bench's search at three corners and again for its planted fault), and a converter transient costs about a fifth more with the delay cells on the step lines, which the leaner hold cells pay back only in part. The item stands in signoff/pending, and doc/failures.md gives the measurements and the changes tried.
+CI's own budget is missed. The run printed 211.6 core-minutes of CPU time and took 42 minutes on 8 cores, alone on the machine, against the 200 core-minutes that it must stay under, the 150 that it must come under before the DAC and samplers are drawn, and the 30 minutes that it aims at; the rows took 1482 s and the planted faults 966 s. The run before these changes, of 866ab28, printed 223.9. From each run's deck to its log, the convert bench's twelve transients took about 68 minutes, the model bench's rows 34 and its planted DAC fault 28, the 90 offset runs 26, the energy bench 19, the steering bench 15, the sampled bench 12 and the memory bench 10. The same converter transient took 107 s of CPU alone and 107 s to 135 s with seven copies beside it, so a run on 8 busy cores counts about a tenth more CPU than the same work alone. The item stands in signoff/pending, and doc/failures.md gives the measurements, the changes kept and those tried and dropped.
 
-The plan's block budgets that no bench measures on their own: the sampler's on-resistance (at most 120 ohm, spread at most 40 ohm, at ss_cold) and its hold droop over 90 ns (under 0.05 LSB at ff_hot). Only the convert bench, which holds each sample through the nine steps of its conversion, includes the droop, and only as part of its code error. The sweeps outside CI ran on commit 17212bb, whose circuit is that of 866ab28: make delay-check met every row with the sequencer's outputs at 1 ps at the three corners and at 1.0 ns at tt (doc/design_review.rst, R23), make memory-120 gave at most 0.035 LSB (doc/datasheet.md), make mismatch converted with seven comparator seeds at ss_cold with at most 1 LSB of code error and up to seven corrections a seed (doc/mismatch.md), and make crossings met every row judged there, the window margin and the decoding among them, at all seven crossings (doc/crossings.md).
+The plan's block budgets that no bench measures on their own: the sampler's on-resistance (at most 120 ohm, spread at most 40 ohm, at ss_cold) and its hold droop over 90 ns (under 0.05 LSB at ff_hot). Only the convert bench, which holds each sample through the nine steps of its conversion, includes the droop, and only as part of its code error. The sweeps outside CI ran on commit 17212bb, whose circuit is that of 866ab28 and of 6eaf718 (since then only benches and scripts changed: the convert bench's placement and solver setting, the searches of the offset, memory and model benches, the DAC bench's slots and the sampling decks' idle steering): make delay-check met every row with the sequencer's outputs at 1 ps at the three corners and at 1.0 ns at tt (doc/design_review.rst, R23), make memory-120 gave at most 0.035 LSB (doc/datasheet.md), make mismatch converted with seven comparator seeds at ss_cold with at most 1 LSB of code error and up to seven corrections a seed (doc/mismatch.md), and make crossings met every row judged there, the window margin and the decoding among them, at all seven crossings (doc/crossings.md).
 
 ## Layout
 
-The comparator (preamplifier, latch and their gates) is drawn by scripts/draw_comparator.py, which places the kit's PCells and standard cells from a placement table and joins them with straight wires. The input pair is a common-centroid quad with a dummy at each end, and every other pair is mirrored about the cell's axis. The decision pulses ONE and ZERO leave the latch's inverters on two Metal2 tracks mirrored about that axis, and the comparator holds no decision of its own. It passes the kit's DRC deck and LVS, and every bench simulates its extracted netlist (capacitance only). scripts/check_rules.py measures LU.b and the wide-metal spacing on it in CI, where it printed an LU.b margin of 7.68 um in the clean-clone run of 866ab28. The sampler and the DAC stay schematic with estimated wire loads.
+The comparator (preamplifier, latch and their gates) is drawn by scripts/draw_comparator.py, which places the kit's PCells and standard cells from a placement table and joins them with straight wires. The input pair is a common-centroid quad with a dummy at each end, and every other pair is mirrored about the cell's axis. The decision pulses ONE and ZERO leave the latch's inverters on two Metal2 tracks mirrored about that axis, and the comparator holds no decision of its own. It passes the kit's DRC deck and LVS, and every bench simulates its extracted netlist (capacitance only). scripts/check_rules.py measures LU.b and the wide-metal spacing on it in CI, where it printed an LU.b margin of 7.68 um in the clean-clone run of 6eaf718. The sampler and the DAC stay schematic with estimated wire loads.
 
 ![Layout of heastep_comparator](doc/heastep_comparator_layout.png)
 
 ## Sequencer layout
 
-The sequencer is placed and routed by the kit's stock OpenROAD flow (ORFS, in $FLOW_HOME) from flow/heastep_sequencer/config.mk and constraint.sdc. Yosys reads the SystemVerilog with read_slang. The flow repairs timing at the slow and fast libraries with 50 ps of setup and hold margin, builds the clock tree in clusters of at most 8 sinks, and fills the rows with sg13g2_fill_1 and sg13g2_fill_2. The core is 60% utilised, and the die is 117.5 um square, most of its margin being the platform's TopMetal power ring. The figures of this section come from the flow bench of the clean-clone CI run of 866ab28: no violation, a worst slack of 0.103 ns (hold at the slow library), a setup slack of 0.297 ns at the slow library, clock-to-output delays of 0.61 ns, 0.96 ns and 0.40 ns at the typical, slow and fast libraries, and the earliest STEP change 0.328 ns after CLK at the fast library (with the early derate), 0.128 ns after its 0.2 ns hold requirement.
+The sequencer is placed and routed by the kit's stock OpenROAD flow (ORFS, in $FLOW_HOME) from flow/heastep_sequencer/config.mk and constraint.sdc. Yosys reads the SystemVerilog with read_slang. The flow repairs timing at the slow and fast libraries with 50 ps of setup and hold margin, builds the clock tree in clusters of at most 8 sinks, and fills the rows with sg13g2_fill_1 and sg13g2_fill_2. The core is 60% utilised, and the die is 117.5 um square, most of its margin being the platform's TopMetal power ring. The figures of this section come from the flow bench of the clean-clone CI run of 6eaf718: no violation, a worst slack of 0.103 ns (hold at the slow library), a setup slack of 0.297 ns at the slow library, clock-to-output delays of 0.61 ns, 0.96 ns and 0.40 ns at the typical, slow and fast libraries, and the earliest STEP change 0.328 ns after CLK at the fast library (with the early derate), 0.128 ns after its 0.2 ns hold requirement.
 
 | Port | Reference edge | Delay | Driver or load |
 |---|---|---|---|

@@ -245,6 +245,10 @@ Tried and dropped:
 
 The model bench stays one bench, so its planted DAC fault still reruns the transistor search at every corner: the locked rows model_sndr and model_agreement both take their figures from the bench model, and splitting the block runs from the search, as the plan's CPU budget section asks, needs the second row's figure renamed in the lock.
 
+The clean-clone CI run of 6eaf718, with all of the above, signed off both configurations with every row met and printed 211.6 core-minutes in 42 minutes on 8 cores (rows 1482 s, planted faults 966 s), against 223.9 core-minutes for 866ab28. From each run's deck to its log, with the run of 866ab28 in brackets: the convert bench took 68 minutes (76), the model bench's rows 34 (34) and its planted DAC fault 28 (27), the offset runs 26 (33), the energy bench 19 (17), the steering bench 15 (11), the sampled bench 12 (17), the memory bench 10 (11), and the DAC bench and its fault 2 each (6 each). The steering and energy benches, which did not change or do less work, took longer than in the run before: the 245 ns converter transient above took 107 s of CPU alone and 107 s to 135 s beside seven copies of itself, so one run's figures against another's move by a tenth or more with what runs beside them, and this round saved less than its parts promised. The model bench did not get cheaper. Its search's conversions cost about 50 s each beside the other runs, and at tt and ff_hot the transistors' transition lay 0.2 LSB from the model's, which takes nine conversions in three transients. Its planted DAC fault reruns it whole, and there the model and the transistors agree within 0.4 LSB, so the fault's search took nine or ten conversions at each corner too.
+
+With this round, three rounds of attempts are recorded: the first round's solver and time-step measurements, search start and lean hold cells; this round's solver settings; and this round's bench changes. What remains is about 130 core-minutes of converter transients, at 35 s to 55 s of CPU a conversion: the convert bench's six runs of 18 conversions each (the placement of five inputs with its warm-up and probe, then the ten inputs with theirs), the energy bench's 22, and the model bench's search at three corners and again in its fault; then 26 minutes of offset samples, and the model bench's block runs with the steering, sampled and memory benches. The 150 core-minute budget is out of reach without removing a row, a corner or the planted DAC fault's target: the stretch row code_error_12msps alone takes about 33 minutes at its three corners, and the planted DAC fault's rerun of the model bench 28. The plan's split of the model bench, which would let that fault skip the search, needs the lock to give model_agreement a bench of its own. The 200 core-minutes that CI must stay under are missed too, by 12. The item stays in signoff/pending.
+
 ## Steering window against an early step line
 
 make delay-check on commit 38c8b22 ran the convert bench at tt with the sequencer's output delay at 0.05 ns and at 1.0 ns. At 0.05 ns the placement run stopped: VTOP - VCS at the strobe of step 5 moved 0.25 V/V with the input. The steering passes a decision pulse only while CLK is low, and its window shuts one buffer and one gate after CLK rises. The latch's pulse of step k is still high then, so a STEP line that changes before the window shuts sets a half of capacitor k+1 with decision k. The routed sequencer's outputs happened to change no earlier than about 0.17 ns after CLK at the fast library, but nothing constrained that, and d_cosim gives every output the slowest one's delay, so no CI row could see the race.
