@@ -57,8 +57,9 @@ xccb inn fixed cap_cmim w=5.7u l=5.7u
 .save v(per) v(vdda) v(inp) v(inn) v(one) v(xdut.valid)
 
 * The coupling step is bisected over about +-1.25 LSB, seven comparisons a mode, and where those never
-* saw both decisions, again over about +-5 LSB, nine comparisons: the same 0.02 LSB either way, and
-* the 3 sigma offset of either mode is about 1.2 LSB. The offset is the mean of the input differences,
+* saw both decisions, again over about +-5 LSB, nine comparisons: the same 0.02 LSB either way. Of the
+* 90 samples of the clean-clone CI run of 6eaf718 the largest offset was 1.15 LSB (low gain, ss_cold,
+* where 3 sigma is 1.5 LSB), so none took the wide search. The offset is the mean of the input differences,
 * sampled just before the strobe, of the last comparisons that gave 1 and 0. A search that never saw
 * both decisions, or a comparison that did not resolve, prints nothing.
 .control
