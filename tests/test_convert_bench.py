@@ -136,8 +136,8 @@ def test_environment_missing_fails(monkeypatch):
 
 class FakeConverter:
     """An ideal split-array converter whose VTOP - VCS at the strobe of step k is scale(k) times the input's
-    distance from that step's level, plus a fixed error on the inputs of one step where given, and with the
-    levels of the steps in shifted, in LSB, where given."""
+    distance from that step's level, plus a fixed error on the inputs of one step where given; shifted maps a
+    step to the LSB by which its levels lie above the ideal ones."""
 
     def __init__(self, lsb, scale, stuck_step=None, shifted=None):
         self.lsb, self.scale, self.stuck_step = lsb, scale, stuck_step
