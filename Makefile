@@ -7,6 +7,7 @@ CONFIG := signoff/heastep.toml
 PYTHON ?= python3
 KLAYOUT ?= klayout
 KLAYOUT_TECH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
+KLAYOUT_RUN := KLAYOUT_PYTHONPATH=layout KLAYOUT_PATH=$(KLAYOUT_TECH) $(KLAYOUT) -zz -r
 RTL := rtl/heastep_sequencer.sv rtl/heastep_sequencer_cosim.sv
 COMPARATOR_GDS := build/gds/heastep_comparator.gds
 
@@ -31,7 +32,7 @@ cdac:
 
 # the kit's PCells are registered only inside klayout itself
 gds:
-	KLAYOUT_PATH=$(KLAYOUT_TECH) $(KLAYOUT) -zz -r scripts/draw_comparator.py
+	$(KLAYOUT_RUN) layout/draw_comparator.py
 
 # datasheet plots from the last `signoff run` (model corners and the energy run at tt)
 plots:
@@ -39,7 +40,7 @@ plots:
 
 layout-png: gds
 	GDS=build/gds/heastep_comparator.gds PNG=doc/heastep_comparator_layout.png \
-	  KLAYOUT_PATH=$(KLAYOUT_TECH) $(KLAYOUT) -zz -r scripts/plot_layout.py
+	  $(KLAYOUT_RUN) layout/plot_layout.py
 
 test: test-python test-rtl
 
@@ -62,7 +63,7 @@ convert-tt: python-packages rtl gds
 	$(SIGNOFF) sim $(CONFIG) convert --corner tt
 
 check-rules: gds
-	$(PYTHON) scripts/check_rules.py $(COMPARATOR_GDS)
+	$(PYTHON) layout/check_rules.py $(COMPARATOR_GDS)
 
 # the sequencer through the kit's OpenROAD flow; flow-table rewrites the committed delay table
 flow:

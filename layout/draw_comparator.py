@@ -1,64 +1,13 @@
-import os
+from primitives import Drawing
 
-import klayout.db as db
-
-KIT = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2")
-STDCELLS = os.path.join(KIT, "libs.ref/sg13g2_stdcell/gds/sg13g2_stdcell.gds")
 OUTPUT = "build/gds/heastep_comparator.gds"
 
-layout = db.Layout()
-layout.dbu = 0.001
-top = layout.create_cell("heastep_comparator")
-kit = db.Library.library_by_name("SG13_dev")
-
-LAYERS = {"GatPoly": (5, 0), "Cont": (6, 0), "Metal1": (8, 0), "Metal2": (10, 0), "Via1": (19, 0),
-          "Via2": (29, 0), "Metal3": (30, 0), "NWell": (31, 0), "Via3": (49, 0), "Metal4": (50, 0),
-          "Via4": (66, 0), "Metal5": (67, 0), "TopVia1": (125, 0), "TopMetal1": (126, 0)}
-layer = {name: layout.layer(*spec) for name, spec in LAYERS.items()}
-TEXT = {"Metal1": (8, 25), "Metal2": (10, 25), "Metal3": (30, 25)}
-CUTS = {1: ("Via1", "Metal1", "Metal2"), 2: ("Via2", "Metal2", "Metal3"),
-        3: ("Via3", "Metal3", "Metal4"), 4: ("Via4", "Metal4", "Metal5")}
+drawing = Drawing("heastep_comparator")
+box, square, via, stack, label, place = (drawing.box, drawing.square, drawing.via, drawing.stack,
+                                         drawing.label, drawing.place)
 
 TRACK = 0.6
 SPINE = 0.7
-
-
-def grid(value):
-    return round(value / 0.005) * 0.005
-
-
-def box(name, x1, y1, x2, y2):
-    x1, y1, x2, y2 = map(grid, (x1, y1, x2, y2))
-    top.shapes(layer[name]).insert(db.DBox(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2)))
-
-
-def square(name, x, y, half):
-    x, y = grid(x), grid(y)
-    box(name, x - half, y - half, x + half, y + half)
-
-
-def via(level, x, y, pad=0.145):
-    cut, lower, upper = CUTS[level]
-    square(cut, x, y, 0.095)
-    square(lower, x, y, pad)
-    square(upper, x, y, pad)
-
-
-def stack(x, y, first, last):
-    # 0.38 um pads meet the minimum area of a lone Metal2 to Metal5 piece
-    for level in range(first, last + 1):
-        via(level, x, y, 0.19)
-
-
-def label(metal, text, x, y):
-    top.shapes(layout.layer(*TEXT[metal])).insert(db.DText(text, x, y))
-
-
-def place(name, x, y, width=0.0, **params):
-    """A kit PCell; with a width, mirrored left to right within that width of active area."""
-    index = layout.add_pcell_variant(kit, kit.layout().pcell_id(name), params)
-    trans = db.DTrans(db.DTrans.M90 if width else db.DTrans.R0, db.DVector(x + width, y))
-    top.insert(db.DCellInstArray(index, trans))
 
 
 # placement table: instance, type, w, l, fingers, source, gate, drain, mirrored
@@ -268,15 +217,7 @@ for row, (placed, core, extent) in zip(ROWS, arranged):
 latch_tracks = ROWS[-1]["gate_tracks"]
 base = y + 0.25
 upper = track_set(LOGIC_TRACKS, base + 4.5)
-cells = db.Layout()
-cells.read(STDCELLS)
-boundary = cells.layer(189, 4)
-
-
-def cell_width(kind):
-    return cells.cell(kind).dbbox_per_layer(boundary).width()
-
-
+cell_width = drawing.cell_width
 centre_width = cell_width(LOGIC_CENTRE[1])
 logic = [(LOGIC_CENTRE, AXIS - centre_width / 2)]
 cursor = AXIS - centre_width / 2
@@ -290,11 +231,7 @@ for entry in LOGIC_RIGHT:
     cursor += cell_width(entry[1])
 high = cursor
 for (name, kind, mirror, pins), x in logic:
-    if not layout.has_cell(kind):
-        layout.create_cell(kind).copy_tree(cells.cell(kind))
-    width = cell_width(kind)
-    trans = db.DTrans(db.DTrans.M90 if mirror else db.DTrans.R0, db.DVector(x + (width if mirror else 0), base))
-    top.insert(db.DCellInstArray(layout.cell(kind).cell_index(), trans))
+    width = drawing.stdcell(kind, x, base, mirror)
     for px, py, net, side, *jog in pins:
         cx, cy = x + (width - px if mirror else px), base + py
         square("Via1", cx, cy, 0.095)
@@ -361,5 +298,4 @@ for net, (ty, xs) in tracks:
     if net in ("valid", "ONE", "ZERO", "EN_LOW", "EN_HIGH") and xs:
         label("Metal2", net, (min(xs) + max(xs)) / 2, ty)
 
-os.makedirs(os.path.dirname(OUTPUT), exist_ok=True)
-layout.write(OUTPUT)
+drawing.write(OUTPUT)
