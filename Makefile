@@ -9,7 +9,7 @@ KLAYOUT ?= klayout
 KLAYOUT_TECH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 KLAYOUT_RUN := KLAYOUT_PYTHONPATH=layout KLAYOUT_PATH=$(KLAYOUT_TECH) $(KLAYOUT) -zz -r
 RTL := rtl/heastep_sequencer.sv rtl/heastep_sequencer_cosim.sv
-COMPARATOR_GDS := build/gds/heastep_comparator.gds
+DRAWN := $(patsubst layout/draw_%.py,heastep_%,$(wildcard layout/draw_*.py))
 
 .PHONY: all python-packages rtl cdac gds plots layout-png test test-python test-rtl logic convert-tt check-rules flow flow-table signoff crossings mismatch delay-check memory-120 clean
 
@@ -32,15 +32,16 @@ cdac:
 
 # the kit's PCells are registered only inside klayout itself
 gds:
-	$(KLAYOUT_RUN) layout/draw_comparator.py
+	for cell in $(DRAWN); do $(KLAYOUT_RUN) layout/draw_$${cell#heastep_}.py || exit 1; done
 
 # datasheet plots from the last `signoff run` (model corners and the energy run at tt)
 plots:
 	$(PYTHON) scripts/plots.py build/signoff/heastep/spec/model build/signoff/heastep/spec/energy/tt doc
 
 layout-png: gds
-	GDS=build/gds/heastep_comparator.gds PNG=doc/heastep_comparator_layout.png \
-	  $(KLAYOUT_RUN) layout/plot_layout.py
+	for cell in $(DRAWN); do \
+	  GDS=build/gds/$$cell.gds PNG=doc/$${cell}_layout.png $(KLAYOUT_RUN) layout/plot_layout.py || exit 1; \
+	done
 
 test: test-python test-rtl
 
@@ -63,7 +64,7 @@ convert-tt: python-packages rtl gds
 	$(SIGNOFF) sim $(CONFIG) convert --corner tt
 
 check-rules: gds
-	$(PYTHON) layout/check_rules.py $(COMPARATOR_GDS)
+	for cell in $(DRAWN); do echo "$$cell:"; $(PYTHON) layout/check_rules.py build/gds/$$cell.gds || exit 1; done
 
 # the sequencer through the kit's OpenROAD flow; flow-table rewrites the committed delay table
 flow:
