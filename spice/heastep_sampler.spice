@@ -52,8 +52,6 @@ xsw VOUT gate VIN VSS sg13_lv_nmos w=14u l=0.13u ng=4 ad=2.66p as=3.71p pd=15.52
 * boost capacitor
 * 0.73 pF, about eight times the gate node, keeps the boosted drive near 0.92 vdd
 xcb top bot cap_cmim w=22u l=22u
-* bottom-plate wiring
-xwbot bot VSS cparasitic c=10f
 
 * bottom plate to the input
 * A transmission gate on the logic phases charges the bottom plate at once, because the
