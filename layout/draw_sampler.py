@@ -27,12 +27,12 @@ ROWS = [
                  ("xpd", "nmosHV", 6, 0.45, 1, "VSS", "trkb", "gate")]),
         ("top", [("xgate", "pmosHV", 6, 0.45, 1, "top", "gdly", "gate"),
                  ("xchg", "pmosHV", 2, 0.45, 1, "top", "gate", "VDDS")])]},
-    {"name": "nmos", "sd": ["trkb1", "trkb", "gdly", "pgate"], "gates": ["TRACK", "trk", "gd1", "pgate"], "groups": [
+    {"name": "nmos", "sd": ["trkb1", "trkb", "gdly", "pgate"], "gates": ["TRACK", "trk", "gd1"], "groups": [
         ("VSS", [("xbleed", "nmos", 0.15, 20, 1, "VSS", "pgate", "pgate"),
                  ("xtinn", "nmos", 0.74, 1, 1, "VSS", "TRACK", "trkb1"),
                  ("xholdn", "nmos", 0.74, 0.5, 1, "VSS", "trk", "trkb"),
                  ("xgd2n", "nmos", 0.74, 0.5, 1, "VSS", "gd1", "gdly")])]},
-    {"name": "pmos", "sd": ["VIN", "bot", "trkb1", "trkb", "gdly"], "gates": ["pgate", "TRACK", "trk", "gd1"], "groups": [
+    {"name": "pmos", "sd": ["VIN", "bot", "trkb1", "trkb", "gdly"], "gates": ["TRACK", "trk", "gd1", "pgate"], "groups": [
         ("VDDS", [("xbotp", "pmos", 2, 0.13, 1, "VIN", "pgate", "bot"),
                   ("gap", 1.0),
                   ("xtinp", "pmos", 1.12, 0.13, 1, "VDDS", "TRACK", "trkb1"),
@@ -57,8 +57,9 @@ LOGIC = [
 LOGIC_TRACKS = ["trk", "gd1", "pdly", "cbdn", "pgate", "pgd"]
 LOCAL_Y = 2.3
 
-# spines: the boosted gate first, next to the switch; VSS and VIN on the left edge
-SPINES = ["gate", "bot", "trkb", "gdly", "pdly", "cbdn", "VDDS", "trk", "trkb1", "gd1", "pgate", "TRACK"]
+# spines: the boosted gate first, next to the switch, and pgate last, beside VDDS alone, because an
+# edge coupled from TRACK or trk lifts pgate over VDDS; VSS and VIN on the left edge
+SPINES = ["gate", "bot", "trkb", "gdly", "pdly", "cbdn", "trk", "trkb1", "gd1", "TRACK", "VDDS", "pgate"]
 LEFT_SPINES = ["VIN", "VSS"]
 PORTS = {"VIN", "VOUT", "TRACK", "VDDS", "VSS"}
 PROBED = {"gate", "bot", "trk", "pgate"}
@@ -168,6 +169,12 @@ for row in ROWS:
                 square("Cont", cx, top_edge + 0.35, 0.08)
             box("Metal1", centres[0] - 0.13, top_edge + 0.22, centres[-1] + 0.13, top_edge + 0.48)
             middle = centres[len(centres) // 2]
+            if gate not in gates:
+                # a diode: its gate head joins its own drain strip
+                dx = strips[1]
+                box("Metal1", centres[0] - 0.13, top_edge + 0.22, dx + 0.08, top_edge + 0.48)
+                box("Metal1", dx - 0.08, bottom + 0.1, dx + 0.08, top_edge + 0.48)
+                continue
             ty = gates[gate][1]
             box("Metal1", middle - 0.1, top_edge + 0.22, middle + 0.1, ty)
             via(1, middle, ty)
