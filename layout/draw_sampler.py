@@ -60,14 +60,11 @@ LOCAL_Y = 2.3
 # spines: the boosted gate first, next to the switch, and pgate last, beside VDDS alone, because an
 # edge coupled from TRACK or trk lifts pgate over VDDS; VSS and VIN on the left edge
 SPINES = ["gate", "bot", "trkb", "gdly", "pdly", "cbdn", "trk", "trkb1", "gd1", "TRACK", "VDDS", "pgate"]
-LEFT_SPINES = ["VIN", "VSS"]
 PORTS = {"VIN", "VOUT", "TRACK", "VDDS", "VSS"}
 PROBED = {"gate", "bot", "trk", "pgate"}
 
-KIT_NAME = {"nmos": "nmos", "pmos": "pmos", "nmosHV": "nmosHV", "pmosHV": "pmosHV"}
 
-
-def outline(kind, w, l, fingers):
+def outline(w, l, fingers):
     width = 0.68 + fingers * l + (fingers - 1) * 0.38
     if w < 0.3:
         width += 0.06
@@ -85,7 +82,7 @@ def group_width(devices):
         if entry[0] == "gap":
             total += entry[1]
             continue
-        total += (0 if first else GAP) + outline(entry[1], entry[2], entry[3], entry[4])
+        total += (0 if first else GAP) + outline(entry[2], entry[3], entry[4])
         first = False
     return total
 
@@ -142,8 +139,8 @@ for row in ROWS:
             cursor += 0 if first else GAP
             first = False
             x = cursor
-            cell = place(KIT_NAME[kind], x, active, w=f"{w}u", l=f"{l}u", ng=str(fingers))
-            cursor += outline(kind, w, l, fingers)
+            cell = place(kind, x, active, w=f"{w}u", l=f"{l}u", ng=str(fingers))
+            cursor += outline(w, l, fingers)
 
             # source and drain strips down to their tracks or to the tie
             strips = [b.center().x + x for b in layer_boxes(cell, "Metal1")]
