@@ -46,7 +46,8 @@ xrpg pgd pgate VSS rppd w=0.5u l=38u
 xbleed pgate pgate VSS VSS sg13_lv_nmos w=0.15u l=20u ad=0.05p as=0.05p pd=0.98u ps=0.98u
 
 * main switch
-* 14u: ron 68 to 100 ohm at ss_cold over 0.25 V to 1.05 V, charge kept low for the pedestal
+* 14u: ron 70 to 110 ohm at ss_cold over 0.25 V to 1.05 V (sampler bench on the extracted
+* layout of cc3243e), charge kept low for the pedestal
 xsw VOUT gate VIN VSS sg13_lv_nmos w=14u l=0.13u ng=4 ad=2.66p as=3.71p pd=15.52u ps=23.12u
 
 * boost capacitor
