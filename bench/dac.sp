@@ -72,9 +72,13 @@ rdl7 dl7_src dl7 50
 rdh8 dh8_src dh8 50
 rdl8 dl8_src dl8 50
 
-xdut vtop vcs dh1 dh2 dh3 dh4 dh5 dh6 dh7 dh8 dl1 dl2 dl3 dl4 dl5 dl6 dl7 dl8 vrefp vrefn vddd 0 heastep_cdac
+* the plates reach the array through probes, which the AC runs below drive one at a time
+vptop vtop vtop_pin dc 0 ac 0
+vpcs vcs vcs_pin dc 0 ac 0
+xdut vtop_pin vcs_pin dh1 dh2 dh3 dh4 dh5 dh6 dh7 dh8 dl1 dl2 dl3 dl4 dl5 dl6 dl7 dl8 vrefp vrefn vddd 0 heastep_cdac
 
 .save v(first) v(slot) v(vtop) v(vcs) v(vrefp) v(vrefn)
+.save v(vtop_pin) v(vcs_pin) vptop#branch vpcs#branch vrp#branch vrn#branch
 
 * Move n (1 to 16) switches H_k for n = 2k - 1 and L_k for n = 2k, moves 17 and 18 every H and every L half.
 * Each move is the mean of its rising and falling steps of VTOP - VCS, so a slow drift of the floating plates
@@ -143,5 +147,30 @@ echo "parasitic_share = $&parasitic_share"
 echo "superposition_lsb = $&superposition_lsb"
 let unit_mv = 1000*unit
 echo "unit_mv = $&unit_mv"
+
+* Top-plate capacitances at 1 MHz in the tracking state, from two AC runs that drive one plate each
+* through its probe: the two runs give the plates' admittances with the other plate and every other port
+* held, so the 200 fF comparator estimates above and the precharge switches are left out. The array is
+* the part of VTOP's capacitance that returns through VREFP and VREFN.
+alter vptop acmag=1
+ac lin 1 1meg 1meg
+set top_run = $curplot
+alter vptop acmag=0
+alter vpcs acmag=1
+ac lin 1 1meg 1meg
+let det = {$top_run}.vtop_pin*vcs_pin - vtop_pin*{$top_run}.vcs_pin
+let y_top = ({$top_run}.vptop#branch*vcs_pin - vptop#branch*{$top_run}.vcs_pin)/det
+let y_cs = (vpcs#branch*{$top_run}.vtop_pin - {$top_run}.vpcs#branch*vtop_pin)/det
+let y_array = (({$top_run}.vrp#branch + {$top_run}.vrn#branch)*vcs_pin - (vrp#branch + vrn#branch)*{$top_run}.vcs_pin)/det
+let c_vtop_ff = 1e15*imag(y_top)/(2*pi*1e6)
+let c_vcs_ff = 1e15*imag(y_cs)/(2*pi*1e6)
+let c_array_ff = 1e15*imag(y_array)/(2*pi*1e6)
+let c_top_difference_ff = c_vtop_ff - c_vcs_ff
+let top_parasitic_share = (c_vtop_ff - c_array_ff)/c_array_ff
+echo "c_vtop_ff = $&c_vtop_ff"
+echo "c_vcs_ff = $&c_vcs_ff"
+echo "c_top_difference_ff = $&c_top_difference_ff"
+echo "c_array_ff = $&c_array_ff"
+echo "top_parasitic_share = $&top_parasitic_share"
 .endc
 .end
