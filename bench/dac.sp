@@ -5,6 +5,9 @@ heastep capacitor dac weights by charge redistribution
 * Each move is held 2 ns, 35 time constants of the largest half's settling at tt (0.057 ns in the
 * model bench). Against slots of 12 ns, the 30 seeds at tt gave the same step errors within 0.0001 LSB
 * for 62% of the CPU time.
+* On the extracted array of 77f18e7 the halves settle with 0.03 to 0.24 ns at tt and up to 0.30 ns at
+* ss_cold (nominal runs of this bench), and a 4 ns hold takes the nominal step error at ss_cold from 0.055
+* to 0.014 LSB.
 .param tslot=4n
 .param thold={tslot/2}
 
@@ -26,14 +29,22 @@ vcm vcm_src 0 {vcmp}
 rcm vcm_src vcm 1k
 vpre pre_src 0 pwl(0 {vdd} 0.9n {vdd} 1n 0)
 rpre pre_src pre 50
-xpret vtop pre vcm 0 sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xprec vcs pre vcm 0 sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xpret vtop_pre pre vcm 0 sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xprec vcs_pre pre vcm 0 sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+vppt vtop vtop_pre dc 0
+vppc vcs vcs_pre dc 0
 
 * comparator input, estimated and held linear
 * A small-signal analysis of heastep_comparator in low gain gives about 195 fF at vcmp, but from 80 fF
 * below vcmp to 420 fF above it. The weights need a linear load, and the convert bench carries the real one.
 xint vtop 0 cparasitic c=200f
 xinc vcs 0 cparasitic c=200f
+
+* AC drives of the plates, and a twin of one estimate whose current the AC runs below take off
+iatop 0 vtop dc 0 ac 0
+iacs 0 vcs dc 0 ac 0
+xtwin twin 0 cparasitic c=200f
+vtwin twin 0 dc 0 ac 1
 
 * switch controls: move n rises at tfirst + (n - 1) tslot and falls thold later, so every move starts
 * from the tracking state, and the shared sources add moves 17 and 18 under every half
@@ -72,13 +83,10 @@ rdl7 dl7_src dl7 50
 rdh8 dh8_src dh8 50
 rdl8 dl8_src dl8 50
 
-* the plates reach the array through probes, which the AC runs below drive one at a time
-vptop vtop vtop_pin dc 0 ac 0
-vpcs vcs vcs_pin dc 0 ac 0
-xdut vtop_pin vcs_pin dh1 dh2 dh3 dh4 dh5 dh6 dh7 dh8 dl1 dl2 dl3 dl4 dl5 dl6 dl7 dl8 vrefp vrefn vddd 0 heastep_cdac
+xdut vtop vcs dh1 dh2 dh3 dh4 dh5 dh6 dh7 dh8 dl1 dl2 dl3 dl4 dl5 dl6 dl7 dl8 vrefp vrefn vddd 0 heastep_cdac
 
 .save v(first) v(slot) v(vtop) v(vcs) v(vrefp) v(vrefn)
-.save v(vtop_pin) v(vcs_pin) vptop#branch vpcs#branch vrp#branch vrn#branch
+.save vppt#branch vppc#branch vtwin#branch vrp#branch vrn#branch
 
 * Move n (1 to 16) switches H_k for n = 2k - 1 and L_k for n = 2k, moves 17 and 18 every H and every L half.
 * Each move is the mean of its rising and falling steps of VTOP - VCS, so a slow drift of the floating plates
@@ -148,20 +156,24 @@ echo "superposition_lsb = $&superposition_lsb"
 let unit_mv = 1000*unit
 echo "unit_mv = $&unit_mv"
 
-* Top-plate capacitances at 1 MHz in the tracking state, from two AC runs that drive one plate each
-* through its probe: the two runs give the plates' admittances with the other plate and every other port
-* held, so the 200 fF comparator estimates above and the precharge switches are left out. The array is
-* the part of VTOP's capacitance that returns through VREFP and VREFN.
-alter vptop acmag=1
+* Top-plate capacitances at 1 MHz in the tracking state, from two AC runs that drive one plate each.
+* The array's current at a plate is the drive less the precharge switch's and the 200 fF estimate's,
+* and the two runs give the array's admittances at each plate with the other plate held. The array
+* is the part of VTOP's capacitance that returns through VREFP and VREFN.
+alter iatop acmag=1u
 ac lin 1 1meg 1meg
 set top_run = $curplot
-alter vptop acmag=0
-alter vpcs acmag=1
+alter iatop acmag=0
+alter iacs acmag=1u
 ac lin 1 1meg 1meg
-let det = {$top_run}.vtop_pin*vcs_pin - vtop_pin*{$top_run}.vcs_pin
-let y_top = ({$top_run}.vptop#branch*vcs_pin - vptop#branch*{$top_run}.vcs_pin)/det
-let y_cs = (vpcs#branch*{$top_run}.vtop_pin - {$top_run}.vpcs#branch*vtop_pin)/det
-let y_array = (({$top_run}.vrp#branch + {$top_run}.vrn#branch)*vcs_pin - (vrp#branch + vrn#branch)*{$top_run}.vcs_pin)/det
+let top_a = 1u + {$top_run}.vtwin#branch*{$top_run}.vtop - {$top_run}.vppt#branch
+let cs_a = {$top_run}.vtwin#branch*{$top_run}.vcs - {$top_run}.vppc#branch
+let top_b = vtwin#branch*vtop - vppt#branch
+let cs_b = 1u + vtwin#branch*vcs - vppc#branch
+let det = {$top_run}.vtop*vcs - vtop*{$top_run}.vcs
+let y_top = (top_a*vcs - top_b*{$top_run}.vcs)/det
+let y_cs = (cs_b*{$top_run}.vtop - cs_a*vtop)/det
+let y_array = (({$top_run}.vrp#branch + {$top_run}.vrn#branch)*vcs - (vrp#branch + vrn#branch)*{$top_run}.vcs)/det
 let c_vtop_ff = 1e15*imag(y_top)/(2*pi*1e6)
 let c_vcs_ff = 1e15*imag(y_cs)/(2*pi*1e6)
 let c_array_ff = 1e15*imag(y_array)/(2*pi*1e6)
