@@ -153,9 +153,13 @@ def unit_sigma(netlist, statistics=KIT_CAPACITOR_STATISTICS):
     dac = re.search(r"^\.subckt heastep_cdac\b.*?^\.ends", cells, re.M | re.S | re.I)
     if not dac:
         raise BenchError(f"{netlist}: no heastep_cdac")
-    sizes = set(re.findall(r"cap_cmim\s+w=([0-9.]+)u\s+l=([0-9.]+)u", dac.group(0)))
-    if len(sizes) != 1:
-        raise BenchError(f"{netlist}: the DAC's capacitors are not one unit size ({sorted(sizes)})")
+    # the schematic writes w before l, the extracted netlist l before w
+    sizes = set()
+    for line in re.findall(r"^x\S*\s.*\bcap_cmim\b.*$", dac.group(0), re.M | re.I):
+        width, length = (re.search(rf"\b{key}=([0-9.]+)u", line) for key in ("w", "l"))
+        sizes.add((width.group(1) if width else None, length.group(1) if length else None))
+    if len(sizes) != 1 or None in next(iter(sizes)):
+        raise BenchError(f"{netlist}: the DAC's capacitors are not one unit size ({sorted(sizes, key=str)})")
     width, length = (float(value) for value in sizes.pop())
     return float(rule.group(1)) / math.sqrt(width * length)
 
@@ -232,6 +236,9 @@ def parameters(env, folder):
             if line not in body:
                 raise BenchError(f"bench/dac.sp has no line '{line.strip()}' to replace")
             body = body.replace(line, "")
+        for anchor in ("xdut vtop vcs", "let vd = v(vtop) - v(vcs)\n"):
+            if anchor not in body:
+                raise BenchError(f"bench/dac.sp has no '{anchor.strip()}' to insert at")
         body = body.replace("xdut vtop vcs", DAC_REAL_LOAD + "xdut vtop vcs", 1)
         return body.replace("let vd = v(vtop) - v(vcs)\n",
                             "let vd = v(vtop) - v(vcs)\nset wr_singlescale\nset wr_vecnames\nwrdata dac_record.dat vd\n", 1)

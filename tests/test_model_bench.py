@@ -46,6 +46,24 @@ def test_unit_sigma_with_two_unit_sizes_fails(tmp_path):
         bench.unit_sigma(tmp_path / "cells.spice", tmp_path / "stat.lib")
 
 
+def test_unit_sigma_from_extracted_netlist(tmp_path):
+    (tmp_path / "stat.lib").write_text(STATISTICS)
+    extracted = """.subckt heastep_cdac VTOP VCS DH1
+X0 VTOP bl2 cap_cmim l=1.8u w=1.8u
+X1 VSS VSS cap_cmim l=1.8u w=1.8u
+.ends heastep_cdac
+"""
+    (tmp_path / "cells.spice").write_text(extracted)
+    assert bench.unit_sigma(tmp_path / "cells.spice", tmp_path / "stat.lib") == pytest.approx(0.01 / 1.8)
+
+
+def test_unit_sigma_without_a_size_fails(tmp_path):
+    (tmp_path / "stat.lib").write_text(STATISTICS)
+    (tmp_path / "cells.spice").write_text(NETLIST.replace("w=1.8u l=1.8u\n.ends", "w=1.8u\n.ends"))
+    with pytest.raises(bench.BenchError):
+        bench.unit_sigma(tmp_path / "cells.spice", tmp_path / "stat.lib")
+
+
 def test_unit_sigma_without_files_fails(tmp_path):
     with pytest.raises(bench.BenchError):
         bench.unit_sigma(tmp_path / "cells.spice", tmp_path / "stat.lib")
