@@ -11,7 +11,7 @@ KLAYOUT_RUN := KLAYOUT_PYTHONPATH=layout KLAYOUT_PATH=$(KLAYOUT_TECH) $(KLAYOUT)
 RTL := rtl/heastep_sequencer.sv rtl/heastep_sequencer_cosim.sv
 DRAWN := $(patsubst layout/draw_%.py,heastep_%,$(wildcard layout/draw_*.py))
 
-.PHONY: all python-packages rtl cdac gds plots layout-png test test-python test-rtl logic convert-tt check-rules flow flow-table signoff crossings mismatch delay-check memory-120 clean
+.PHONY: all python-packages rtl cdac gds plots layout-png test test-python test-rtl logic convert-tt check-rules flow flow-table signoff crossings mismatch delay-check memory-120 dac-corners clean
 
 all: rtl
 
@@ -103,6 +103,13 @@ memory-120: rtl gds
 	mkdir -p build/memory120
 	for corner in tt ss_cold ff_hot; do \
 		$(SIGNOFF) sim $(CONFIG) memory --corner $$corner --at fclk=120e6 | tee build/memory120/$$corner.log; \
+	done
+
+# the extracted DAC's 30 mismatch seeds at the two extreme corners, which signoff's row takes at tt only
+dac-corners: gds
+	mkdir -p build/dac-corners
+	for corner in ss_cold ff_hot; do \
+		$(SIGNOFF) sim signoff/heastep_cdac.toml dac --corner $$corner -j 2 | tee build/dac-corners/$$corner.log; \
 	done
 
 # the convert bench with every output of the sequencer at the earliest and a late delay, in ns, as

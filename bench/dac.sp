@@ -2,13 +2,10 @@ heastep capacitor dac weights by charge redistribution
 
 .param tedge=100p
 .param tfirst=2n
-* Each move is held 2 ns, 35 time constants of the largest half's settling at tt (0.057 ns in the
-* model bench). Against slots of 12 ns, the 30 seeds at tt gave the same step errors within 0.0001 LSB
-* for 62% of the CPU time.
-* On the extracted array of 77f18e7 the halves settle with 0.03 to 0.24 ns at tt and up to 0.30 ns at
-* ss_cold (nominal runs of this bench), and a 4 ns hold takes the nominal step error at ss_cold from 0.055
-* to 0.014 LSB.
-.param tslot=4n
+* Each move is held 4 ns. On the extracted array the halves settle with 0.03 ns to 0.24 ns at tt and
+* up to 0.30 ns at ss_cold, and a 2 ns hold left up to 0.04 LSB of the largest move unsettled at
+* ss_cold (nominal step error 0.055 LSB against 0.014 LSB with 4 ns, on the array of 77f18e7).
+.param tslot=8n
 .param thold={tslot/2}
 
 vsd vddd 0 {vdd}
