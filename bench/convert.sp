@@ -5,8 +5,9 @@ convert: whole converter on transistors, sequencer in d_cosim
 * inputs.spice (VIN, FORCE_HIGH and tstop) included ahead of it
 
 * rising CLK edge n at (n + 0.5)/fclk
-* VREFP sets the range, 0.831 V at tt with the comparator's input capacitance on VTOP and VCS
-.param vrefp=0.91
+* VREFP sets the range. With the extracted array 0.91 V gave 0.808 V at tt (convert bench, commit
+* dbce009), its top-plate wiring and coupling to VCS being larger than the schematic's estimate.
+.param vrefp=0.935
 
 * supplies and references
 vvdda vdda 0 {vdd}

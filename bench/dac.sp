@@ -17,7 +17,7 @@ vslot slot 0 {tslot*1e9}
 rslot slot 0 1meg
 
 * references
-vrp vrefp_src 0 0.91
+vrp vrefp_src 0 0.935
 rrp vrefp_src vrefp 50
 vrn vrefn 0 0
 

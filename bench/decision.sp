@@ -10,7 +10,7 @@ heastep comparator decision time, high gain, 0.5 LSB overdrive
 .param lsb=3.125m
 .param start=0.43
 .param tper={1/fclk}
-.param vrefp=0.91
+.param vrefp=0.935
 
 * the routed sequencer's clock-to-output delay of the kit library at this supply
 .include $ROOT/flow/heastep_sequencer/clock_to_output.spice

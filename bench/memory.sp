@@ -9,7 +9,7 @@ heastep comparator memory of the previous low-gain decision
 .param small=0
 .param tper={1/fclk}
 .param lsb=3.125m
-.param vrefp=0.91
+.param vrefp=0.935
 * one half of capacitor 1, 62 units of about 3.24 mV on VTOP - VCS
 .param halfmove=0.2009
 

@@ -1,7 +1,7 @@
 model_capacitance: capacitance of VTOP and VCS to ground with the array in its tracking state
 
 vsd vddd 0 {vdd}
-vrp vrefp 0 0.91
+vrp vrefp 0 0.935
 vrn vrefn 0 0
 vtop vtop 0 dc {vcmp} ac 1
 vcs vcs 0 dc {vcmp} ac 1

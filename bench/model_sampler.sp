@@ -7,7 +7,7 @@ model_sampler: both samplers into the DAC and comparator, three DC pedestals the
 .param tclk={1/fclk}
 .param tconv={10*tclk}
 .param fin={31/64/tconv}
-.param vrefp=0.91
+.param vrefp=0.935
 
 * conversion k samples on the CLK rising edge at (10k + 2) tclk: k = 0 is a warm-up, k = 1 to 3 read
 * the pedestal at 0.25 V, 0.65 V and 1.05 V, k = 4 is a warm-up on the sine and k = 5 to 20 are the

@@ -7,8 +7,9 @@ sampled: both samplers into the DAC and comparator, DC pedestal then 64 coherent
 .param tclk={1/fclk}
 .param tconv={10*tclk}
 .param fin={31/64/tconv}
-* VREFP sets the range, 0.831 V at tt with the comparator's input capacitance on VTOP and VCS
-.param vrefp=0.91
+* VREFP sets the range. With the extracted array 0.91 V gave 0.808 V at tt (convert bench, commit
+* dbce009), its top-plate wiring and coupling to VCS being larger than the schematic's estimate.
+.param vrefp=0.935
 
 * conversion k samples on the CLK rising edge at (10k + 2) tclk: k = 0 is a warm-up,
 * k = 1 to 3 read the pedestal at 0.25 V, 0.65 V and 1.05 V, k = 4 is a warm-up on

@@ -3,7 +3,7 @@ sampler: input and VCMP samplers into the array's load, droop, pedestal and 64 c
 .param tclk={1/fclk}
 .param tconv={10*tclk}
 .param fin={31/64/tconv}
-.param vrefp=0.91
+.param vrefp=0.935
 .param lsb=3.125m
 
 * conversion k samples on the CLK rising edge at (10k + 2) tclk: k = 0 holds 1.05 V while the

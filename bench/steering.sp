@@ -8,7 +8,7 @@ heastep steering decisions against the array's move at the comparator's balance 
 * and set against the move of the halves' bottom plates.
 .include spice/heastep_steering.spice
 
-.param vrefp=0.91
+.param vrefp=0.935
 .param tper={1/fclk}
 
 * the routed sequencer's clock-to-output delay of the kit library at this supply

@@ -47,12 +47,12 @@ PLACEMENT_LIMIT = 0.5
 PLACEMENT_SLACK = 0.12
 PLACEMENT_RUNS = 2
 SCALE_PROBE = 2.0
-# The placement run converts these boundary inputs; the levels of steps 2 and 3, which lie between
-# them, are interpolated in each level's distance from its design value. On the placement runs of
-# commit e66b555 at the three corners and both clocks, that missed the measured levels of steps 2 and
-# 3 by at most 0.040 LSB (ss_cold at 120 MHz), against 0.083 to 0.172 LSB from step 1 and step 4's
-# ends alone; an input that still lies off its level is placed again by the next run.
-PLACEMENT_MEASURED = ("step1", "step4_high", "step4_low", "step5_high", "step5_low")
+# The placement run converts these boundary inputs; the level of step 3, which lies between them, is
+# interpolated in each level's distance from its design value. Step 2 was interpolated too until the
+# array was drawn: with the extracted array its level lay 0.12 to 0.16 LSB off the interpolation at tt
+# (commit dbce009), past the slack, and every corner then took a second run of the ten inputs. Step 3
+# missed by at most 0.011 LSB there. An input that still lies off its level is placed again by the next run.
+PLACEMENT_MEASURED = ("step1", "step2", "step4_high", "step4_low", "step5_high", "step5_low")
 
 # warm-up conversion 0 samples at edge 4; conversion c samples at edge 4 + 10c
 FIRST_EDGE = 3
@@ -223,7 +223,7 @@ def convert(env, folder):
     At the strobe of step k, VTOP - VCS is how far the input lies above that step's level, scaled by the
     preamplifier's feedback onto the floating inputs. The placement run converts the boundary inputs of
     PLACEMENT_MEASURED at the design step, and the step 1 input once more 2 LSB higher to measure that
-    scale; the levels of the other boundary inputs are interpolated between them. The next run moves each
+    scale; the level of the other boundary input is interpolated between them. The next run moves each
     boundary input onto its level plus 0.3 LSB and measures where it lies. Where one still lies off, a last
     run corrects it with the scale seen between the two runs, and the bench fails when an input then lies
     more than 0.5 LSB away.

@@ -16,7 +16,7 @@ END = "<!-- end of generated table -->"
 
 # label, unit, source (bench, log, figure), format, kind of netlist
 ROWS = (
-    ("Full-scale range (VREFP 0.91 V)", "V", ("convert", "command.log", "range_v"), "{:.3f}", "transistors"),
+    ("Full-scale range (VREFP 0.935 V)", "V", ("convert", "command.log", "range_v"), "{:.3f}", "transistors"),
     ("Gain error against 0.8 V", "%", ("convert", "command.log", "range_v"), "gain", "transistors"),
     ("Offset, 127/128 transition less VCMP", "LSB", ("model", "command.log", "midscale_transistor_lsb"), "{:+.2f}", "transistors"),
     ("Code error, ten DC inputs, 10 MS/s", "LSB", ("convert", "command.log", "code_error_lsb"), "{:.0f}", "transistors"),

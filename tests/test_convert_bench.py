@@ -201,20 +201,20 @@ def test_convert_corrects_a_scale_that_changes_with_the_step(monkeypatch, tmp_pa
     assert margins(report) == pytest.approx([bench.BOUNDARY_OFFSET] * 7, abs=bench.PLACEMENT_SLACK)
 
 
-def test_convert_places_five_boundary_inputs_and_interpolates_the_other_two(monkeypatch, tmp_path):
+def test_convert_places_six_boundary_inputs_and_interpolates_step_3(monkeypatch, tmp_path):
     converter = FakeConverter(3.3e-3, lambda step: 0.85)
     run_convert(monkeypatch, tmp_path, converter)
     placement = converter.levels[0]
-    # warm-up, the five measured boundary inputs and the scale probe
-    assert len(placement) == 7
-    designs = [(vin - 0.65) / bench.LSB_DESIGN for vin in placement[1:6]]
-    assert designs == pytest.approx([0.3, 110.3, -45.7, 38.3, -85.7], abs=1e-6)
+    # warm-up, the six measured boundary inputs and the scale probe
+    assert len(placement) == 8
+    designs = [(vin - 0.65) / bench.LSB_DESIGN for vin in placement[1:7]]
+    assert designs == pytest.approx([0.3, 62.3, 110.3, -45.7, 38.3, -85.7], abs=1e-6)
     assert converter.runs == 2
 
 
 def test_convert_places_again_a_level_that_the_interpolation_misses(monkeypatch, tmp_path):
-    # step 2's level lies 0.4 LSB above the line through its measured neighbours
-    converter = FakeConverter(3.2e-3, lambda step: 0.9, shifted={2: 0.4})
+    # step 3's level lies 0.4 LSB above the line through its measured neighbours
+    converter = FakeConverter(3.2e-3, lambda step: 0.9, shifted={3: 0.4})
     report = run_convert(monkeypatch, tmp_path, converter)
     assert report["placement_runs"] == 2
     assert margins(report) == pytest.approx([bench.BOUNDARY_OFFSET] * 7, abs=bench.PLACEMENT_SLACK)
