@@ -40,3 +40,14 @@ def test_a_missing_figure_fails(tmp_path):
     (tmp_path / "values.csv").write_text("row,where,value,unit,netlist\n")
     with pytest.raises(sheet.TableError):
         sheet.table(tmp_path, "a run")
+
+
+def test_a_drawn_block_figure_comes_from_its_own_configuration(tmp_path):
+    spec = tmp_path / "signoff" / "heastep" / "spec"
+    spec.mkdir(parents=True)
+    log = tmp_path / "signoff" / "heastep_cdac" / "spec" / "dac" / "ss_cold" / "run.log"
+    log.parent.mkdir(parents=True)
+    log.write_text("c_vtop_ff = 1563.2\ntop_parasitic_share = 0.031\n")
+    assert sheet.value(spec, ("cdac:dac", "run.log", "c_vtop_ff"), "ss_cold", {}, {}) == 1563.2
+    with pytest.raises(sheet.TableError):
+        sheet.value(spec, ("cdac:dac", "run.log", "c_vtop_ff"), "tt", {}, {})

@@ -29,7 +29,7 @@ Two bootstrapped NMOS switches sample VIN onto the DAC's top plate VTOP and VCMP
 |---|---|---|
 | VIN | analog in | input, 0.25 V to 1.05 V, sampled onto about 1.36 pF |
 | VCMP | analog in | comparison level, 0.65 V; the 127/128 transition lies at VCMP |
-| VREFP | analog in | DAC reference, 0.91 V, sets the full-scale range; 20 pF of MIM decoupling inside |
+| VREFP | analog in | DAC reference, 0.935 V, sets the full-scale range; 20 pF of MIM decoupling inside |
 | VREFN | analog in | DAC reference low, 0 V |
 | CLK | in | conversion clock, 100 MHz |
 | RST_N | in | asynchronous reset, active low |
@@ -50,7 +50,7 @@ Two bootstrapped NMOS switches sample VIN onto the DAC's top plate VTOP and VCMP
 | VDDA, VDDS, VDDD | 1.08 | 1.2 | 1.32 | V |
 | Junction temperature | -10 | 27 | 105 | C |
 | CLK frequency | | 100 | 120 | MHz |
-| VREFP | | 0.91 | | V |
+| VREFP | | 0.935 | | V |
 | VCMP | | 0.65 | | V |
 | VIN | 0.25 | | 1.05 | V |
 

@@ -269,3 +269,41 @@ The first adder of the halves added B9 first and then each half in turn, and it 
 
 The model bench took the array's lead on the next edge as half a period less t_move, and the decision bench timed t_move from the strobe to the bottom plate of capacitor 8's one-unit half. The strobe lags CLK's falling edge through the core's buffer, gate and buffer, and capacitor 1's 62-unit half moves later than capacitor 8's, so the lead was overstated. The decision bench now moves a half of capacitor 1 with the same first decision, on a top plate of its own, and times t_move from CLK's falling edge to that half's bottom plate. It also prints the strobe's lag. At tt the move now reads 1.84 ns against 1.43 ns before and the lag 0.22 ns, and at ss_cold 2.89 ns against 2.23 ns and 0.35 ns (signoff sim decision on commit 5a7b80d). The model's 127/128 transition does not move with the lead, since the DAC's time constant is about 0.06 ns.
 
+
+## Bottom plates of the first drawn DAC
+
+The first drawing of the array gave every unit its own Metal5 plate with 0.3 um gaps, one Metal3 lane for each net in each column at a 0.42 um pitch, and channel tracks at 0.6 um. The extracted array missed dac_step_error with 0.42 LSB at tt (19 of 30 seeds over, 0.225 LSB without mismatch). Each bottom plate carried 100 fF to 420 fF of wiring (H5: 104 fF against its 20 fF of MIM), from the sidewall coupling of neighbouring plates (about 0.5 fF a facing edge), lanes 0.21 um apart over about 50 um, and the dense channel. H1 settled with a time constant of 0.44 ns, too slow for the bench's move. The units of a half now share one plate in runs, column pairs stand 0.6 um further apart, each pair has one lane for each of its nets, spread across it, the channel pitch is 1.2 um, and the small halves sit near the centre on short lanes. The nominal step error then fell to 0.016 LSB at tt and 0.055 LSB at ss_cold.
+
+## Uneven top-plate metal over the array
+
+The units next to more VTOP strips coupled about 0.03 fF more to their own top plate for each neighbouring strip, and the first and last rows had less TopMetal1 over them, which gave systematic weight errors of 0.03 LSB to 0.07 LSB. Every column pair now has one TopMetal1 sheet, the sheets run to one TopMetal1 space from the ring, and the largest capacitors fill the first and last rows. What is left is about 0.02 LSB.
+
+## Coupling between VTOP and VCS in the array
+
+Alternating single-column strips of VTOP and VCS, 1.66 um apart, would have coupled the two plates by about 68 fF, 5.3% of the array alone. VTOP now takes the middle four of every eight columns (eight boundaries), its sheets end 0.63 um past the MIM centres, the pair gaps are wider, and VCS, not VTOP, lies next to the ring. The extracted coupling is 31 fF, and VTOP's capacitance outside its units is 3.4% of the array at tt.
+
+## DAC bench capacitance at ss_cold
+
+The first capacitance measurement drove VTOP alone and held VCS through the precharge switch, which at ss_cold is nearly off (0.43 V across its gate), so VCS was no AC ground and VTOP's share outside the array read 1.3% instead of about 3%. The bench now solves both plates together from two AC runs, one driving each.
+
+## Sampler's transmission-gate gate on the first extracted layout
+
+The first extracted sampler put 57 mV over VDD on a thin-oxide device at tt, where the schematic had 16 mV to spare: pgate, the gate of the transmission gate's pMOS, reached 1.2497 V at the tracking edge. Its track and spine ran beside TRACK and beside the bleeder's gate track, whose rising edges coupled into it. pgate's spine now stands last in its column with only VDDS beside it, and the bleeder's gate joins its drain on Metal1 inside the row. The stress is now 10 mV, 5 mV and 8 mV under VDD at tt, ss_cold and ff_hot.
+
+The planted fault planned for the sampler, a thick-oxide device drawn as a thin one, is no fault in this drawing: under the shared ThickGateOx region a thin nMOS PCell extracts as sg13_hv_nmos, and DRC and LVS both pass. The planted fault drops the shared region instead, and DRC reports TGO.e between the devices' own regions.
+
+## Range on the extracted array
+
+With the DAC and samplers extracted, the convert bench at tt read a range of 0.808 V with VREFP at 0.91 V, against 0.828 V with the schematic array (commit dbce009, against the clean-clone CI run of 6eaf718), under the 0.82 V that leaves 3 LSB at each end of the input range. The extracted array couples VTOP to VCS by 31 fF. VCS floats while the array moves, so it follows about 2% of every move of VTOP (31 fF against its 1.44 pF), and the difference that the comparator sees moves about 2% less. The end inputs still converted (code 3 at 0.25 V + 2.3 LSB), but with about 1.4 LSB of margin. VREFP is now 0.935 V in every bench, which the datasheet states.
+
+## Interpolated level of step 2 on the extracted array
+
+The convert bench's placement measured the levels of steps 1, 4 and 5 and interpolated those of steps 2 and 3, which on the schematic array missed by at most 0.040 LSB. On the extracted array step 2's input landed 0.42 LSB and 0.46 LSB above its level at tt, 100 MHz and 120 MHz, against 0.3 LSB and a slack of 0.12 LSB, so each run placed its inputs a second time: eleven more conversions, and the command passed signoff's 30-minute limit beside the other runs. Step 3's interpolation held within 0.011 LSB. The placement run now measures step 2's level too, one conversion more, and the converter benches may run for an hour.
+
+## DAC bench hold on the extracted array
+
+The DAC bench held each move 2 ns, which on the schematic array changed no step error by more than 0.0001 LSB. The extracted halves settle with time constants of up to 0.30 ns at ss_cold, and the 30 seeds there gave a worst step error of 0.194 LSB, of which up to 0.04 LSB was the largest move still settling (0.055 LSB nominal against 0.014 LSB with 4 ns). The bench now holds each move 4 ns, and the 30 seeds give 0.088 LSB at tt, 0.088 LSB at ss_cold and 0.087 LSB at ff_hot (signoff sim at tt and make dac-corners, commit dbce009).
+
+## Planted DAC faults with the drawn array
+
+The two planted faults of the DAC netlist generator, a unit dropped from every half and the unit capacitor typed a tenth of its length, were caught by dac_step_error and model_sndr while the benches simulated the schematic. With the layout key every bench simulates the extracted array, so a slip in the netlist alone changes no simulation and shows only as an LVS mismatch. The unit size is also bound to the drawing, whose Metal5 joints are spaced for the 1.8 um unit: 0.18 um makes the kit's cmim PCell fail and draw no capacitor, and 1.2 um leaves the joints short of the smaller plates. Both faults now run in the DAC's own configuration and are caught by LVS (the unit typo as 1.2 um square), which also makes them short. The model bench's response to the array's size was last shown by the typo fault in the clean-clone CI run of 6eaf718 (model SNDR 15.5 dB at ff_hot), and the array's top-plate wiring is now held by the row dac_top_parasitic.
