@@ -7,7 +7,9 @@ CONFIG := signoff/heastep.toml
 PYTHON ?= python3
 KLAYOUT ?= klayout
 KLAYOUT_TECH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
-KLAYOUT_RUN := KLAYOUT_PYTHONPATH=layout KLAYOUT_PATH=$(KLAYOUT_TECH) $(KLAYOUT) -zz -r
+# The kit's PCell library writes a module to the temporary folder while it loads and removes it
+# after, so two trees drawing at once (planted faults run side by side) need folders of their own.
+KLAYOUT_RUN := TMPDIR=$(CURDIR)/build/tmp KLAYOUT_PYTHONPATH=layout KLAYOUT_PATH=$(KLAYOUT_TECH) $(KLAYOUT) -zz -r
 RTL := rtl/heastep_sequencer.sv rtl/heastep_sequencer_cosim.sv
 DRAWN := $(patsubst layout/draw_%.py,heastep_%,$(wildcard layout/draw_*.py))
 
@@ -32,6 +34,7 @@ cdac:
 
 # the kit's PCells are registered only inside klayout itself
 gds:
+	mkdir -p build/tmp
 	for cell in $(DRAWN); do $(KLAYOUT_RUN) layout/draw_$${cell#heastep_}.py || exit 1; done
 
 # datasheet plots from the last `signoff run` (model corners and the energy run at tt)
@@ -39,6 +42,7 @@ plots:
 	$(PYTHON) scripts/plots.py build/signoff/heastep/spec/model build/signoff/heastep/spec/energy/tt doc
 
 layout-png: gds
+	mkdir -p build/tmp
 	for cell in $(DRAWN); do \
 	  GDS=build/gds/$$cell.gds PNG=doc/$${cell}_layout.png $(KLAYOUT_RUN) layout/plot_layout.py || exit 1; \
 	done
