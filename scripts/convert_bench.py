@@ -29,9 +29,11 @@ DELAY_TABLE = ROOT / "flow" / "heastep_sequencer" / "clock_to_output.txt"
 LSB_SPEC = 0.8 / 256
 LSB_DESIGN = 0.83 / 256
 
-# the ten inputs: ends 2.3 LSB inside the specified range, levels of steps 1 to 5 plus 0.3 LSB, one mid input
+# the ten inputs: levels of steps 1 to 5 plus 0.3 LSB, ends 2.3 LSB inside the specified range, one mid input.
+# The boundary inputs come first, in the order of the placement run, so that each follows the same
+# conversion in both runs: a level moves with the conversion before it (0.13 LSB at step 1 at ss_cold
+# between one after VCMP and one after the low end, extracted blocks, commit 189c693).
 INPUTS = (
-    ("low_end", "volts", 0.25 + 2.3 * LSB_SPEC, 0),
     ("step1", "level", 0, 1),
     ("step2", "level", 62, 2),
     ("step3", "level", -30, 3),
@@ -39,6 +41,7 @@ INPUTS = (
     ("step4_low", "level", -46, 4),
     ("step5_high", "level", 38, 5),
     ("step5_low", "level", -86, 5),
+    ("low_end", "volts", 0.25 + 2.3 * LSB_SPEC, 0),
     ("mid", "lsb", 17.4, 0),
     ("high_end", "volts", 1.05 - 2.3 * LSB_SPEC, 0),
 )
@@ -47,12 +50,6 @@ PLACEMENT_LIMIT = 0.5
 PLACEMENT_SLACK = 0.12
 PLACEMENT_RUNS = 2
 SCALE_PROBE = 2.0
-# The placement run converts these boundary inputs; the level of step 3, which lies between them, is
-# interpolated in each level's distance from its design value. Step 2 was interpolated too until the
-# array was drawn: with the extracted array its level lay 0.12 to 0.16 LSB off the interpolation at tt
-# (commit dbce009), past the slack, and every corner then took a second run of the ten inputs. Step 3
-# missed by at most 0.011 LSB there. An input that still lies off its level is placed again by the next run.
-PLACEMENT_MEASURED = ("step1", "step2", "step4_high", "step4_low", "step5_high", "step5_low")
 
 # warm-up conversion 0 samples at edge 4; conversion c samples at edge 4 + 10c
 FIRST_EDGE = 3
@@ -221,12 +218,11 @@ def convert(env, folder):
     """Place each boundary input on its level as this corner's circuit draws it, then convert the ten inputs.
 
     At the strobe of step k, VTOP - VCS is how far the input lies above that step's level, scaled by the
-    preamplifier's feedback onto the floating inputs. The placement run converts the boundary inputs of
-    PLACEMENT_MEASURED at the design step, and the step 1 input once more 2 LSB higher to measure that
-    scale; the level of the other boundary input is interpolated between them. The next run moves each
-    boundary input onto its level plus 0.3 LSB and measures where it lies. Where one still lies off, a last
-    run corrects it with the scale seen between the two runs, and the bench fails when an input then lies
-    more than 0.5 LSB away.
+    preamplifier's feedback onto the floating inputs. The placement run converts the step 1 input 2 LSB
+    high to measure that scale, and then every boundary input at its design step, in the order of the
+    next run. The next run moves each boundary input onto its level plus 0.3 LSB and measures where it
+    lies. Where one still lies off, a last run corrects it with the scale seen between the two runs, and
+    the bench fails when an input then lies more than 0.5 LSB away.
     """
     vcmp, period = float(env["vcmp"]), 1 / float(env["fclk"])
     count = len(INPUTS)
@@ -234,44 +230,30 @@ def convert(env, folder):
 
     volts = input_volts(vcmp, LSB_DESIGN)
     boundary = [conversion for conversion, entry in enumerate(INPUTS, start=1) if entry[1] == "level"]
+    if boundary != list(range(1, len(boundary) + 1)):
+        raise BenchError("the boundary inputs are not the first inputs")
     steps = {conversion: INPUTS[conversion - 1][3] for conversion in boundary}
-    measured = [conversion for conversion in boundary if INPUTS[conversion - 1][0] in PLACEMENT_MEASURED]
-    if len(measured) != len(PLACEMENT_MEASURED):
-        raise BenchError("a boundary input that the placement run is to convert is not among the inputs")
-    position = {conversion: number for number, conversion in enumerate(measured, start=1)}
-    probed = measured[0]
-    if steps[probed] != 1:
+    if steps[1] != 1:
         raise BenchError("the first boundary input is not the step 1 level")
-    probe = volts[probed - 1] + SCALE_PROBE * LSB_DESIGN
-    placement_stop = edge(FIRST_EDGE + 10 * (len(measured) + 2), period) + period
-    first = run(folder / "placement", env, inputs_deck(vcmp, period, [vcmp] + [volts[c - 1] for c in measured] + [probe],
+    # the probe is conversion 1 of the placement run, boundary input c its conversion c + 1
+    probe = volts[0] + SCALE_PROBE * LSB_DESIGN
+    placement_stop = edge(FIRST_EDGE + 10 * (len(boundary) + 2), period) + period
+    first = run(folder / "placement", env, inputs_deck(vcmp, period, [vcmp, probe] + [volts[c - 1] for c in boundary],
                                                           None, placement_stop, env["delay"]))
     read = conversions(first, period)
-    if len(read) != len(measured) + 1:
-        raise BenchError(f"{len(read)} conversions reported DONE in the placement run, {len(measured) + 1} expected")
-    _, gain, _ = measure.code_errors([vin for vin, _, _ in read[:-1]], [code for _, _, code in read[:-1]])
+    if len(read) != len(boundary) + 1:
+        raise BenchError(f"{len(read)} conversions reported DONE in the placement run, {len(boundary) + 1} expected")
+    _, gain, _ = measure.code_errors([vin for vin, _, _ in read[1:]], [code for _, _, code in read[1:]])
     lsb = 1 / gain
     if not 0.8 * LSB_DESIGN < lsb < 1.2 * LSB_DESIGN:
         raise BenchError(f"converter step {lsb * 1e3:.4f} mV is far from its design value")
-    scale = ((step_margin(first, period, len(measured) + 1, 1) - step_margin(first, period, position[probed], 1))
-             / (read[-1][0] - read[position[probed] - 1][0]))
+    scale = ((step_margin(first, period, 1, 1) - step_margin(first, period, 2, 1)) / (read[0][0] - read[1][0]))
     if not 0.5 < scale < 1.2:
         raise BenchError(f"VTOP - VCS moves {scale:.3f} V/V with the input at the strobe")
-    placed = {conversion: read[position[conversion] - 1] for conversion in measured}
-    margins = {conversion: step_margin(first, period, position[conversion], steps[conversion]) for conversion in measured}
-    # each measured level's distance from its design value, and the others' interpolated in it
-    design = {conversion: vcmp + INPUTS[conversion - 1][2] * LSB_DESIGN for conversion in boundary}
-    drift = {conversion: placed[conversion][0] - margins[conversion] / scale - design[conversion] for conversion in measured}
-    ends = sorted(measured, key=lambda conversion: design[conversion])
+    placed = {conversion: read[conversion] for conversion in boundary}
+    margins = {conversion: step_margin(first, period, conversion + 1, steps[conversion]) for conversion in boundary}
     for conversion in boundary:
-        if conversion in measured:
-            volts[conversion - 1] = placed[conversion][0]
-            continue
-        if not design[ends[0]] < design[conversion] < design[ends[-1]]:
-            raise BenchError(f"input {INPUTS[conversion - 1][0]} lies outside the levels that the placement run measured")
-        volts[conversion - 1] = design[conversion] + float(np.interp(design[conversion], [design[c] for c in ends],
-                                                                     [drift[c] for c in ends]))
-        margins[conversion] = 0.0
+        volts[conversion - 1] = placed[conversion][0]
     scales = dict.fromkeys(boundary, scale)
 
     runs = 0
@@ -288,8 +270,7 @@ def convert(env, folder):
         if runs == PLACEMENT_RUNS or all(abs(d - BOUNDARY_OFFSET) <= PLACEMENT_SLACK for d in distances.values()):
             break
         for conversion in boundary:
-            # an interpolated level has no earlier reading to take a scale from
-            shift = results[conversion - 1][0] - placed[conversion][0] if conversion in placed else 0.0
+            shift = results[conversion - 1][0] - placed[conversion][0]
             if abs(shift) > 0.05 * lsb:
                 scales[conversion] = (moved[conversion] - margins[conversion]) / shift
                 if not 0.5 < scales[conversion] < 1.2:

@@ -201,22 +201,24 @@ def test_convert_corrects_a_scale_that_changes_with_the_step(monkeypatch, tmp_pa
     assert margins(report) == pytest.approx([bench.BOUNDARY_OFFSET] * 7, abs=bench.PLACEMENT_SLACK)
 
 
-def test_convert_places_six_boundary_inputs_and_interpolates_step_3(monkeypatch, tmp_path):
+def test_convert_places_every_boundary_input_after_the_scale_probe(monkeypatch, tmp_path):
     converter = FakeConverter(3.3e-3, lambda step: 0.85)
     run_convert(monkeypatch, tmp_path, converter)
-    placement = converter.levels[0]
-    # warm-up, the six measured boundary inputs and the scale probe
-    assert len(placement) == 8
-    designs = [(vin - 0.65) / bench.LSB_DESIGN for vin in placement[1:7]]
-    assert designs == pytest.approx([0.3, 62.3, 110.3, -45.7, 38.3, -85.7], abs=1e-6)
+    placement, measurement = converter.levels[0], converter.levels[1]
+    # warm-up, the scale probe and the seven boundary inputs, in the order of the next run
+    assert len(placement) == 9
+    assert (placement[1] - 0.65) / bench.LSB_DESIGN == pytest.approx(2.3, abs=1e-6)
+    designs = [(vin - 0.65) / bench.LSB_DESIGN for vin in placement[2:]]
+    assert designs == pytest.approx([0.3, 62.3, -29.7, 110.3, -45.7, 38.3, -85.7], abs=1e-6)
+    assert len(measurement) == 11 and measurement[0] == placement[0]
     assert converter.runs == 2
 
 
-def test_convert_places_again_a_level_that_the_interpolation_misses(monkeypatch, tmp_path):
-    # step 3's level lies 0.4 LSB above the line through its measured neighbours
+def test_convert_places_a_level_off_its_design_value_in_one_run(monkeypatch, tmp_path):
+    # step 3's levels lie 0.4 LSB above the ideal ones
     converter = FakeConverter(3.2e-3, lambda step: 0.9, shifted={3: 0.4})
     report = run_convert(monkeypatch, tmp_path, converter)
-    assert report["placement_runs"] == 2
+    assert report["placement_runs"] == 1
     assert margins(report) == pytest.approx([bench.BOUNDARY_OFFSET] * 7, abs=bench.PLACEMENT_SLACK)
 
 
