@@ -1,7 +1,7 @@
 Design review
 =============
 
-Each finding against the plan is listed with the case that fails without its fix, its severity, the fix or the reason for none, and the run or test that covers it. R1 to R10 come from the first review of the architecture. S1 to S3 come from a second review of the plan and the specification, made by reading, and were checked here against the circuits as built. R11 to R15 come from the review of the first converter on transistors. R16 comes from a review, by reading, of the changes that added the model, the correction adder and its flow. R17 to R21 come from the review of the drawn comparator, the model and the correction logic, and R22 to R25 from the review of the steering that moves the array from the decision. Unless a row says otherwise, its runs were made in the clean-clone CI run of commit 866ab28 on 2026-12-26, with the extracted comparator. The README's results table gives the figures of the later clean-clone CI run of 6eaf718, which changed benches and scripts only (the second round of R24); the rows that quote it say so. A run marked "not made" exists as a bench or row but has not produced the figure yet.
+Each finding against the plan is listed with the case that fails without its fix, its severity, the fix or the reason for none, and the run or test that covers it. R1 to R10 come from the first review of the architecture. S1 to S3 come from a second review of the plan and the specification, made by reading, and were checked here against the circuits as built. R11 to R15 come from the review of the first converter on transistors. R16 comes from a review, by reading, of the changes that added the model, the correction adder and its flow. R17 to R21 come from the review of the drawn comparator, the model and the correction logic, and R22 to R25 from the review of the steering that moves the array from the decision. Unless a row says otherwise, its runs were made in the clean-clone CI run of commit 866ab28 on 2026-12-26, with the extracted comparator. The README's results table gives the figures of the later clean-clone CI run of 686a9f0, in which the DAC and both samplers are drawn and every bench simulates their extracted netlists, with VREFP at 0.935 V; the rows that quote it say so. A run marked "not made" exists as a bench or row but has not produced the figure yet.
 
 .. list-table::
    :header-rows: 1
@@ -16,7 +16,7 @@ Each finding against the plan is listed with the case that fails without its fix
      - The top-plate switch's channel charge (18 fC to 55 fC on 1.38 pF) lowers VTOP by 4 to 12 LSB, so the input at 0.25 V + 2.3 LSB reads code 0 on a range of 0.80 V to 0.82 V.
      - serious
      - A replica bootstrapped switch samples VCMP onto VCS, matched to VTOP, at the same edge; the comparator compares VTOP with VCS. The range is 0.82 V to 0.84 V.
-     - sampled bench, pedestal residual at 0.25 V, 0.65 V and 1.05 V (row pedestal_residual); convert bench, end inputs 2.3 LSB inside the range (rows function_tt and code_error). The worst residual was 0.94 LSB at ff_hot, and the end inputs read codes 5 to 7 and 248 to 250.
+     - sampled bench, pedestal residual at 0.25 V, 0.65 V and 1.05 V (row pedestal_residual); convert bench, end inputs 2.3 LSB inside the range (rows function_tt and code_error). The worst residual was 0.94 LSB at ff_hot, and the end inputs read codes 5 to 7 and 248 to 250. With the drawn array, whose VTOP couples 31 fF to VCS, VREFP at 0.91 V gave a range of 0.808 V at tt, under the 0.82 V that the margin needs, and VREFP is now 0.935 V: in the run of 686a9f0 the range was 0.822 V to 0.838 V (0.820 V at ff_hot and 120 MHz), the worst residual 1.10 LSB at ff_hot, and the end inputs read codes 5 to 8 and 248 to 251 (doc/failures.md).
    * - R2
      - VTOP floats while VCMP is held through 1 kohm, so the preamplifier's kick stays on VTOP alone and moves the mode step and the 127/128 transition by 0.1 LSB to 0.7 LSB.
      - serious
@@ -65,8 +65,8 @@ Each finding against the plan is listed with the case that fails without its fix
    * - S1
      - The boundary inputs were placed in LSB of 3.125 mV while the DAC steps in range/256 (3.24 mV at 0.83 V), so step 4's input at +110 lay about 4 LSB from its level, outside the 2 LSB window, and the row could not see the redundancy act.
      - serious
-     - The convert bench measures the DAC step at the corner from the warm-up conversion, places every boundary input 0.3 LSB above its level in that step, and fails when an input lies more than 0.5 LSB from its level. Since R24 its placement run measures the levels of steps 1, 4 and 5 and interpolates those of steps 2 and 3 between them; the measurement run then reads every boundary input's distance from its own level, and places again any input more than 0.12 LSB off.
-     - convert bench (scripts/convert_bench.py), whose inputs lay 0.22 LSB to 0.36 LSB above their levels at every corner and clock; tests/test_convert_bench.py.
+     - The convert bench measures the DAC step at the corner from the warm-up conversion, places every boundary input 0.3 LSB above its level in that step, and fails when an input lies more than 0.5 LSB from its level. Since R24 its placement run measured the levels of steps 1, 4 and 5 and interpolated those of steps 2 and 3. With the drawn blocks step 2's interpolation missed and step 1's level moved with the conversion before it, so the ten inputs now start with the seven boundary inputs and the placement run converts all seven in that order after its scale probe; the measurement run then reads every boundary input's distance from its own level, and places again any input more than 0.12 LSB off.
+     - convert bench (scripts/convert_bench.py), whose inputs lay 0.22 LSB to 0.36 LSB above their levels at every corner and clock, and 0.21 LSB to 0.32 LSB in one placement run each in the run of 686a9f0; tests/test_convert_bench.py.
    * - S2
      - The plan did not define idle and reset. A sequencer that parks with SAMPLE high leaves the boost capacitor uncharged after power-up or a long idle, and the first conversion samples through a switch without boost.
      - serious
@@ -145,8 +145,8 @@ Each finding against the plan is listed with the case that fails without its fix
    * - R24
      - CI took 203.7 core-minutes in the clean-clone run of 7b8f1de and 298.6 in that of 38c8b22, against 200, and drawing the DAC and samplers will add to it.
      - serious
-     - Placement runs convert the boundary inputs alone, and since the second round five of the seven, the levels of steps 2 and 3 interpolated; the memory rows run at 100 MHz and make memory-120 records 120 MHz; the model bench's search starts at the model's transition and spans 0.6 LSB; the steering holds each half in seven devices instead of ten. Second round: the converter deck's xtrtol is 10, the one solver setting that kept VTOP - VCS within 0.001 LSB at the three corners (chgtol, trap and a higher xtrtol did not); the sampled and model sampler decks take the steering's idle outputs in place of its transistors; the offset and memory benches bisect a narrow span first; the DAC bench holds each move 2 ns. The locked rows model_sndr and model_agreement both take their figures from the bench model, so it stays one bench and the planted DAC fault reruns its search. The solver, the time-step ceiling and reltol were measured and rejected, because each moved VTOP - VCS by more than 0.001 LSB (doc/failures.md). The delay cells of R23 add about a fifth to every converter transient.
-     - the CPU time that .ci/run prints: 223.9 core-minutes and 42.5 minutes on 8 cores in the clean-clone run of 866ab28, and after the second round 211.6 core-minutes and 42 minutes in that of 6eaf718, each with every row met and SIGNOFF PASS on both configurations. The budget is not met, and ci_cpu_budget stays in signoff/pending with its measurements and attempts in doc/failures.md.
+     - Placement runs convert the boundary inputs alone, and since the second round five of the seven, the levels of steps 2 and 3 interpolated; the memory rows run at 100 MHz and make memory-120 records 120 MHz; the model bench's search starts at the model's transition and spans 0.6 LSB; the steering holds each half in seven devices instead of ten. Second round: the converter deck's xtrtol is 10, the one solver setting that kept VTOP - VCS within 0.001 LSB at the three corners (chgtol, trap and a higher xtrtol did not); the sampled and model sampler decks take the steering's idle outputs in place of its transistors; the offset and memory benches bisect a narrow span first; the DAC bench holds each move 2 ns. The locked rows model_sndr and model_agreement both take their figures from the bench model, so it stays one bench and the planted DAC fault reruns its search. The solver, the time-step ceiling and reltol were measured and rejected, because each moved VTOP - VCS by more than 0.001 LSB (doc/failures.md). The delay cells of R23 add about a fifth to every converter transient. Third round, with the DAC and samplers drawn: the planted DAC faults run in the DAC's own configuration and are caught by LVS, so the model bench no longer reruns for them; the models configuration's copy of the DAC mismatch row left, since the DAC's locked row holds it on the same extracted array; the placement run measures every boundary level, so no second run is needed for an interpolated one. The extracted netlists make each converter transient about a quarter dearer (doc/failures.md).
+     - the CPU time that .ci/run prints: 223.9 core-minutes and 42.5 minutes on 8 cores in the clean-clone run of 866ab28, and after the second round 211.6 core-minutes and 42 minutes in that of 6eaf718, each with every row met and SIGNOFF PASS on both configurations; with the DAC and samplers drawn and extracted, 296.0 core-minutes and 42 minutes in that of 686a9f0, with SIGNOFF PASS on all four configurations. The budget is not met, and ci_cpu_budget stays in signoff/pending with its measurements and attempts in doc/failures.md.
    * - R25
      - The model's settling lead counted from the strobe, which lags CLK's falling edge by about 0.35 ns at ss_cold, and on capacitor 8's one-unit half rather than on capacitor 1.
      - minor

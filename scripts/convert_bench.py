@@ -31,8 +31,8 @@ LSB_DESIGN = 0.83 / 256
 
 # the ten inputs: levels of steps 1 to 5 plus 0.3 LSB, ends 2.3 LSB inside the specified range, one mid input.
 # The boundary inputs come first, in the order of the placement run, so that each follows the same
-# conversion in both runs: a level moves with the conversion before it (0.13 LSB at step 1 at ss_cold
-# between one after VCMP and one after the low end, extracted blocks, commit 189c693).
+# conversion in both runs: a level moves with the conversion before it (step 1's, after the low end
+# against after VCMP, by 0.13 LSB at ss_cold and 0.43 LSB at ss_cold and 120 MHz on commit 189c693).
 INPUTS = (
     ("step1", "level", 0, 1),
     ("step2", "level", 62, 2),

@@ -21,41 +21,47 @@ The analog blocks are hand-written SPICE on the kit's devices. The sequencer is 
 
 ## Results
 
-Every figure below comes from one run, `.ci/run` on a clean clone of commit 6eaf718 on 2026-12-26 with an empty HOME, which ran `signoff run` on both configurations. Both heastep and heastep_comparator ended with SIGNOFF PASS, every row met, and signoff/pending holds a 'tool:' row, the DAC and the sampler as cells not built yet, and the CI budget below. The comparator is simulated from its extracted layout (capacitance only) in every bench, while the sampler, the DAC, the steering and the core's gates and buffers are schematic with estimated wire loads, and the model rows come from the behavioural model with its parameters from block runs at the same corner. The sampling rows (sfdr_sampled, pedestal_residual, device_stress) come from runs of the core in which the steering, reset throughout, is replaced by its idle outputs. The worst corner is given with each figure. The datasheet (doc/datasheet.md) gives the figures of every corner.
+Every figure below comes from one run, `.ci/run` on a clean clone of commit 686a9f0 on 2026-12-26 with an empty HOME, which ran `signoff run` on the four configurations. heastep, heastep_cdac, heastep_comparator and heastep_sampler each ended with SIGNOFF PASS with every row met, and signoff/pending holds two 'tool:' rows and the CI budget below. The comparator, the DAC and both samplers are simulated from their extracted layouts (capacitance only) in every bench, the steering and the core's gates and buffers are schematic with estimated wire loads, and the model rows come from the behavioural model with its parameters from block runs at the same corner. The sampling rows (sfdr_sampled, pedestal_residual, device_stress) come from runs of the core in which the steering, reset throughout, is replaced by its idle outputs. The worst corner is given with each figure. The datasheet (doc/datasheet.md) gives the figures of every corner.
 
 | Row | Limit | Figure |
 |---|---|---|
-| function_tt | at most 1 LSB | 0 LSB at tt |
-| code_error | at most 1 LSB | 1 LSB at ff_hot, 0 LSB at tt and ss_cold |
+| function_tt | at most 1 LSB | 1 LSB at tt |
+| code_error | at most 1 LSB | 1 LSB at tt and ff_hot, 0 LSB at ss_cold |
 | code_error_12msps (stretch) | at most 1 LSB | 1 LSB at tt and ff_hot, 0 LSB at ss_cold |
-| decision_time, extracted comparator in its own configuration | at most 3 ns | 0.98 ns at ss_cold |
+| decision_time, also in the comparator's own configuration | at most 3 ns | 0.98 ns at ss_cold |
 | offset_step, 3 sigma of 30 samples | within 3 LSB | 0.84 LSB at ss_cold |
 | offset_step_budget (project) | within 1.2 LSB | 0.84 LSB at ss_cold |
 | offset_high (project), 3 sigma of 30 samples | within 1.5 LSB | 1.11 LSB at ff_hot |
-| memory (project), low gain at 100 MHz, steps 1 and 2 on the array | within 0.25 LSB | 0.014 LSB at tt |
-| memory_hot_low_supply (project), 1.08 V and 105 C | within 0.25 LSB | 0.030 LSB at ss_cold |
+| memory (project), low gain at 100 MHz, steps 1 and 2 on the array | within 0.25 LSB | -0.013 LSB at tt |
+| memory_hot_low_supply (project), 1.08 V and 105 C | within 0.25 LSB | 0.014 LSB at ff_hot |
 | gain_order (project), high minus low gain at the strobe | at least 0 | 2.24 at ff_hot |
-| sfdr_sampled | at least 55 dB | 69.4 dB at ss_cold |
-| pedestal_residual (project) | at most 1.5 LSB | 0.94 LSB at ff_hot |
-| device_stress (project) | at most 0 V | -0.012 V at ss_cold |
-| dac_step_error (project), 30 samples | at most 0.25 LSB | 0.127 LSB at tt (sample 7) |
+| sfdr_sampled | at least 55 dB | 64.5 dB at ss_cold |
+| pedestal_residual (project) | at most 1.5 LSB | 1.10 LSB at ff_hot |
+| device_stress (project) | at most 0 V | -0.006 V at ss_cold |
 | step_window_margin (project), STEP at 0 ns against the steering's window | at least 0.1 ns | 0.209 ns at ff_hot |
-| decode_error (project), decoded against the array's move | at most 0.25 LSB | 0.0039 LSB at ss_cold |
-| energy_ratio | at most 0.70 | 0.692 at tt |
-| power | at most 250 uW | 113.8 uW at tt |
-| model_sndr (model) | at least 45 dB | 49.18 dB at ff_hot |
-| model_sndr_47 (stretch, model) | at least 47 dB | 49.18 dB at ff_hot |
-| model_agreement (model against transistors) | at most 0.5 LSB | 0.2 LSB at tt and ff_hot, 0.1 LSB at ss_cold |
+| decode_error (project), decoded against the array's move | at most 0.25 LSB | 0.0038 LSB at ss_cold |
+| energy_ratio | at most 0.70 | 0.693 at tt |
+| power | at most 250 uW | 119.3 uW at tt |
+| model_sndr (model) | at least 45 dB | 49.17 dB at ff_hot |
+| model_sndr_47 (stretch, model) | at least 47 dB | 49.17 dB at ff_hot |
+| model_agreement (model against transistors) | at most 0.5 LSB | 0.2 LSB at ff_hot, 0.1 LSB at tt and ss_cold |
 | logic_bench | 0 failures | 0 of 56685 checks |
 | flow_violations | 0 | 0 |
 | flow_slack | at least 0 ns | 0.103 ns (hold, slow library) |
 | cosim_delay (project) | at most 20 ps | 0 ps |
+| heastep_cdac: dac_step_error, 30 samples, extracted array | at most 0.25 LSB | 0.088 LSB at tt (sample 2) |
+| heastep_cdac: dac_top_parasitic (project), VTOP outside its units | at most 6% of the array | 3.7% at ff_hot |
+| heastep_sampler: sampler_sfdr, extracted pair alone | at least 55 dB | 64.1 dB at ss_cold |
+| heastep_sampler: sampler_ron (project) | at most 120 ohm at ss_cold | 110 ohm |
+| heastep_sampler: sampler_ron_spread (project) | at most 40 ohm at ss_cold | 39.4 ohm |
+| heastep_sampler: sampler_droop (project), 90 ns | at most 0.05 LSB at ff_hot | 0.0033 LSB |
+| heastep_sampler: sampler_device_stress (project) | at most 0 V | -0.005 V at ss_cold |
 
-The one-code errors are the input 2.3 LSB above 0.25 V at ff_hot at both clocks and at tt at 120 MHz, and the mid-range input at ff_hot at 120 MHz. The same run's convert bench printed a range of 0.834 V, 0.828 V and 0.822 V at ss_cold, tt and ff_hot with VREFP at 0.91 V, no corrections and no step that set both halves or neither at any corner, since without mismatch or noise no decision of the ten inputs lay near enough to balance. The steering bench bisected step 1 to the comparator's balance point to 1e-6 LSB at every corner: both halves of capacitor 1 were set there at tt and ff_hot, where the losing pulse rose to 0.94 V and 1.10 V, and one at ss_cold, where it rose to 0.38 V. Overlapping pulses set both halves or, at 0.65 V and ff_hot, neither. In every case the decoding and the bottom plates agreed to 0.004 LSB. Without the delay cells the steering's window shuts 0.120 ns, 0.163 ns and 0.247 ns after CLK at ff_hot, tt and ss_cold (the latest STEP at the core's pin that still sets the next half), and the delay cells put 0.209 ns to 0.251 ns of margin after it. The array moved 1.43 ns, 1.71 ns and 2.69 ns after CLK's falling edge at ff_hot, tt and ss_cold (decision bench, capacitor 1's half), which leaves it 2.31 ns or more to settle before the next edge at 100 MHz. The model bench brackets the transistors' 127/128 transition to 0.1 LSB, at -0.27 LSB to -0.39 LSB from VCMP. The drawn comparator is 5767 um2. The four planted faults of the models configuration (a dropped DAC unit, a DAC unit typed a tenth of its length, a wrong weight in the correction adder, and an adder that decodes from the H halves alone) and the comparator's layout fault were each caught.
+The one-code errors are the step 4 boundary input at tt at both clocks and at ff_hot at 120 MHz, the low end input at ff_hot at both clocks, and the mid input at ff_hot and step 2's input at ff_hot at 120 MHz. With VREFP at 0.935 V the convert bench printed a range of 0.838 V, 0.832 V and 0.822 V at ss_cold, tt and ff_hot (0.820 V at ff_hot at 120 MHz), and the redundancy corrected up to three conversions of ten. Every boundary input landed 0.21 LSB to 0.32 LSB above its level in one placement run. The steering bench bisected step 1 to the comparator's balance point at every corner, and the decoding and the bottom plates agreed to 0.004 LSB. The model bench brackets the transistors' 127/128 transition to 0.1 LSB, at -0.37 LSB to -0.43 LSB from VCMP. The planted faults were each caught: two in the correction adder by the logic bench, and in the drawn blocks a comparator plate left open, a DAC row whose plates are joined, a unit dropped from the DAC netlist and a unit typed 1.2 um square (LVS), and a sampler whose shared ThickGateOx region is left out (DRC). layout/check_rules.py printed LU.b margins of 7.68 um, 15.33 um and 13.87 um on the comparator, the DAC and the sampler.
 
-CI's own budget is missed. The run printed 211.6 core-minutes of CPU time and took 42 minutes on 8 cores, alone on the machine, against the 200 core-minutes that it must stay under, the 150 that it must come under before the DAC and samplers are drawn, and the 30 minutes that it aims at; the rows took 1482 s and the planted faults 966 s. The run before these changes, of 866ab28, printed 223.9. From each run's deck to its log, the convert bench's twelve transients took about 68 minutes, the model bench's rows 34 and its planted DAC fault 28, the 90 offset runs 26, the energy bench 19, the steering bench 15, the sampled bench 12 and the memory bench 10. The same converter transient took 107 s of CPU alone and 107 s to 135 s with seven copies beside it, so a run on 8 busy cores counts about a tenth more CPU than the same work alone. The item stands in signoff/pending, and doc/failures.md gives the measurements, the changes kept and those tried and dropped.
+CI's own budget is missed. The run printed 296.0 core-minutes of CPU time and took 42 minutes on 8 cores, against the 200 core-minutes that it must stay under and the 30 minutes that it aims at; the models configuration's rows took 2208 s. The run of 6eaf718, before the DAC and samplers were drawn, printed 211.6. With both blocks extracted a converter transient takes about a quarter more CPU for the same time points, and the offset bench, which simulates the comparator alone and did not change, took a third longer beside the larger converter runs. The item stands in signoff/pending, and doc/failures.md gives the measurements by bench.
 
-The plan's block budgets that no bench measures on their own: the sampler's on-resistance (at most 120 ohm, spread at most 40 ohm, at ss_cold) and its hold droop over 90 ns (under 0.05 LSB at ff_hot). Only the convert bench, which holds each sample through the nine steps of its conversion, includes the droop, and only as part of its code error. The sweeps outside CI ran on commit 17212bb, whose circuit is that of 866ab28 and of 6eaf718 (since then only benches and scripts changed: the convert bench's placement and solver setting, the searches of the offset, memory and model benches, the DAC bench's slots and the sampling decks' idle steering): make delay-check met every row with the sequencer's outputs at 1 ps at the three corners and at 1.0 ns at tt (doc/design_review.rst, R23), make memory-120 gave at most 0.035 LSB (doc/datasheet.md), make mismatch converted with seven comparator seeds at ss_cold with at most 1 LSB of code error and up to seven corrections a seed (doc/mismatch.md), and make crossings met every row judged there, the window margin and the decoding among them, at all seven crossings (doc/crossings.md).
+The sweeps outside CI did not run on the drawn blocks, except make dac-corners (30 seeds of the extracted array at ss_cold and ff_hot: 0.088 LSB and 0.087 LSB on commit dbce009). make delay-check, make memory-120, make mismatch and make crossings stand as recorded on commit 17212bb, with the schematic DAC and samplers and VREFP at 0.91 V (doc/design_review.rst, doc/datasheet.md, doc/mismatch.md, doc/crossings.md).
 
 ## Layout
 

@@ -298,7 +298,7 @@ With the DAC and samplers extracted, the convert bench at tt read a range of 0.8
 
 ## Interpolated level of step 2 on the extracted array
 
-The convert bench's placement measured the levels of steps 1, 4 and 5 and interpolated those of steps 2 and 3, which on the schematic array missed by at most 0.040 LSB. On the extracted array step 2's input landed 0.42 LSB and 0.46 LSB above its level at tt, 100 MHz and 120 MHz, against 0.3 LSB and a slack of 0.12 LSB, so each run placed its inputs a second time: eleven more conversions, and the command passed signoff's 30-minute limit beside the other runs. Step 3's interpolation held within 0.011 LSB. The placement run now measures step 2's level too, one conversion more, and the converter benches may run for an hour.
+The convert bench's placement measured the levels of steps 1, 4 and 5 and interpolated those of steps 2 and 3, which on the schematic array missed by at most 0.040 LSB. On the extracted array step 2's input landed 0.42 LSB and 0.46 LSB above its level at tt, 100 MHz and 120 MHz, against 0.3 LSB and a slack of 0.12 LSB, so each run placed its inputs a second time: eleven more conversions, and the command passed signoff's 30-minute limit beside the other runs. Step 3's interpolation held within 0.011 LSB. The placement run then measured step 2's level too, one conversion more, and the converter benches may run for an hour.
 
 ## DAC bench hold on the extracted array
 
@@ -307,3 +307,25 @@ The DAC bench held each move 2 ns, which on the schematic array changed no step 
 ## Planted DAC faults with the drawn array
 
 The two planted faults of the DAC netlist generator, a unit dropped from every half and the unit capacitor typed a tenth of its length, were caught by dac_step_error and model_sndr while the benches simulated the schematic. With the layout key every bench simulates the extracted array, so a slip in the netlist alone changes no simulation and shows only as an LVS mismatch. The unit size is also bound to the drawing, whose Metal5 joints are spaced for the 1.8 um unit: 0.18 um makes the kit's cmim PCell fail and draw no capacitor, and 1.2 um leaves the joints short of the smaller plates. Both faults now run in the DAC's own configuration and are caught by LVS (the unit typo as 1.2 um square), which also makes them short. The model bench's response to the array's size was last shown by the typo fault in the clean-clone CI run of 6eaf718 (model SNDR 15.5 dB at ff_hot), and the array's top-plate wiring is now held by the row dac_top_parasitic.
+
+## Placement against the conversion before
+
+The clean-clone CI run of 189c693 left the stretch row code_error_12msps unmeasured at ss_cold: the convert bench stopped with "VTOP - VCS at the strobe of step 1 moves 1.552 V/V with the input". At 100 MHz at the same corner the step 1 input landed 0.17 LSB above its level instead of 0.3, past the slack, and took a second run. The placement run converted step 1's input right after the warm-up at VCMP, while the ten-input run converted it after the low end (0.25 V + 2.3 LSB), and the level that the bench had measured moved with the conversion before it. Read from that run's placement and first ten-input runs, step 1's level after the low end lay 0.13 LSB above the level after VCMP at ss_cold and 100 MHz, 0.43 LSB at ss_cold and 120 MHz, 0.05 LSB at tt and 0.02 LSB at ff_hot. The scale that the correction takes from the two runs then read that move as a slope. The ten inputs now start with the seven boundary inputs, and the placement run converts all seven in the same order after its scale probe, so each boundary input follows the same conversion in both runs and no level is interpolated. The placement run has nine conversions instead of eight. The move itself is a memory of the previous conversion after a 0.4 V step of the input, and its cause has not been traced here. It stays within the 4 LSB that step 1's redundancy takes, but where it lies in the sampled value it is an error of the code too, up to 0.43 LSB at the slow corner and the 120 MHz clock. No row holds it.
+
+## Sampling figures with the extracted samplers
+
+With both samplers and the array extracted, the sampled bench's SFDR at ss_cold fell from 69.4 dB to 64.5 dB (clean-clone CI runs of 6eaf718 and 189c693), 4.5 dB over the plan's 60 dB and 9.5 dB over the row's 55 dB, while tt and ff_hot moved by under 2 dB. The extracted sampler carries 9.5 fF on its boosted gate and 9.1 fF on the boost capacitor's top plate, which the schematic had without, so the boost at ss_cold starts later and reaches less: the sampler's own bench read 92 ohm at 0.55 V, 103 ohm at 0.65 V and 94 ohm at 0.75 V at the end of tracking, a spread of 39.4 ohm over the range against 34.0 ohm on the schematic and the plan's 40 ohm. The on-resistance that moves with the input is what distorts the sample. No device was resized: every budget holds, and a larger gate connect, the next step, would add to the boosted nodes' load as well. The pedestal residual at ff_hot rose from 0.94 LSB to 1.10 LSB against its 1.5 LSB, which was not traced further.
+
+## CI over its CPU budget with the drawn blocks
+
+The clean-clone CI run of 686a9f0, the first with the DAC and both samplers drawn and every bench on their extracted netlists, signed off all four configurations with every row met and printed 296.0 core-minutes in 42 minutes on 8 cores (the run of 189c693 printed 314.3, with one more placement run and a failed command). The run of 6eaf718 before the blocks were drawn printed 211.6. From each run's deck to its log, with 6eaf718 in brackets, the convert bench's commands took 136 minutes (68), the offset runs 34 (26), the model bench's rows 34 (34, with its planted DAC fault another 28 that no longer runs), the steering bench 19 (15), the sampled bench 17 (12), the memory bench 15 (10), the DAC bench in its own configuration 6 (2 in the models configuration), the sampler's own bench 6 and the energy bench's two side-by-side runs 13 of wall time each (19 together). Drawing, LVS and extraction themselves take seconds: 9 s of DRC and 2 s each of LVS and extraction for the DAC.
+
+The extracted netlists cost more to simulate. Run side by side under the same load, 160 ns of the converter deck at tt and 120 MHz with the same 18954 to 19428 Newton iterations took 85.8 s of analysis with the schematic DAC and samplers, 91.8 s with the sampler extracted, 101.4 s with the DAC extracted and 106.7 s with both: a quarter more. The DAC's share is its devices and its wiring: its kit cells and wide switches extract as one device a finger (114 MOS devices against the schematic's 80), each sampler likewise (43 against 35), and the array's 404 coupling capacitors between nets doubled the matrix factorization (5.1 s to 12.4 s); its 100 grounded ring dummies changed nothing. On its own, the DAC bench took 31% more CPU extracted than on the schematic and the sampler's bench 27% more. The rest is contention: the offset bench, which simulates the comparator alone and did not change, took 17 s to 31 s a run against about 17 s before, beside converter runs a quarter larger.
+
+This round's attempts, against a budget that the drawn blocks would have raised to about 260 core-minutes:
+
+1. The planted DAC faults now run in the DAC's own configuration and are caught by LVS, so the models configuration no longer reruns the model bench at three corners for them (28 core-minutes in the run of 6eaf718).
+2. The models configuration's copy of the DAC mismatch row, which the locked row of the DAC's configuration now holds on the same extracted array, left with its bench (2 core-minutes).
+3. The convert bench's placement run measures every boundary level in the order of the ten-input run, so no level is interpolated and a level that moves with the conversion before it needs no second run (each costs eleven conversions; the run of 189c693 took one and failed another).
+
+The budget of 200 core-minutes is out of reach with the locked rows on extracted blocks: the converter transients alone, about 190 core-minutes in this run (the convert bench's six commands of twenty conversions, the energy bench's 22 and the model bench's searches), exceed it. What is left needs the lock: a bench of its own for model_agreement, fewer corners for the stretch row code_error_12msps (about 45 core-minutes), or the mismatch rows' samples at fewer corners. A 2-core machine would need about 150 minutes for this run and would be cut at 120. The item stays in signoff/pending.
