@@ -81,7 +81,7 @@ Every analog leaf block is drawn by a short klayout.db script in layout/, which 
 
 ## Sequencer layout
 
-The sequencer is placed and routed by the kit's stock OpenROAD flow (ORFS, in $FLOW_HOME) from flow/heastep_sequencer/config.mk and constraint.sdc. Yosys reads the SystemVerilog with read_slang. The flow repairs timing at the slow and fast libraries with 50 ps of setup and hold margin, builds the clock tree in clusters of at most 8 sinks, and fills the rows with sg13g2_fill_1 and sg13g2_fill_2. The core is 60% utilised, and the die is 117.5 um square, most of its margin being the platform's TopMetal power ring. The figures of this section come from the flow bench of the clean-clone CI run of 6eaf718: no violation, a worst slack of 0.103 ns (hold at the slow library), a setup slack of 0.297 ns at the slow library, clock-to-output delays of 0.61 ns, 0.96 ns and 0.40 ns at the typical, slow and fast libraries, and the earliest STEP change 0.328 ns after CLK at the fast library (with the early derate), 0.128 ns after its 0.2 ns hold requirement.
+The sequencer is placed and routed by the kit's stock OpenROAD flow (ORFS, in $FLOW_HOME) from flow/heastep_sequencer/config.mk and constraint.sdc. Yosys reads the SystemVerilog with read_slang. The flow repairs timing at the slow and fast libraries with 50 ps of setup and hold margin, builds the clock tree in clusters of at most 8 sinks, and fills the rows with sg13g2_fill_1 and sg13g2_fill_2. The core is 60% utilised, and the die is 117.5 um square, most of its margin being the platform's TopMetal power ring. The figures of this section come from the flow bench of the clean-clone CI run of 6eaf718, and that of 686a9f0 gave the same violations, slacks and delays: no violation, a worst slack of 0.103 ns (hold at the slow library), a setup slack of 0.297 ns at the slow library, clock-to-output delays of 0.61 ns, 0.96 ns and 0.40 ns at the typical, slow and fast libraries, and the earliest STEP change 0.328 ns after CLK at the fast library (with the early derate), 0.128 ns after its 0.2 ns hold requirement.
 
 | Port | Reference edge | Delay | Driver or load |
 |---|---|---|---|
