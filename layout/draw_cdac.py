@@ -10,8 +10,6 @@ OUTPUT = "build/gds/heastep_cdac.gds"
 
 drawing = Drawing("heastep_cdac")
 box, square, stack, label, place = drawing.box, drawing.square, drawing.stack, drawing.label, drawing.place
-drawing.layer["TopVia2"] = drawing.layout.layer(133, 0)
-drawing.layer["TopMetal2"] = drawing.layout.layer(134, 0)
 
 UNIT_W, UNIT_L = gen_cdac.unit_size()
 HALVES = gen_cdac.half_units()

@@ -1,4 +1,4 @@
-from primitives import Drawing
+from primitives import Drawing, mos_width
 
 OUTPUT = "build/gds/heastep_comparator.gds"
 
@@ -90,8 +90,8 @@ FINGER_SPACE = 0.38
 GAP = {"nmos": 0.5, "pmos": 0.7}
 
 
-def geometry(l, fingers):
-    width = 0.68 + fingers * l + (fingers - 1) * FINGER_SPACE
+def geometry(w, l, fingers):
+    width = mos_width(w, l, fingers)
     strips = [0.15 + k * (l + FINGER_SPACE) for k in range(fingers + 1)]
     gates = [0.34 + k * (l + FINGER_SPACE) + l / 2 for k in range(fingers)]
     return width, strips, gates
@@ -104,7 +104,7 @@ def run(entries, start, step):
         if entry[0] == "gap":
             cursor += step * entry[1]
             continue
-        width = geometry(entry[3], entry[4])[0]
+        width = geometry(entry[2], entry[3], entry[4])[0]
         cursor += step * (0 if first else GAP[entry[1]])
         first = False
         placed.append((entry, cursor if step > 0 else cursor - width))
@@ -114,7 +114,7 @@ def run(entries, start, step):
 
 def arrange(row):
     core, _ = run(row["core"], 0.0, 1)
-    width = core[-1][1] + geometry(core[-1][0][3], core[-1][0][4])[0]
+    width = core[-1][1] + geometry(*core[-1][0][2:5])[0]
     start = AXIS - width / 2
     core = [(entry, x + start) for entry, x in core]
     left, low = run(row.get("left", []), start - GAP["pmos"], -1)
@@ -162,7 +162,7 @@ for row, (placed, core, extent) in zip(ROWS, arranged):
             entry[1].extend(core)
 
     for (name, kind, w, l, fingers, source, gate, drain, mirror), x in placed:
-        width, strips, fingers_at = geometry(l, fingers)
+        width, strips, fingers_at = geometry(w, l, fingers)
         place(kind, x, active, width if mirror else 0.0, w=f"{w}u", l=f"{l}u", ng=str(fingers))
 
         def at(offset):

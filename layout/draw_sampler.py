@@ -1,6 +1,6 @@
 import klayout.db as db
 
-from primitives import Drawing
+from primitives import Drawing, mos_width
 
 OUTPUT = "build/gds/heastep_sampler.gds"
 
@@ -64,13 +64,6 @@ PORTS = {"VIN", "VOUT", "TRACK", "VDDS", "VSS"}
 PROBED = {"gate", "bot", "trk", "pgate"}
 
 
-def outline(w, l, fingers):
-    width = 0.68 + fingers * l + (fingers - 1) * 0.38
-    if w < 0.3:
-        width += 0.06
-    return width
-
-
 def layer_boxes(cell, name):
     region = db.Region(cell.begin_shapes_rec(drawing.layer[name])).merged()
     return sorted((p.bbox().to_dtype(drawing.layout.dbu) for p in region.each()), key=lambda b: b.left)
@@ -82,7 +75,7 @@ def group_width(devices):
         if entry[0] == "gap":
             total += entry[1]
             continue
-        total += (0 if first else GAP) + outline(entry[2], entry[3], entry[4])
+        total += (0 if first else GAP) + mos_width(entry[2], entry[3], entry[4])
         first = False
     return total
 
@@ -140,7 +133,7 @@ for row in ROWS:
             first = False
             x = cursor
             cell = place(kind, x, active, w=f"{w}u", l=f"{l}u", ng=str(fingers))
-            cursor += outline(w, l, fingers)
+            cursor += mos_width(w, l, fingers)
 
             # source and drain strips down to their tracks or to the tie
             strips = [b.center().x + x for b in layer_boxes(cell, "Metal1")]

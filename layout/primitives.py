@@ -8,7 +8,8 @@ STDCELLS = os.path.join(KIT, "libs.ref/sg13g2_stdcell/gds/sg13g2_stdcell.gds")
 LAYERS = {"Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "nSD": (7, 0), "Metal1": (8, 0), "Metal2": (10, 0),
           "pSD": (14, 0), "Via1": (19, 0), "Via2": (29, 0), "Metal3": (30, 0), "NWell": (31, 0), "MIM": (36, 0),
           "ThickGateOx": (44, 0), "Via3": (49, 0), "Metal4": (50, 0), "Via4": (66, 0), "Metal5": (67, 0),
-          "EXTBlock": (111, 0), "TopVia1": (125, 0), "TopMetal1": (126, 0), "Vmim": (129, 0)}
+          "EXTBlock": (111, 0), "TopVia1": (125, 0), "TopMetal1": (126, 0), "Vmim": (129, 0),
+          "TopVia2": (133, 0), "TopMetal2": (134, 0)}
 TEXT = {"Metal1": (8, 25), "Metal2": (10, 25), "Metal3": (30, 25), "Metal4": (50, 25), "Metal5": (67, 25),
         "TopMetal1": (126, 25)}
 CUTS = {1: ("Via1", "Metal1", "Metal2"), 2: ("Via2", "Metal2", "Metal3"),
@@ -17,6 +18,12 @@ CUTS = {1: ("Via1", "Metal1", "Metal2"), 2: ("Via2", "Metal2", "Metal3"),
 
 def grid(value):
     return round(value / 0.005) * 0.005
+
+
+def mos_width(w, l, fingers):
+    """Width of a kit MOS PCell's active area with its end contacts, in um; narrow fingers get wider ends."""
+    width = 0.68 + fingers * l + (fingers - 1) * 0.38
+    return width + 0.06 if w < 0.3 else width
 
 
 class Drawing:
