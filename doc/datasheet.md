@@ -147,11 +147,13 @@ The comparator's VDDA energy of each phase, averaged over the ten DC inputs, is 
 
 The comparator, the DAC and the sampler are drawn by the scripts in layout/ and are DRC- and LVS-clean with the kit's decks. Every figure above that says extracted or transistors is simulated on their extracted netlists (capacitance only). The steering, the core's gates, buffers and decoupling and the top cell are not drawn.
 
-| Block | Area | Drawing |
-|---|---|---|
-| heastep_comparator | 5767 um2 | common-centroid input quad with a dummy at each end, latch pairs mirrored about the cell's axis, substrate ties along every row |
-| heastep_cdac | 12759 um2 | 512 units in a 16 by 32 array inside a ring of grounded dummies, VTOP in the middle four of every eight columns and VCS in the rest, capacitors 1 to 5 spread symmetrically about the centre with their halves interleaved, switches and drivers in one row on wide VREFP and VREFN rails |
-| heastep_sampler | 3115 um2 | thick-oxide devices under one ThickGateOx region beside the boost capacitor, VIN and VOUT at opposite edges so that the core can place the two samplers as mirror images |
+The areas and wiring capacitances are those that signoff measured in the clean-clone CI run of 686a9f0.
+
+| Block | Area | Extracted wiring | Drawing |
+|---|---|---|---|
+| heastep_comparator | 5767 um2 | 228 fF | common-centroid input quad with a dummy at each end, latch pairs mirrored about the cell's axis, substrate ties along every row |
+| heastep_cdac | 12759 um2 | 905 fF | 512 units in a 16 by 32 array inside a ring of grounded dummies, VTOP in the middle four of every eight columns and VCS in the rest, capacitors 1 to 5 spread symmetrically about the centre with their halves interleaved, switches and drivers in one row on wide VREFP and VREFN rails |
+| heastep_sampler | 3115 um2 | 133 fF | thick-oxide devices under one ThickGateOx region beside the boost capacitor, VIN and VOUT at opposite edges so that the core can place the two samplers as mirror images |
 
 The DAC's top plates are joined above the array on TopMetal1 sheets and TopMetal2 buses, and grounded Metal4 lies between the bottom-plate lanes and the top plates. VTOP and VCS couple to each other by about 31 fF, so VCS follows about 2% of every move of the array, which VREFP at 0.935 V makes up in the range.
 
