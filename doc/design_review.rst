@@ -152,3 +152,8 @@ Each finding against the plan is listed with the case that fails without its fix
      - minor
      - The decision bench moves a half of capacitor 1 with the same first decision, on a top plate of its own, times t_move from CLK's falling edge and prints the strobe's lag; the model bench takes move_lead = period/2 - t_move.
      - tests/test_model_bench.py (decision figures with a known strobe lag give the expected lead; a move past the next edge, a missing lag and a lag outside the move fail); decision bench at every corner: the move 1.71 ns, 2.69 ns and 1.43 ns after CLK's falling edge at tt, ss_cold and ff_hot with the strobe 0.22 ns, 0.35 ns and 0.16 ns after it, so the model's lead is 3.29 ns, 2.31 ns and 3.57 ns at 100 MHz.
+   * - R26
+     - At ss_cold and 120 MHz a conversion after an input near full scale fails the stretch row, given as met; no wake-up time was given.
+     - minor
+     - Stated in README, datasheet and pending.
+     - no bench; start-up runs of de31463

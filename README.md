@@ -21,13 +21,13 @@ The analog blocks are hand-written SPICE on the kit's devices. The sequencer is 
 
 ## Results
 
-Every figure below comes from one run, `.ci/run` on a clean clone of commit 686a9f0 on 2026-12-26 with an empty HOME, which ran `signoff run` on the four configurations. heastep, heastep_cdac, heastep_comparator and heastep_sampler each ended with SIGNOFF PASS with every row met, and signoff/pending holds two 'tool:' rows and the CI budget below. The comparator, the DAC and both samplers are simulated from their extracted layouts (capacitance only) in every bench, the steering and the core's gates and buffers are schematic with estimated wire loads, and the model rows come from the behavioural model with its parameters from block runs at the same corner. The sampling rows (sfdr_sampled, pedestal_residual, device_stress) come from runs of the core in which the steering, reset throughout, is replaced by its idle outputs. The worst corner is given with each figure. The datasheet (doc/datasheet.md) gives the figures of every corner.
+Every figure below comes from one run, `.ci/run` on a clean clone of commit 686a9f0 on 2026-12-26 with an empty HOME, which ran `signoff run` on the four configurations. heastep, heastep_cdac, heastep_comparator and heastep_sampler each ended with SIGNOFF PASS with every row met, and signoff/pending holds two 'tool:' rows, the CI budget below and the case of the 12 MS/s row at ss_cold that the convert bench does not take. The comparator, the DAC and both samplers are simulated from their extracted layouts (capacitance only) in every bench, the steering and the core's gates and buffers are schematic with estimated wire loads, and the model rows come from the behavioural model with its parameters from block runs at the same corner. The sampling rows (sfdr_sampled, pedestal_residual, device_stress) come from runs of the core in which the steering, reset throughout, is replaced by its idle outputs. The worst corner is given with each figure. The datasheet (doc/datasheet.md) gives the figures of every corner.
 
 | Row | Limit | Figure |
 |---|---|---|
 | function_tt | at most 1 LSB | 1 LSB at tt |
-| code_error | at most 1 LSB | 1 LSB at tt and ff_hot, 0 LSB at ss_cold |
-| code_error_12msps (stretch) | at most 1 LSB | 1 LSB at tt and ff_hot, 0 LSB at ss_cold |
+| code_error | at most 1 LSB | 1 LSB at tt and ff_hot, 0 LSB at ss_cold in the convert bench's order of inputs, in which no input follows one near the top of the range |
+| code_error_12msps (stretch) | at most 1 LSB | 1 LSB at tt and ff_hot; fails at ss_cold when the previous input lies near the top of the range (0 LSB there is the figure of the convert bench's own order of inputs) |
 | decision_time, also in the comparator's own configuration | at most 3 ns | 0.98 ns at ss_cold |
 | offset_step, 3 sigma of 30 samples | within 3 LSB | 0.84 LSB at ss_cold |
 | offset_step_budget (project) | within 1.2 LSB | 0.84 LSB at ss_cold |

@@ -54,6 +54,8 @@ Two bootstrapped NMOS switches sample VIN onto the DAC's top plate VTOP and VCMP
 | VCMP | | 0.65 | | V |
 | VIN | 0.25 | | 1.05 | V |
 
+Above 100 MHz the code error is not held at ss_cold, because the input switch does not finish tracking a fall of the input in the clock's low half, and a conversion that follows an input near the top of the range fails the 1 LSB limit.
+
 The characterisation drives VIN and CLK through 50 ohm with 100 ps edges, VREFP through 50 ohm and VCMP through 1 kohm. The three corners are tt (typical, 1.2 V, 27 C), ss_cold (slow devices and worst-case passives, 1.08 V, -10 C) and ff_hot (fast devices and best-case passives, 1.32 V, 105 C).
 
 ## Timing
@@ -64,6 +66,8 @@ The characterisation drives VIN and CLK through 50 ohm with 100 ps edges, VREFP 
 | 1 to 9 | step k | rising edge: the preamplifier turns on in its mode; falling edge: latch strobe, and once the latch has decided, one half of capacitor k moves (k of 8 or less) |
 
 The sampling instant is the rising edge that ends phase 0. The preamplifier's tails turn on only after TRACK has fallen. In each step the latch's decision pulse (ONE or ZERO) moves one half of the capacitor of the step that the sequencer announces (STEP), through the steering's cells in the core, in the same half cycle, so the array has moved before the next rising edge turns the preamplifier on and the preamplifier sees only the new residue. The same cells hold the halves until the conversion ends. Near balance both pulses rise part way before the latch splits them, and a step can set both halves of its capacitor, or neither if it has not resolved by the next rising edge. Either way the capacitor has not moved, a valid midpoint that the later steps resolve, and the code counts it so. D, B and DONE are registered from the held halves at the edge that ends phase 9, nine cycles (90 ns at 100 MHz) after the sampling instant, and a new conversion starts tracking in the same cycle, so the converter delivers one code every ten cycles. The first conversion after EN rises gives no DONE, although it updates D and B.
+
+After power-up, codes are valid (within 1 LSB of the settled code) only for samples taken 0.35 us or more after the supplies, VREFP and VCMP have risen at tt and 0.25 us or more at ss_cold, while DONE already pulses from the second conversion after EN rises, so the first codes that DONE marks are wrong (start-up runs on commit de31463 at tt and ss_cold, not a bench of the project: the converter as in the convert bench with the extracted comparator, DAC and samplers, the supplies, VREFP and VCMP ramped from zero over 10 ns at tt and 500 ns at ss_cold with no initial condition, reset released 12 ns after the ramp, and a DC input of VCMP + 20 LSB).
 
 The steering passes a decision pulse while CLK is low and until one buffer and one gate after CLK rises. A STEP line that changed before then would set a half of the next capacitor with the old decision, so each STEP line reaches the steering through a kit delay cell, and the sequencer also holds STEP at least 0.15 ns after CLK at its fast library. The table gives the window as measured at the core's CLK pin without the delay cells, the delay cell's own delay and the margin that is left against a sequencer output at 0 ns after CLK. The routed sequencer's outputs follow the CLK pin by 0.61 ns at tt, 0.96 ns at the slow library and 0.40 ns at the fast library (flow/heastep_sequencer/clock_to_output.txt, routed layout, equal to the flow bench's figures in the clean-clone CI run of 686a9f0), and the transistor benches model its outputs with that delay at each corner. Its earliest STEP change comes 0.33 ns after CLK at the fast library.
 
@@ -125,7 +129,9 @@ Figures of the clean-clone CI run of commit 686a9f0, by corner. The last column 
 | Memory of the previous comparison, low gain, 100 MHz | LSB | -0.013 | -0.002 | -0.004 | extracted |
 <!-- end of generated table -->
 
-The energy ratio and the energy are given at tt, where the specification sets the row. The DAC's worst step error against J_k/2 with the kit's cap_cmim mismatch, over 30 fixed seeds on the extracted array, is 0.088 LSB at tt in the same run, and make dac-corners gave 0.088 LSB at ss_cold and 0.087 LSB at ff_hot on commit dbce009, whose array is the same. The memory at 120 MHz is not in the table: make memory-120 on commit 17212bb, with the schematic DAC and samplers, gave at most 0.016 LSB at the three corners and 0.035 LSB at 1.08 V and 105 C, and was not rerun on the drawn blocks. The level of step 1 also moves with the conversion before it: after an input at the low end it lay 0.13 LSB above the level after one at VCMP at ss_cold, 0.43 LSB at ss_cold with the 120 MHz clock, and 0.05 LSB and 0.02 LSB at tt and ff_hot (convert bench runs of the clean-clone CI run of 189c693). No row holds this memory of the previous conversion. The code error is the worst integer distance of ten DC inputs (the ends 2.3 LSB inside the input range, decision levels of steps 1 to 5 plus 0.3 LSB, and one mid input) from an ideal quantizer with the fitted gain and offset. The gain error is that of the full-scale range against the specified 0.8 V span. The range is made 3 LSB or more wider at each end by design, so that a full-scale input never clips. The model's SNDR is the lowest of ten fixed seeds (1 to 10) of capacitor mismatch and noise, for 16384 samples of a full-scale sine at 4.84314 MHz, the coherent frequency nearest 4.84375 MHz with an odd cycle count. The model-against-transistor figure brackets the transistors' transition to 0.1 LSB. The array's move is timed from CLK's falling edge to the half swing of the bottom plate of a half of capacitor 1, the largest, after a decision at about 0.5 LSB. The decoding figure is the largest difference, over step 1 bisected to the comparator's balance point and over overlapping decision pulses of full height and 0.65 V skewed by up to 100 ps, between the move that the decoding counts and the move of the halves' bottom plates.
+The code errors at ss_cold hold for the convert bench's order of inputs, in which no input follows one near the top of the range. At 12 MS/s (120 MHz clock) the row fails at ss_cold when the previous input lies near the top of the range.
+
+The energy ratio and the energy are given at tt, where the specification sets the row. The DAC's worst step error against J_k/2 with the kit's cap_cmim mismatch, over 30 fixed seeds on the extracted array, is 0.088 LSB at tt in the same run, and make dac-corners gave 0.088 LSB at ss_cold and 0.087 LSB at ff_hot on commit dbce009, whose array is the same. The memory at 120 MHz is not in the table: make memory-120 on commit 17212bb, with the schematic DAC and samplers, gave at most 0.016 LSB at the three corners and 0.035 LSB at 1.08 V and 105 C, and was not rerun on the drawn blocks. The level of step 1 also moves with the conversion before it: after an input at the low end it lay 0.13 LSB above the level after one at VCMP at ss_cold, 0.43 LSB at ss_cold with the 120 MHz clock, and 0.05 LSB and 0.02 LSB at tt and ff_hot (convert bench runs of the clean-clone CI run of 189c693). After an input at the high end the move is larger, and at ss_cold with the 120 MHz clock it fails the code error. No row holds this memory of the previous conversion. The code error is the worst integer distance of ten DC inputs (the ends 2.3 LSB inside the input range, decision levels of steps 1 to 5 plus 0.3 LSB, and one mid input) from an ideal quantizer with the fitted gain and offset. The gain error is that of the full-scale range against the specified 0.8 V span. The range is made 3 LSB or more wider at each end by design, so that a full-scale input never clips. The model's SNDR is the lowest of ten fixed seeds (1 to 10) of capacitor mismatch and noise, for 16384 samples of a full-scale sine at 4.84314 MHz, the coherent frequency nearest 4.84375 MHz with an odd cycle count. The model-against-transistor figure brackets the transistors' transition to 0.1 LSB. The array's move is timed from CLK's falling edge to the half swing of the bottom plate of a half of capacitor 1, the largest, after a decision at about 0.5 LSB. The decoding figure is the largest difference, over step 1 bisected to the comparator's balance point and over overlapping decision pulses of full height and 0.65 V skewed by up to 100 ps, between the move that the decoding counts and the move of the halves' bottom plates.
 
 ## Behavioural model
 
